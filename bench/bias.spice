@@ -14,7 +14,7 @@ vmid mid 0 pwl(0 0 1u {vdd/2})
 vload_p drain_p mid 0
 xload_p drain_p pb vdd vdd sg13_lv_pmos w=1200u l=0.5u ng=240 as=229.5p ad=228p ps=1302u pd=1291u
 vload_n mid drain_n 0
-xload_n drain_n nb 0 0 sg13_lv_nmos w=400u l=0.5u ng=80 as=77.5p ad=76p ps=441u pd=430.4u
+xload_n drain_n nb 0 0 sg13_lv_nmos w=86.4u l=2u ng=8 as=16.0p ad=13.1p ps=104u pd=90.5u
 
 * VCM RETURNS
 * R_IN into the stage input, R_HP into its local bypass
@@ -27,7 +27,7 @@ chp hp 0 2p
 * The drain sits near NB, so the copy carries what the reference diode carries.
 vnear near 0 pwl(0 0 1u {vdd/3})
 vread near drain_r 0
-xread drain_r nb 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xread drain_r nb 0 0 sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * START-UP DEVICE REPLICA
 * A copy of xbias.xmn9 sees the same gate and drain voltages, so its current is the start-up current.
@@ -79,7 +79,7 @@ if final ge 5e-6
   let i_ref_ua = final * 1e6
   * Per-um currents of the loads, at a drain voltage of VDD/2
   let i_pb_ua_per_um = i(vload_p)[last] / 1200 * 1e6
-  let i_nb_ua_per_um = i(vload_n)[last] / 400 * 1e6
+  let i_nb_ua_per_um = i(vload_n)[last] / 86.4 * 1e6
   let idd_ua = i(vidd)[last] * 1e6
   let v_pb = v(pb)[last]
   let v_nb = v(nb)[last]

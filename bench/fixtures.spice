@@ -18,17 +18,3 @@ Rd d DIVSEL 1k
 Vramp src 0 pwl(0 0 1u {level})
 Rsrc src VDD 0.5
 .ends supply_ramp
-
-* OPEN LOOP
-* The loop of himsa with IN1 split into RET (divider side) and FWD (stage side), for injection.
-.subckt himsa_open VDD VSS SNS OUT TRIM0 TRIM1 TRIM2 TRIM3 DIVSEL RET FWD
-Xbias VDD VSS PB NB VCM bias
-Xdivider SNS OUT2 RET VCM DIVSEL VSS divider
-Xstage1 FWD OUT1 TRIM0 TRIM1 TRIM2 TRIM3 PB NB VDD VSS gain_stage
-Xhighpass OUT1 IN2 VCM VSS highpass
-Xstage2 IN2 OUT2 TRIM0 TRIM1 TRIM2 TRIM3 PB NB VDD VSS gain_stage
-Xbuffer OUT2 OUT PB NB VDD VSS buffer
-Cw_out1 OUT1 VSS 15f
-Cw_out2 OUT2 VSS 25f
-Cw_vcm VCM VSS 40f
-.ends himsa_open

@@ -7,7 +7,7 @@ Rsup631 vdd631 vdd_631 0.5
 Xpins631 vdd_631 t0_631 t1_631 t2_631 t3_631 ds_631 static_pins code={code_631} divsel={divsel_631}
 Xfix631 sns_631 top_631 sensor_fixture
 Xsen631 top_631 sensor_631
-Xdut631 vdd_631 0 sns_631 out_631 t0_631 t1_631 t2_631 t3_631 ds_631 ret_631 fwd_631 himsa_open
+Xdut631 vdd_631 0 sns_631 out_631 t0_631 t1_631 t2_631 t3_631 ds_631 ret_631 fwd_631 fb1_631 fb1_631 fb2_631 fb2_631 himsa_core
 Cload631 out_631 0 2p
 Vinj631 fwd_631 ret_631 dc 0 ac 1
 Iinj631 0 ret_631 dc 0 ac 0
@@ -18,7 +18,7 @@ Rsup721 vdd721 vdd_721 0.5
 Xpins721 vdd_721 t0_721 t1_721 t2_721 t3_721 ds_721 static_pins code={code_721} divsel={divsel_721}
 Xfix721 sns_721 top_721 sensor_fixture
 Xsen721 top_721 sensor_721
-Xdut721 vdd_721 0 sns_721 out_721 t0_721 t1_721 t2_721 t3_721 ds_721 ret_721 fwd_721 himsa_open
+Xdut721 vdd_721 0 sns_721 out_721 t0_721 t1_721 t2_721 t3_721 ds_721 ret_721 fwd_721 fb1_721 fb1_721 fb2_721 fb2_721 himsa_core
 Cload721 out_721 0 2p
 Vinj721 fwd_721 ret_721 dc 0 ac 1
 Iinj721 0 ret_721 dc 0 ac 0
@@ -29,7 +29,7 @@ Rsup919 vdd919 vdd_919 0.5
 Xpins919 vdd_919 t0_919 t1_919 t2_919 t3_919 ds_919 static_pins code={code_919} divsel={divsel_919}
 Xfix919 sns_919 top_919 sensor_fixture
 Xsen919 top_919 sensor_919
-Xdut919 vdd_919 0 sns_919 out_919 t0_919 t1_919 t2_919 t3_919 ds_919 ret_919 fwd_919 himsa_open
+Xdut919 vdd_919 0 sns_919 out_919 t0_919 t1_919 t2_919 t3_919 ds_919 ret_919 fwd_919 fb1_919 fb1_919 fb2_919 fb2_919 himsa_core
 Cload919 out_919 0 2p
 Vinj919 fwd_919 ret_919 dc 0 ac 1
 Iinj919 0 ret_919 dc 0 ac 0

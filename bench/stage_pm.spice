@@ -1,47 +1,17 @@
 Phase margin of each gain stage in its own loop, every code and divider setting
 .include cells/himsa.spice
 .include bench/sensor_models.spice
+.include bench/fixtures.spice
 
-* Each loop of himsa has one stage drawn as its OTA and trim network, so that the stage's own
-* feedback can be opened between FB and the OTA input. The sensor loop is held open at IN1, so
-* that its resonance stays out of the stage's return ratio. The sensor is the 721-plate model.
-.subckt himsa_probe1 VDD VSS SNS OUT TRIM0 TRIM1 TRIM2 TRIM3 DIVSEL FB INN
-Xbias VDD VSS PB NB VCM bias
-Xdivider SNS OUT2 RET VCM DIVSEL VSS divider
-* 1 kH opens the sensor loop at IN1 and keeps its DC. A second divider on a second sensor
-* gives stage 1 the source impedance that the loop gives it.
-Lbreak RET IN1 1k
+* Each loop opens one stage's own feedback at its FB and INN ports. The sensor loop is held open
+* at IN1 by 1 kH, which keeps its DC, and a second divider on a second 721-plate sensor gives
+* stage 1 the source impedance that the loop gives it, returned to VCM of a bias of its own.
+.subckt stage_source IN1 DIVSEL VDD VSS
+Xsource_bias VDD VSS source_pb source_nb VCM bias
 Xsource_divider source_sns VSS IN1 VCM DIVSEL VSS divider
 Xsource_fixture source_sns source_top sensor_fixture
 Xsource_sensor source_top sensor_721
-Xota1 IN1 INN OUT1 PB NB VDD VSS gain_stage_ota
-Xtrim1 OUT1 FB TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS gain_stage_trim
-Xhighpass OUT1 IN2 VCM VSS highpass
-Xstage2 IN2 OUT2 TRIM0 TRIM1 TRIM2 TRIM3 PB NB VDD VSS gain_stage
-Xbuffer OUT2 OUT PB NB VDD VSS buffer
-Cw_out1 OUT1 VSS 15f
-Cw_out2 OUT2 VSS 25f
-Cw_vcm VCM VSS 40f
-.ends himsa_probe1
-
-.subckt himsa_probe2 VDD VSS SNS OUT TRIM0 TRIM1 TRIM2 TRIM3 DIVSEL FB INN
-Xbias VDD VSS PB NB VCM bias
-Xdivider SNS OUT2 RET VCM DIVSEL VSS divider
-* 1 kH opens the sensor loop at IN1 and keeps its DC. A second divider on a second sensor
-* gives stage 1 the source impedance that the loop gives it.
-Lbreak RET IN1 1k
-Xsource_divider source_sns VSS IN1 VCM DIVSEL VSS divider
-Xsource_fixture source_sns source_top sensor_fixture
-Xsource_sensor source_top sensor_721
-Xstage1 IN1 OUT1 TRIM0 TRIM1 TRIM2 TRIM3 PB NB VDD VSS gain_stage
-Xhighpass OUT1 IN2 VCM VSS highpass
-Xota2 IN2 INN OUT2 PB NB VDD VSS gain_stage_ota
-Xtrim2 OUT2 FB TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS gain_stage_trim
-Xbuffer OUT2 OUT PB NB VDD VSS buffer
-Cw_out1 OUT1 VSS 15f
-Cw_out2 OUT2 VSS 25f
-Cw_vcm VCM VSS 40f
-.ends himsa_probe2
+.ends stage_source
 
 * LOOP WITH STAGE 1 OPENED
 Vsup1 vsrc1 0 dc {vdd}
@@ -58,7 +28,9 @@ Rt3_1 t3s1 t3_1 1k
 Rd_1 ds1 d1 1k
 Xfixture1 sns1 top1 sensor_fixture
 Xsensor1 top1 sensor_721
-Xdut1 vdd1 0 sns1 out1 t0_1 t1_1 t2_1 t3_1 d1 fb1 inn1 himsa_probe1
+Xdut1 vdd1 0 sns1 out1 t0_1 t1_1 t2_1 t3_1 d1 ret1 in1_1 fb1 inn1 s2fb1 s2fb1 himsa_core
+Lbreak1 ret1 in1_1 1k
+Xsource1 in1_1 d1 vdd1 0 stage_source
 Cload1 out1 0 2p
 Vinj1 inn1 fb1 dc 0 ac 0
 Iinj1 0 fb1 dc 0 ac 0
@@ -78,7 +50,9 @@ Rt3_2 t3s2 t3_2 1k
 Rd_2 ds2 d2 1k
 Xfixture2 sns2 top2 sensor_fixture
 Xsensor2 top2 sensor_721
-Xdut2 vdd2 0 sns2 out2 t0_2 t1_2 t2_2 t3_2 d2 fb2 inn2 himsa_probe2
+Xdut2 vdd2 0 sns2 out2 t0_2 t1_2 t2_2 t3_2 d2 ret2 in1_2 s1fb2 s1fb2 fb2 inn2 himsa_core
+Lbreak2 ret2 in1_2 1k
+Xsource2 in1_2 d2 vdd2 0 stage_source
 Cload2 out2 0 2p
 Vinj2 inn2 fb2 dc 0 ac 0
 Iinj2 0 fb2 dc 0 ac 0

@@ -16,7 +16,7 @@ xmn4 cascode cascode VSS VSS sg13_lv_nmos w=1u l=4.5u ng=1 as=0.34p ad=0.34p ps=
 
 * NB
 xmp4 NB pref VDD VDD sg13_lv_pmos w=128u l=2u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u $ 2x xmp2, its drain near nref as in xmp2
-xmn5 NB NB VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ NB reference, 5 uA/um, 5 um fingers
+xmn5 NB NB VSS VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ NB reference at the sinks' W/L, L 2 for flicker
 
 * PB
 * xmn6 and xmn7 copy xmn2 and xmn3 at twice the width over half of xr1, so every terminal sits at the same voltage.

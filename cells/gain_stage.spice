@@ -3,8 +3,8 @@
 * TAIL
 * The tail gets its own gate bias at 0.7 uA/um, deep enough in weak inversion for a
 * vdsat of 0.13 V. A PB mirror at 2.5 uA/um leaves no headroom at slow_cold.
-* NB mirror, 14 uA at typ
-xm_tail_sink tail_bias NB VSS VSS sg13_lv_nmos w=2.8u l=0.5u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
+* NB mirror, 14 uA at typ. L 2 and 22 um2 of gate keep its flicker out of the tail current.
+xm_tail_sink tail_bias NB VSS VSS sg13_lv_nmos w=11.2u l=2u ng=2 as=3.808p ad=2.128p ps=23.76u pd=11.96u
 * 0.7 uA/um at typ, same 10 um finger as the tail
 xm_tail_ref tail_bias tail_bias VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 * 28 x the reference, 410 uA at typ
@@ -24,8 +24,8 @@ xm_mirror_out stage1 mirror VSS VSS sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=
 * SECOND STAGE
 * 860 uA and gm 10.7 mS at typ, at the mirror's current density so stage1 sits at the mirror's vgs
 xm_cs OUT stage1 VSS VSS sg13_lv_nmos w=72u l=0.13u ng=16 as=15.03p ad=13.68p ps=87.68u pd=78.08u
-* NB mirror, 42 uA at typ
-xm_load_sink load_bias NB VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* NB mirror, 42 uA at typ, L 2 as the tail sink
+xm_load_sink load_bias NB VSS VSS sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 * gm/ID 8 at 10.5 uA/um, L 0.2
 xm_load_ref load_bias load_bias VDD VDD sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 20 x the reference. A PB mirror at L 0.5 would need 340 um and hang 300 fF of drain on OUT.
@@ -235,7 +235,8 @@ c_low_bottom bottom VSS 150f
 c_fb FB VSS 5f
 .ends gain_stage_trim
 
-.subckt gain_stage INP OUT TRIM0 TRIM1 TRIM2 TRIM3 PB NB VDD VSS
-xota INP FB OUT PB NB VDD VSS gain_stage_ota
+.subckt gain_stage INP INN OUT FB TRIM0 TRIM1 TRIM2 TRIM3 PB NB VDD VSS
+* FB and INN are joined one level up, so that a bench can open the stage's own loop there.
+xota INP INN OUT PB NB VDD VSS gain_stage_ota
 xtrim OUT FB TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS gain_stage_trim
 .ends gain_stage

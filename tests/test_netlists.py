@@ -1,8 +1,9 @@
-"""The benches that open a loop must wire the blocks exactly as the top level does."""
+"""Every bench reaches the loop through himsa or himsa_core, never through a copy of it."""
 import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = {"bias", "divider", "gain_stage", "highpass", "buffer"}
 
 
 def subckt(path, name):
@@ -19,48 +20,32 @@ def subckt(path, name):
     return ports, instances
 
 
-def test_open_loop_matches_top_level():
-    _, top = subckt("cells/himsa.spice", "himsa")
-    ports, opened = subckt("bench/fixtures.spice", "himsa_open")
-    assert ports[-2:] == ["RET", "FWD"]
-    assert opened["xdivider"][2] == "RET" and opened["xstage1"][0] == "FWD"
-    opened["xdivider"][2] = top["xdivider"][2]
-    opened["xstage1"][0] = top["xstage1"][0]
-    assert opened == top
+def test_top_level_is_the_core_with_its_points_joined():
+    ports, top = subckt("cells/himsa.spice", "himsa")
+    core_ports, _ = subckt("cells/himsa.spice", "himsa_core")
+    assert list(top) == ["xcore"]
+    wiring = top["xcore"]
+    assert wiring[-1] == "himsa_core"
+    joined = dict(zip(core_ports, wiring[:-1]))
+    for port in ports:
+        assert joined[port] == port
+    assert joined["RET"] == joined["FWD"] and joined["RET"] not in ports
+    assert joined["FB1"] == joined["INN1"] and joined["FB2"] == joined["INN2"]
+    assert len({joined["RET"], joined["FB1"], joined["FB2"]}) == 3
 
 
-def expanded_stage(instance, feedback):
-    """A gain_stage instance written as its OTA and trim network, as the cell defines it."""
-    inp, out, t0, t1, t2, t3, pb, nb, vdd, vss, _ = instance
-    return ([inp, feedback, out, pb, nb, vdd, vss, "gain_stage_ota"],
-            [out, feedback, t0, t1, t2, t3, vdd, vss, "gain_stage_trim"])
+def test_core_opens_each_point_between_its_blocks():
+    _, core = subckt("cells/himsa.spice", "himsa_core")
+    assert core["xdivider"][2] == "RET" and core["xstage1"][0] == "FWD"
+    assert core["xstage1"][1:4:2] == ["INN1", "FB1"]
+    assert core["xstage2"][1:4:2] == ["INN2", "FB2"]
 
 
-def test_gain_stage_is_its_ota_and_trim_network():
-    ports, cell = subckt("cells/gain_stage.spice", "gain_stage")
-    parts = sorted(cell.values(), key=lambda fields: fields[-1])
-    assert [fields[-1] for fields in parts] == ["gain_stage_ota", "gain_stage_trim"]
-    ota, trim = parts
-    assert ota[1] == trim[1], "FB must drive the OTA's inverting input"
-    inp, out, t0, t1, t2, t3, pb, nb, vdd, vss = ports
-    assert ota == [inp, ota[1], out, pb, nb, vdd, vss, "gain_stage_ota"]
-    assert trim == [out, ota[1], t0, t1, t2, t3, vdd, vss, "gain_stage_trim"]
-
-
-def test_stage_probes_match_top_level():
-    _, top = subckt("cells/himsa.spice", "himsa")
-    for stage in ("1", "2"):
-        expected = dict(top)
-        ota, trim = expanded_stage(expected.pop(f"xstage{stage}"), "FB")
-        _, probed = subckt("bench/stage_pm.spice", f"himsa_probe{stage}")
-        assert probed.pop("lbreak") == ["RET", "IN1", "1k"]
-        for load in ("xsource_divider", "xsource_fixture", "xsource_sensor"):
-            probed.pop(load)
-        assert probed["xdivider"][2] == "RET"
-        probed["xdivider"][2] = "IN1"
-        probed_ota = probed.pop(f"xota{stage}")
-        assert probed_ota[1] == "INN"
-        probed_ota[1] = "FB"
-        assert probed_ota == ota
-        assert probed.pop(f"xtrim{stage}") == trim
-        assert probed == expected
+def test_no_bench_copies_the_loop():
+    """A bench subcircuit may add a source impedance, never a gain stage or the buffer."""
+    for deck in sorted((ROOT / "bench").glob("*.spice")):
+        text = deck.read_text()
+        for body in re.findall(r"(?ims)^\.subckt .*?^\.ends", text):
+            used = {line.split()[-1].lower() for line in body.splitlines()[1:-1]
+                    if line[:1] in "xX" and "=" not in line.split()[-1]}
+            assert not used & {"gain_stage", "gain_stage_ota", "gain_stage_trim", "highpass", "buffer"}, deck.name
