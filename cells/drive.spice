@@ -1,0 +1,42 @@
+.subckt drive IN SNS CTRL PB VCM VDD VSS
+
+* INPUT ATTENUATOR
+* 73.5 fF over 0.15 pF: OUT2 at 0.22 V peak gives about 65 mV at the pair
+* 20 kohm into the attenuator is a 150 MHz low-pass, 16 deg of lag at fp against the high-pass's lead
+xr_lowpass IN lowpass VSS rppd w=0.5e-6 l=38.6e-6
+xc_series input lowpass cap_cmim w=7e-6 l=7e-6
+xc_shunt input VSS cap_cmim w=10e-6 l=10e-6
+* 1.2 Mohm to VCM, 0.3 MHz corner with the attenuator
+xr_input input VCM VSS rhigh w=0.5e-6 l=367e-6
+
+* PAIR
+* 48 uA from PB at 2.5 uA/um. The pair's current never changes, so its poles and its phase at
+* fp stay where they are while the regulation turns the gain down.
+xm_tail tail PB VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xm_inp left_split input tail tail sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xm_inn right_split VCM tail tail sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* STEERING
+* CTRL low sends the whole right-hand current to SNS; as it rises past STEER the current is
+* dumped to VSS. The left half is steered alike into the mirror.
+xm_out SNS CTRL right_split right_split sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_dump VSS steer right_split right_split sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_copy left CTRL left_split left_split sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_copy_dump VSS steer left_split left_split sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* STEER about 0.3 V, low enough to leave the pair 0.15 V of drain headroom at slow_cold
+xm_steer_feed steer PB VDD VDD sg13_lv_pmos w=0.2u l=0.5u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xm_steer steer steer VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
+* MIRROR
+* The left share returns through a plain mirror, so the signal doubles and any ripple on CTRL
+* moves both shares together and cancels on SNS. Small devices keep its pole near 2 GHz at the
+* smallest share.
+xm_mirror left left VSS VSS sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_mirror_out SNS left VSS VSS sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* WIRE ESTIMATES
+c_input input VSS 5f
+c_tail tail VSS 5f
+c_split right_split VSS 3f
+c_left left VSS 3f
+.ends drive
