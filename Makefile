@@ -1,8 +1,10 @@
 PYTHON ?= python3
+# the kit's PCells need the klayout module, which this Python has
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: run check test signoff pending tables trim plots clean
+.PHONY: run check test signoff pending tables trim plots clean layout layout-png
 
 # Whole loop at typical on 721 plates: frequency, amplitude, power and a start-up plot
 run:
@@ -14,7 +16,13 @@ check: test pending signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+layout:
+	$(LAYOUT_PYTHON) scripts/draw_gain_stage.py
+
+layout-png: layout
+	$(PYTHON) scripts/plot_layout.py build/layout/gain_stage.gds doc/gain_stage_layout.png
+
+signoff: layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status

@@ -36,13 +36,6 @@ xm_load OUT load_bias VDD VDD sg13_lv_pmos w=80u l=0.2u ng=10 as=17.6p ad=15.2p 
 xr_zero stage1 miller VSS rppd w=2e-6 l=1e-6
 * 175 fF with the bottom plate on OUT, 1.4 GHz unity gain with the real load at typ
 xc_miller miller OUT cap_cmim w=10.8e-6 l=10.8e-6
-
-* WIRE AND BOTTOM-PLATE ESTIMATES
-* bottom plate of xc_miller
-c_miller_bottom OUT VSS 17.5f
-* OUT and stage1 wires
-c_out OUT VSS 15f
-c_stage1 stage1 VSS 5f
 .ends gain_stage_ota
 
 .subckt gain_stage_trim OUT FB TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
@@ -222,17 +215,6 @@ xm_select15_pa select15_mid low3_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6
 xm_select15_pb select15 high3_b select15_mid VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_select15_na select15 low3_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm_select15_nb select15 high3_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* WIRE AND BOTTOM-PLATE ESTIMATES
-* bottom plates of the OUT-side cmim
-c_top_bottom OUT VSS 10.1f
-c_up4_bottom OUT VSS 7.35f
-c_up8_bottom OUT VSS 7.35f
-c_up12_bottom OUT VSS 7.35f
-* bottom plates of the lower cmim, beside 16.9 pF
-c_low_bottom bottom VSS 150f
-* FB wire
-c_fb FB VSS 5f
 .ends gain_stage_trim
 
 .subckt gain_stage INP INN OUT FB TRIM0 TRIM1 TRIM2 TRIM3 PB NB VDD VSS

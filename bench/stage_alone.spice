@@ -1,0 +1,70 @@
+Phase margin of the drawn gain stage alone in its own loop, every trim code and divider setting
+.include cells/bias.spice
+.include cells/divider.spice
+.include cells/highpass.spice
+.include bench/sensor_models.spice
+.include bench/fixtures.spice
+
+* The extracted stage is opened at FB/INN. It sees the source impedance of stage 1 (the
+* divider on a 721-plate sensor, DRV held at VSS as in stage_pm) and the heavier of the two
+* loads in the loop, which is the high-pass into a second stage's input. The second stage
+* closes its own loop and drives a divider and sensor as stage 2 does.
+
+* SUPPLY AND STATIC PINS
+Vsup vsrc 0 dc {vdd}
+Rsup vsrc vdd 0.5
+Et0 t0s 0 vdd 0 0
+Et1 t1s 0 vdd 0 0
+Et2 t2s 0 vdd 0 0
+Et3 t3s 0 vdd 0 0
+Ed ds 0 vdd 0 0
+Rt0 t0s t0 1k
+Rt1 t1s t1 1k
+Rt2 t2s t2 1k
+Rt3 t3s t3 1k
+Rd ds d 1k
+Xbias vdd 0 pb nb vcm bias
+
+* SOURCE
+Xsource_divider source_sns 0 inp vcm d 0 divider
+Xsource_fixture source_sns source_top sensor_fixture
+Xsource_sensor source_top sensor_721
+
+* STAGE UNDER TEST
+Xdut inp inn out fb t0 t1 t2 t3 pb nb vdd 0 gain_stage
+Vinj inn fb dc 0 ac 0
+Iinj 0 fb dc 0 ac 0
+
+* LOAD
+Xhighpass out in2 vcm 0 highpass
+Xnext in2 inn2 out2 inn2 t0 t1 t2 t3 pb nb vdd 0 gain_stage
+Xload_divider load_sns out2 load_in vcm d 0 divider
+Xload_fixture load_sns load_top sensor_fixture
+Xload_sensor load_top sensor_721
+
+.control
+let divsel = 0
+while divsel < 2
+  let code = 0
+  while code < 16
+    alter @et0[gain] = code - 2*floor(code/2)
+    alter @et1[gain] = floor(code/2) - 2*floor(code/4)
+    alter @et2[gain] = floor(code/4) - 2*floor(code/8)
+    alter @et3[gain] = floor(code/8)
+    alter @ed[gain] = divsel
+    set tag = d{$&divsel}c{$&code}
+    alter @vinj[acmag] = 1
+    alter @iinj[acmag] = 0
+    ac dec 50 1meg 20g
+    wrdata stage_{$tag}_v.txt v(inn) v(fb) i(vinj)
+    alter @vinj[acmag] = 0
+    alter @iinj[acmag] = 1
+    ac dec 50 1meg 20g
+    wrdata stage_{$tag}_i.txt v(inn) v(fb) i(vinj)
+    let code = code + 1
+  end
+  let divsel = divsel + 1
+end
+echo "settings = 32"
+.endc
+.end
