@@ -18,6 +18,7 @@ test:
 
 layout:
 	$(LAYOUT_PYTHON) scripts/draw_gain_stage.py
+	$(PYTHON) scripts/rule_check.py build/layout/gain_stage.gds
 
 layout-png: layout
 	$(PYTHON) scripts/plot_layout.py build/layout/gain_stage.gds doc/gain_stage_layout.png
