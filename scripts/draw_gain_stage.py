@@ -428,6 +428,7 @@ def draw_ota(d, kit, dev, ox, oy):
     bar = active[0].gate_bar("top", others=active[1:])
     d.box("Metal2", active[0].x0, y_nmos + 5.0, active[-1].x1, y_nmos + 6.5)
     d.box("Metal2", active[0].x0, y_nmos + 7.0, active[-1].x1, y_nmos + 8.5)
+    # diode, gate bar to the mirror strap
     bx = (bar[0] + bar[2]) / 2
     d.via(bx, (bar[1] + bar[3]) / 2, 1, 2)
     d.vwire("Metal2", bx, (bar[1] + bar[3]) / 2, y_nmos + 8.0)
