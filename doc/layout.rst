@@ -89,8 +89,8 @@ Phase margin of the stage alone
 The ``stage_alone`` bench opens the extracted stage at FB/INN by double injection. The stage
 is driven from the divider on a 721-plate sensor (as stage 1 sees it) and loads the high-pass
 into the input of a second extracted stage. The high-pass is the heavier of the two loads
-that the stage sees in the loop. Every trim code is run at both divider settings. The row
-needs 55 deg.
+that the stage sees in the loop. The bias, the dividers and the high-pass in the bench are
+their schematics. Every trim code is run at both divider settings. The row needs 55 deg.
 
 Phase margin in degrees at each corner:
 

@@ -192,10 +192,6 @@ class Mos:
         a, b = self.strips[index]
         return (a + b) / 2
 
-    def gate_x(self, index):
-        a, b = self.gates[index]
-        return (a + b) / 2
-
     @property
     def even(self):
         return list(range(0, len(self.strips), 2))
@@ -204,11 +200,10 @@ class Mos:
     def odd(self):
         return list(range(1, len(self.strips), 2))
 
-    def gate_bar(self, side="top", fingers=None, tie=(), others=()):
+    def gate_bar(self, side="top", tie=(), others=()):
         """Poly bar over the gate ends of this device (and of `others`) with contacts and a
         Metal1 bar; returns the Metal1 box. Strips in `tie` are run into the bar (dummies)."""
-        fingers = range(len(self.gates)) if fingers is None else fingers
-        gates = [self.gates[i] for i in fingers] + [g for other in others for g in other.gates]
+        gates = self.gates + [gate for other in others for gate in other.gates]
         gx0 = min(g[0] for g in gates)
         gx1 = max(g[1] for g in gates)
         if gx1 - gx0 < 0.3:
@@ -229,7 +224,7 @@ class Mos:
             d.box("Metal1", self.strips[i][0], edge, self.strips[i][1], edge + sign * 0.3)
         return d.box("Metal1", mx0, edge + sign * 0.2, mx1, edge + sign * 0.48)
 
-    def strap(self, strips, y0, y1, layer_extend=(0.0, 0.0)):
+    def strap(self, strips, y0, y1):
         """Metal2 strap across the device at y0..y1 (relative to the active bottom), with Via1
         on the chosen strips. Returns the strap box."""
         d = self.drawing
@@ -243,7 +238,7 @@ class Mos:
             for row in range(rows):
                 vy = (a + b) / 2 + (row - (rows - 1) / 2) * 0.41
                 d.box("Via1", cx - 0.095, vy - 0.095, cx + 0.095, vy + 0.095)
-        return d.box("Metal2", min(xs) - 0.15 - layer_extend[0], a, max(xs) + 0.15 + layer_extend[1], b)
+        return d.box("Metal2", min(xs) - 0.15, a, max(xs) + 0.15, b)
 
     def to_rail(self, strips, rail_y):
         """Runs strips straight to a Metal1 rail edge below or above the device."""
@@ -682,7 +677,7 @@ def draw_decoder(d, kit, dev, taps, switch_bars, yd):
 
 def draw_caps(d, kit, dev, taps, y_string, out_x, bottom_x, vss_x):
     """The tap dividers in a row under the string, and xc_ground0/1 under them. Returns the
-    right end of the layout."""
+    y of the OUT and bottom buses, the floor of the cell and its right end."""
     y_mim = y_string - 27.0
     y_out_bus = y_mim + 1.0
     y_bottom_bus = y_mim + 2.5
@@ -696,7 +691,7 @@ def draw_caps(d, kit, dev, taps, y_string, out_x, bottom_x, vss_x):
         mim = place_cap(d, kit, device, x, y_mim)
         top_net, bottom_net = device["nets"]
         centre = (mim[0] + mim[2]) / 2
-        # top plate out to a TopVia1 landing over the cap, then Metal4 to its tap
+        # top plate out past the cap's upper edge to a TopVia1 landing, then Metal4 to its tap
         k = tap_of[name]
         landing_y = mim[3] + 1.6
         line_y = y_string - 5.0 + 0.6 * (k // 4)
