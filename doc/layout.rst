@@ -121,6 +121,23 @@ The worst case at every corner is code 1 with DIVSEL 1: 66.2 deg at typ, 65.0 at
 slow_cold and 65.7 at fast. The crossover lies between 109 MHz (slow_cold, code 15, DIVSEL 0)
 and 365 MHz (fast, code 0, DIVSEL 1).
 
+Loop with the extracted stage
+-----------------------------
+
+``signoff/himsa.toml`` gives ``gain_stage`` its layout, so every himsa bench simulates the
+extracted stage. We ran only the loop bench, at typ and without mismatch samples
+(``signoff sim signoff/himsa.toml loop --corner typ --samples 0``):
+
+==================  ===============================
+figure              typ, worst of the three sensors
+==================  ===============================
+excess_gain         5.74
+spurious_gain       0.52
+pushing_ppm_per_v   853
+==================  ===============================
+
+The loop's zero of phase sits at 44.707, 44.722 and 44.745 MHz for 631, 721 and 919 plates.
+
 Not run
 -------
 
