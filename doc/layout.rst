@@ -55,8 +55,8 @@ rounded to it. The largest change is 2 nm, under 0.1 % of a segment.
 Verification
 ------------
 
-The figures come from ``signoff run signoff/gain_stage.toml -j 2`` on the commit that added
-this note, which gave SIGNOFF PASS in 234 s of wall time.
+The figures come from ``signoff run signoff/gain_stage.toml -j 2`` on the layout and bench as
+they stand in this note, which gave SIGNOFF PASS in 223 s of wall time.
 
 =========================  ==================================================
 check                      result
