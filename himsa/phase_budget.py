@@ -179,8 +179,6 @@ def budget_deck(header, netlist, chosen, sensors=SENSORS, scan=SCAN):
     """ngspice deck that writes, per variant, op_<tag>.txt, <tag>_v.txt and <tag>_i.txt."""
     subckts = read_subckts(Path(netlist).read_text(), (ROOT / "cells/himsa.spice").read_text())
     references = {(name, s): reference_vector(subckts, name, s) for name in BIAS_NODES for s in sensors}
-    for name in BIAS_NODES:
-        resolve(subckts, BIAS_NODES[name])
 
     lines = [f"Phase budget of the loop opened at IN1, {len(chosen)} variants, chosen trim"]
     lines += include_lines(header, netlist)
@@ -339,6 +337,11 @@ def read_variant(folder, tag, sensors=SENSORS):
         transfers = {name: node[output] / node[source] for name, output, source in BLOCKS}
         records[sensor] = Record(frequency, gain, node["ret"] / node["fwd"], transfers)
     return records
+
+
+def transfers(folder, tag, sensor, frequencies):
+    """Each block's complex transfer, the loop gain and the voltage loop of one run at the given frequencies."""
+    return read_variant(folder, tag)[sensor].at(frequencies)
 
 
 def loop_slope(record, f0):
