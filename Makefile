@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: run check test signoff pending tables trim plots clean
+.PHONY: run check test signoff pending tables trim plots budget clean
 
 # Whole loop at typical on 721 plates: frequency, amplitude, power and a start-up plot
 run:
@@ -28,6 +28,17 @@ tables:
 trim:
 	signoff sim signoff/himsa.toml trim --corner typ
 	cp build/signoff/himsa.sim.trim/spec/trim/typ/trim_settings.spice bench/trim_settings.spice
+
+# Phase budget and flicker estimate at every corner into doc/phase_budget.rst
+BUDGET_CORNERS := typ slow slow_cold fast
+budget:
+	mkdir -p build/budget
+	git describe --always --dirty > build/budget/source.txt
+	@for corner in $(BUDGET_CORNERS); do \
+		signoff sim signoff/himsa.toml budget --corner $$corner || exit 1; \
+		cp build/signoff/himsa.sim.budget/spec/budget/$$corner/command.log build/budget/$$corner.log || exit 1; \
+	done
+	$(PYTHON) -m himsa.budget_doc build/budget doc/phase_budget.rst
 
 clean:
 	rm -rf build

@@ -1,0 +1,177 @@
+"""Writes doc/phase_budget.rst from the budget bench's logs of make budget."""
+import re
+import sys
+from pathlib import Path
+
+from himsa.phase_budget import BIAS_NODES, BUDGET_TERMS, NOISE_SENSOR, SENSORS
+
+CORNERS = ["typ", "slow", "slow_cold", "fast"]
+COMMAND = "signoff sim signoff/himsa.toml budget --corner CORNER"
+TERM_NAMES = {"divider": "divider", "stage1": "stage 1", "highpass": "high-pass", "stage2": "stage 2",
+              "drive": "drive", "loading": "loading"}
+NODE_NAMES = {"pb": "PB", "nb": "NB", "vcm": "VCM", "tail1": "tail 1", "load1": "load 1",
+              "tail2": "tail 2", "load2": "load 2"}
+
+
+class DocError(Exception):
+    pass
+
+
+def read_figures(path):
+    """'name = number' lines of one corner's log, and the bench's wall time in seconds."""
+    path = Path(path)
+    if not path.is_file():
+        raise DocError(f"{path}: missing")
+    figures = {}
+    seconds = "not recorded"
+    for line in path.read_text(errors="replace").splitlines():
+        wall = re.match(r"^budget: (\d+) s wall$", line.strip())
+        if wall:
+            seconds = wall[1]
+        match = re.match(r"^([a-z][a-z0-9_]*) = (\S+)$", line.strip())
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise DocError(f"{path}: not a number: {line.strip()!r}") from None
+    if "zero_mhz_721" not in figures or "flicker_hz_total" not in figures:
+        raise DocError(f"{path}: not a complete budget run")
+    return figures, seconds
+
+
+def number(value, digits=3):
+    if value == 0:
+        return "0"
+    if abs(value) >= 10 ** digits or abs(value) < 1e-3:
+        return f"{value:.{digits - 1}e}"
+    return f"{value:.{digits}g}"
+
+
+def table(title, header, rows, widths=None):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1"]
+    if widths:
+        lines.append(f"   :widths: {' '.join(str(w) for w in widths)}")
+    lines.append("")
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def zero_table(runs):
+    header = ["corner", "plates", "zero (MHz)", "excess gain", "slope (deg per 100 ppm)",
+              "0 to 70 C (ppm)", "1.08 to 1.32 V (ppm)", "repeat (ppm)"]
+    rows = []
+    for corner, figures in runs.items():
+        for s in SENSORS:
+            rows.append([corner, s, f"{figures[f'zero_mhz_{s}']:.4f}", number(figures[f"excess_gain_{s}"]),
+                         number(100 * figures[f"slope_deg_per_ppm_{s}"]), number(figures[f"drift_ppm_{s}"]),
+                         number(figures[f"supply_ppm_{s}"]), number(figures[f"repeat_ppm_{s}"])])
+    return table("Loop-phase zero and its moves", header, rows)
+
+
+def bias_table(runs):
+    header = ["corner", "plates"] + [NODE_NAMES[n] for n in BIAS_NODES]
+    rows = [[corner, s] + [number(figures[f"sens_ppm_per_pct_{n}_{s}"]) for n in BIAS_NODES]
+            for corner, figures in runs.items() for s in SENSORS]
+    return table("Shift of the zero in ppm for 1% of each node's reference current drawn to VSS", header, rows)
+
+
+def block_tables(corner, figures):
+    header = ["term"] + [f"{s} gain" for s in SENSORS] + [f"{s} phase (deg)" for s in SENSORS]
+    rows = [[TERM_NAMES[t]] + [number(figures[f"gain_{t}_{s}"]) for s in SENSORS]
+            + [number(figures[f"phase_deg_{t}_{s}"]) for s in SENSORS] for t in BUDGET_TERMS]
+    lines = table(f"Block transfers at the zero, {corner}", header, rows)
+
+    s = NOISE_SENSOR
+    header = ["term", "0 to 70 C", "1.08 to 1.32 V"] + [f"1% {NODE_NAMES[n]}" for n in BIAS_NODES]
+    rows = []
+    for t in BUDGET_TERMS:
+        rows.append([TERM_NAMES[t], number(figures[f"drift_deg_{t}_{s}"]), number(figures[f"supply_deg_{t}_{s}"])]
+                    + [number(figures[f"sens_deg_per_pct_{n}_{t}_{s}"]) for n in BIAS_NODES])
+    rows.append(["zero, from the phases (ppm)", number(figures[f"drift_ppm_linear_{s}"]),
+                 number(figures[f"supply_ppm_linear_{s}"])]
+                + [number(figures[f"sens_ppm_per_pct_{n}_linear_{s}"]) for n in BIAS_NODES])
+    rows.append(["zero, found (ppm)", number(figures[f"drift_ppm_{s}"]), number(figures[f"supply_ppm_{s}"])]
+                + [number(figures[f"sens_ppm_per_pct_{n}_{s}"]) for n in BIAS_NODES])
+    lines += table(f"Phase moves at the nominal zero in degrees, {corner}, {s} plates", header, rows)
+    return lines
+
+
+def flicker_table(runs):
+    header = ["corner"] + [NODE_NAMES[n] for n in BIAS_NODES] + ["power sum", "correlated"]
+    rows = [[corner] + [number(figures[f"flicker_hz_{n}"]) for n in BIAS_NODES]
+            + [number(figures["flicker_hz_power_sum"]), number(figures["flicker_hz_total"])]
+            for corner, figures in runs.items()]
+    return table(f"Flicker-FM floor of the Allan deviation in Hz, {NOISE_SENSOR} plates (estimate)", header, rows)
+
+
+def noise_table(runs):
+    header = ["corner"] + [f"{NODE_NAMES[n]} (uV, ppm/mV)" for n in BIAS_NODES]
+    rows = [[corner] + [f"{number(figures[f'noise_uv_1hz_{n}'])}, {number(figures[f'sens_ppm_per_mv_{n}_{NOISE_SENSOR}'])}"
+                        for n in BIAS_NODES] for corner, figures in runs.items()]
+    return table("Node noise at 1 Hz per root hertz, and the zero's sensitivity to the node", header, rows)
+
+
+def check_table(runs, seconds):
+    header = ["corner", "wall time (s)", "4kTR of 10 kohm", "4kTR of an rppd"] + \
+        [f"NB chain, {s}" for s in SENSORS]
+    rows = [[corner, seconds[corner], f"{figures['noise_check_ratio']:.4f}",
+             f"{figures['noise_check_rppd_ratio']:.4f}"] + [f"{figures[f'chain_ratio_nb_{s}']:.4f}" for s in SENSORS]
+            for corner, figures in runs.items()]
+    return table("Checks of each run", header, rows)
+
+
+def document(runs, seconds, source):
+    lines = [f".. Generated by make budget, which runs {COMMAND} for {', '.join(runs)}; do not edit.", "",
+             "Phase budget", "============", ""]
+    lines += [
+        f"Each corner is one run of ``{COMMAND}`` on the schematic netlists at commit {source}.",
+        "The loop is opened at IN1 with every block's real load and the chosen trim, and each",
+        "block's transfer is read from node voltages of the voltage-injection run at the falling",
+        "zero of loop phase near fp found by double injection. Loading is the ratio of the",
+        "double-injection loop gain to the product of the block transfers, so the six phases of a",
+        "sensor add up to zero. It belongs to the divider output driving the stage-1 input.",
+        "",
+        "Moves are the phase changes of each term at the nominal zero frequency. Their sum over",
+        "the loop-phase slope predicts the zero's shift, which is given beside the shift found.",
+        "A bias step draws 1% of the node's reference current (its diode or its resistor to VSS)",
+        "from the node to VSS, so it raises the current of the PMOS mirrors and lowers that of",
+        "the NB mirrors. Every figure here is small-signal, and the running loop clips.",
+        "",
+    ]
+    lines += zero_table(runs) + bias_table(runs)
+    for corner, figures in runs.items():
+        lines += block_tables(corner, figures)
+    lines += [
+        "Flicker",
+        "-------",
+        "",
+        "Each node's flicker coefficient (``f S_v`` at 1 Hz and 10 Hz, the larger) times the square of",
+        "the zero's sensitivity to that node gives ``h_-1`` and the floor ``f0 sqrt(2 ln2 h_-1)``. The power",
+        "sum over the seven nodes counts NB twice, because its noise reaches the stages through the",
+        "tail and load nodes. The correlated figure is .noise at one node that sums the leaf nodes",
+        "(all but NB) weighted by their sensitivities, which keeps the correlation.",
+        "",
+    ]
+    lines += flicker_table(runs) + noise_table(runs) + check_table(runs, seconds)
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: python3 -m himsa.budget_doc RUN_FOLDER OUTPUT")
+    folder, output = Path(sys.argv[1]), Path(sys.argv[2])
+    try:
+        logs = {corner: read_figures(folder / f"{corner}.log") for corner in CORNERS}
+    except DocError as error:
+        sys.exit(f"budget_doc: {error}")
+    runs = {corner: figures for corner, (figures, _) in logs.items()}
+    seconds = {corner: wall for corner, (_, wall) in logs.items()}
+    source_path = folder / "source.txt"
+    source = source_path.read_text().strip() if source_path.is_file() else "not recorded"
+    output.write_text(document(runs, seconds, source))
+
+
+if __name__ == "__main__":
+    main()
