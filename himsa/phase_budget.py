@@ -170,18 +170,35 @@ def variants():
 
 # DECKS
 
-def include_lines(header, netlist):
-    return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "cells/himsa.spice"}"'] + \
-        [f'.include "{ROOT / name}"' for name in INCLUDES]
+def include_lines(header, netlist, nodeset=None):
+    lines = [f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "cells/himsa.spice"}"']
+    lines += [f'.include "{ROOT / name}"' for name in INCLUDES]
+    if nodeset:
+        lines.append(f'.include "{nodeset}"')
+    return lines
 
 
-def budget_deck(header, netlist, chosen, sensors=SENSORS, scan=SCAN):
+def operating_deck(header, netlist):
+    """The three open loops' operating point, from which every later deck takes its nodesets."""
+    lines = ["Operating point of the three open loops, chosen trim"] + include_lines(header, netlist)
+    return "\n".join(lines + ["", ".control", "op", "print all > operating.txt", ".endc", ".end"]) + "\n"
+
+
+def nodeset_text(operating):
+    """.nodeset of every node voltage in a printed operating point; device-internal nodes are left out."""
+    nodes = {name: value for name, value in operating.items() if "#" not in name and "(" not in name}
+    if not nodes:
+        raise BudgetError("the operating point holds no node voltages")
+    return "".join(f".nodeset v({name})={value:.10g}\n" for name, value in sorted(nodes.items()))
+
+
+def budget_deck(header, netlist, chosen, sensors=SENSORS, scan=SCAN, nodeset=None):
     """ngspice deck that writes, per variant, op_<tag>.txt, <tag>_v.txt and <tag>_i.txt."""
     subckts = read_subckts(Path(netlist).read_text(), (ROOT / "cells/himsa.spice").read_text())
     references = {(name, s): reference_vector(subckts, name, s) for name in BIAS_NODES for s in sensors}
 
     lines = [f"Phase budget of the loop opened at IN1, {len(chosen)} variants, chosen trim"]
-    lines += include_lines(header, netlist)
+    lines += include_lines(header, netlist, nodeset)
     lines.append("")
     lines.append("* BIAS STEPS")
     for s in sensors:
@@ -231,14 +248,14 @@ def budget_deck(header, netlist, chosen, sensors=SENSORS, scan=SCAN):
     return "\n".join(lines + [""] + control) + "\n"
 
 
-def noise_deck(header, netlist, weights, levels, sensor=NOISE_SENSOR, scan=NOISE_SCAN):
+def noise_deck(header, netlist, weights, levels, sensor=NOISE_SENSOR, scan=NOISE_SCAN, nodeset=None):
     """.noise at every bias node of one sensor's loop and at their sum weighted by the zero's sensitivity.
 
     weights are ppm per mV of each node in LEAF_NODES, levels the nodes' nominal voltages. The
     sum node reads 1 V for 1 ppm of frequency, so that its noise keeps the nodes' correlation.
     """
     lines = [f"Bias-node noise with flicker, {sensor} plates, chosen trim"]
-    lines += include_lines(header, netlist)
+    lines += include_lines(header, netlist, nodeset)
     lines += ["", "* KLU breaks .noise", ".options sparse", ""]
     terms = " + ".join(f"({weights[node] * 1e3:.8g})*(v({bias_node(node, sensor)}) - ({levels[node]:.10g}))"
                        for node in LEAF_NODES)
@@ -270,7 +287,8 @@ def run_deck(text, folder, name):
                               stderr=subprocess.STDOUT, timeout=RUN_LIMIT_S)
     text = log.read_text(errors="replace")
     if done.returncode != 0 or re.search(
-            r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|warning from checkvalid", text):
+            r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|warning from checkvalid"
+            r"|transient op started", text):
         raise BudgetError(f"{name}: ngspice failed, see {log}")
     return folder
 
@@ -546,13 +564,21 @@ def flicker_figures(folder, budget, temperature_c, sensor=NOISE_SENSOR):
 
 def simulate(header, netlist, folder, temperature_c):
     """Both budget decks side by side, then the noise deck, which needs the sensitivities."""
-    decks = [(f"budget_{k}", budget_deck(header, netlist, chosen)) for k, chosen in enumerate(variants())]
+    # Every op after an alter starts from scratch, and at slow_cold one fell back to a transient
+    # op. Nodesets from one nominal op let each converge directly.
+    folder = Path(folder)
+    run_deck(operating_deck(header, netlist), folder, "operating")
+    nodeset = folder / "nodeset.spice"
+    nodeset.write_text(nodeset_text(read_printed(folder / "operating.txt")))
+
+    decks = [(f"budget_{k}", budget_deck(header, netlist, chosen, nodeset=nodeset))
+             for k, chosen in enumerate(variants())]
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for run in [pool.submit(run_deck, text, folder, name) for name, text in decks]:
             run.result()
     budget = budget_figures(folder)
     weights = {node: budget.sensitivity[(node, NOISE_SENSOR)] for node in LEAF_NODES}
-    run_deck(noise_deck(header, netlist, weights, budget.levels[NOISE_SENSOR]), folder, "noise")
+    run_deck(noise_deck(header, netlist, weights, budget.levels[NOISE_SENSOR], nodeset=nodeset), folder, "noise")
     return budget.lines + flicker_figures(folder, budget, temperature_c)
 
 
