@@ -371,7 +371,7 @@ def loop_slope(record, f0):
 
 @dataclass
 class Point:
-    """The loop at its phase zero near fp: frequency, excess gain, slope and every block's transfer."""
+    """The loop at one frequency: loop-gain magnitude, phase slope and every block's transfer."""
     frequency: float
     excess: float
     slope: float
