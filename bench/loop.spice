@@ -22,6 +22,14 @@ while k < 3
   alter @vsup919[dc] = vset
   op
   print i(vsup631) i(vsup721) i(vsup919) > loop_op_{$tag}.txt
+  if k = 0
+    let sns_dc_631 = v(sns_631)
+    let sns_dc_721 = v(sns_721)
+    let sns_dc_919 = v(sns_919)
+    echo "sns_dc_v_631 = $&sns_dc_631"
+    echo "sns_dc_v_721 = $&sns_dc_721"
+    echo "sns_dc_v_919 = $&sns_dc_919"
+  end
 
   alter @vinj631[acmag] = 1
   alter @vinj721[acmag] = 1

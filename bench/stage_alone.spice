@@ -2,13 +2,16 @@ Phase margin of the drawn gain stage alone in its own loop, every trim code and 
 .include cells/bias.spice
 .include cells/divider.spice
 .include cells/highpass.spice
+.include cells/drive.spice
+.include cells/level.spice
+.include cells/buffer.spice
 .include bench/sensor_models.spice
 .include bench/fixtures.spice
 
 * The extracted stage is opened at FB/INN. It sees the source impedance of stage 1 (the
-* divider on a 721-plate sensor, DRV held at VSS as in stage_pm) and the heavier of the two
-* loads in the loop, which is the high-pass into a second stage's input. The second stage
-* closes its own loop and drives a divider and sensor as stage 2 does.
+* divider on a 721-plate sensor, as in stage_pm) and the load of stage 1 in the loop, the
+* high-pass into a second stage's input. The second stage closes its own loop and carries what
+* stage 2 carries: the drive into a sensor, the amplitude detector and the buffer.
 
 * SUPPLY AND STATIC PINS
 Vsup vsrc 0 dc {vdd}
@@ -26,7 +29,7 @@ Rd ds d 1k
 Xbias vdd 0 pb nb vcm bias
 
 * SOURCE
-Xsource_divider source_sns 0 inp vcm d 0 divider
+Xsource_divider source_sns inp vcm d 0 divider
 Xsource_fixture source_sns source_top sensor_fixture
 Xsource_sensor source_top sensor_721
 
@@ -38,7 +41,11 @@ Iinj 0 fb dc 0 ac 0
 * LOAD
 Xhighpass out in2 vcm 0 highpass
 Xnext in2 inn2 out2 inn2 t0 t1 t2 t3 pb nb vdd 0 gain_stage
-Xload_divider load_sns out2 load_in vcm d 0 divider
+Xload_drive out2 load_sns ctrl pb vcm vdd 0 drive
+Xload_level out2 ctrl pb nb vdd 0 level
+Xload_buffer out2 load_out pb nb vdd 0 buffer
+Cload_out load_out 0 2p
+Xload_divider load_sns load_in vcm d 0 divider
 Xload_fixture load_sns load_top sensor_fixture
 Xload_sensor load_top sensor_721
 

@@ -8,7 +8,7 @@ Phase margin of each gain stage in its own loop, every code and divider setting
 * stage 1 the source impedance that the loop gives it, returned to VCM of a bias of its own.
 .subckt stage_source IN1 DIVSEL VDD VSS
 Xsource_bias VDD VSS source_pb source_nb VCM bias
-Xsource_divider source_sns VSS IN1 VCM DIVSEL VSS divider
+Xsource_divider source_sns IN1 VCM DIVSEL VSS divider
 Xsource_fixture source_sns source_top sensor_fixture
 Xsource_sensor source_top sensor_721
 .ends stage_source

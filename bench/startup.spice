@@ -13,10 +13,11 @@ Xsensor top sensor_721
 Xdut vdd_chip 0 sns out t0 t1 t2 t3 ds himsa
 Cload out 0 2p
 
-* No .ic and no uic: the unpowered state is the start. 150 steps a period of 44.7 MHz.
+* No .ic and no uic: the unpowered state is the start. 150 steps a period of 44.7 MHz, a fixed
+* step that the frequency measurement corrects for.
 .save v(out) v(sns) v(vdd_chip) i(vsense)
 .control
-tran 149p 30u 0 149p
+tran 149p 10u 0 149p
 wrdata startup.txt v(out) v(sns) v(vdd_chip) i(vsense)
 .endc
 .end

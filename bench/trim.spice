@@ -56,6 +56,7 @@ while divsel < 2
     wrdata trim_series_{$tag}_i.txt v(fwd_631) v(ret_631) i(vinj631) v(fwd_721) v(ret_721) i(vinj721) v(fwd_919) v(ret_919) i(vinj919)
     ac lin 401 44.2meg 45.2meg
     wrdata trim_fine_{$tag}_i.txt v(fwd_631) v(ret_631) i(vinj631) v(fwd_721) v(ret_721) i(vinj721) v(fwd_919) v(ret_919) i(vinj919)
+    destroy all
     let code = code + 1
   end
   let divsel = divsel + 1

@@ -1,10 +1,10 @@
 .subckt level IN CTRL PB NB VDD VSS
 
 * DETECTOR
-* xm_detect copies xm_reference at rest. Its gate carries most of OUT2 through 150 fF against
+* xm_detect copies xm_reference at rest. Its gate carries most of OUT2 through 294 fF against
 * its own and the bias resistor's capacitance, and the signal lifts its mean current, which weak
 * inversion makes a steep function of the amplitude.
-xc_couple gate IN cap_cmim w=10e-6 l=10e-6
+xc_couple gate IN cap_cmim w=14e-6 l=14e-6
 xr_gate gate reference VSS rhigh w=0.5e-6 l=93e-6
 * 0.5 uA from PB
 xm_feed reference PB VDD VDD sg13_lv_pmos w=0.2u l=0.5u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u

@@ -206,3 +206,77 @@ specification and the revised plan worked cases through it with a numeric model 
      - The datasheet states a counting window of 40 to 46 MHz. A dead sensor (C0 present) must
        still give no output.
      - ``dead_sensor``. An open-SNS case is not built yet.
+
+Review of the amplitude-regulated loop
+--------------------------------------
+
+The loop was changed to keep both stages out of clipping: a transconductance drive with current
+steering in place of R_DRV and C_S, an amplitude loop (``level``), a 73.5 fF divider, a 30 MHz
+high-pass and a 150 MHz low-pass at the drive's input. A reviewer with only the specification and
+the revised plan worked cases through it with small numeric models and one idealised ngspice
+deck (no project cells).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The amplitude loop's margin from the plan's own figures (envelope rate 3e5 /s, detector
+       at x = 3.5, 150 kohm and 2 pF, 25 ns) is about 38 deg at a 565 kHz crossover, so an
+       envelope model overshoots 17 to 27% at start-up and 40 to 48% after a 5% step of the
+       sink. The plan had no bench for the loop's stability.
+     - serious
+     - The start-up bench prints the envelope's overshoot and its settling time at every
+       corner and sensor, and the settling time is an own row (``amplitude_settle``, 10 us).
+       The detector is not degenerated yet.
+     - ``startup.settle_us`` and ``startup.overshoot_pct`` at every corner.
+   * - 24
+     - OUT2 regulated at 0.54 Vpp around VCM = VDD/3 leaves a trough of 0.09 V at 1.08 V, and
+       the weak-inversion detector raises the setpoint with temperature, so stage 2 clips at
+       the slow corner and brings back the error that the change removed.
+     - serious
+     - The detector's coupling was raised from 150 to 294 fF, which lowers the setpoint. A
+       setpoint that tracks the supply is not built.
+     - ``zero_offset`` and ``output_swing`` at slow and slow_cold.
+   * - 25
+     - SNS has no defined DC: 0.97 Mohm against about 10 uS of output conductance. With an
+       assumed A_VT of 4 mV um, 1 sigma of mismatch is about 1.9 uA, which moves SNS by 0.17 V,
+       takes the on-side steering device out of saturation or the mirror into triode, and at
+       3 sigma drops the excess gain from 5.5 to 1.7.
+     - serious
+     - Open. A slow DC servo on SNS is the fix; it is not built. The loop bench prints the SNS
+       DC of every sensor, and the mismatch row runs ten samples.
+     - ``excess_gain_mismatch`` (10 samples at typ) and ``loop.sns_dc_v_*``.
+   * - 26
+     - STEER is only 0.19 V above VSS, so the share steered to SNS is 0.92 at CTRL = 0 and a
+       drop of STEER with temperature (a diode voltage, -1.5 to -2 mV/K) costs up to 17% of the
+       start-up gain at the fast, hot, low-supply crossing.
+     - serious at the crossing
+     - Open; the crossing runs are not done yet.
+     - ``excess_gain`` at every corner; the crossing runs.
+   * - 27
+     - The AC zero is taken in the start-up state, while the circuit runs at a share of 0.1 to
+       0.2, and the mirror's pole follows its current, so the running zero can lie 150 to 250
+       ppm from the AC zero.
+     - minor
+     - The start-up bench holds the transient against the AC zero of the same sensor and corner
+       (own row ``zero_offset``, 300 ppm).
+     - ``startup.zero_offset_ppm`` at every corner and sensor.
+   * - 28
+     - With SNS open (only the pin), the gain at the zero near 8 to 10 MHz rises from 0.44 to 5.5
+       to 7.5, so an open sensor oscillates there at full amplitude.
+     - minor
+     - The counter must reject frequencies outside 40 to 46 MHz; the datasheet states it.
+     - The open-SNS case of the dead-sensor bench.
+   * - 29
+     - The gain at other zeros of loop phase is 0.081 of the excess gain, so 0.5 allows an excess
+       of 6.17 against the 5.5 target, a window of about one code step.
+     - minor
+     - The trim choice takes the least code that reaches the target with the other-zero gain
+       within its limit.
+     - ``trim`` sweep; ``spurious_gain_typ`` and ``spurious_gain``.

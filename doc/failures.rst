@@ -91,3 +91,50 @@ The loop-phase zero moves 2.9 to 4.2 ppm/C over 0 to 70 C (worst at fast). The s
 sits on the side of the tank curve, where the loop phase turns slowly with frequency, so every
 degree of drift in the stages and the RC lead moves the zero about three times further than at
 the tank centre. Not mended yet (review case 14).
+
+Frequency set by overload recovery
+----------------------------------
+
+Both Miller stages of the first cut clipped on every cycle, so the running loop sat about 1310
+ppm below its own small-signal zero of loop phase (typ, 721 plates), and the tempco, pushing and
+excess-gain rows described a circuit that never ran. Every limiter that leaves the stages in
+their linear range needs a node that swings E times its own linear range, and the stages allow
+about 0.25 V, so a diode clamp or a pair limiter cannot take an excess gain of 5. The loop now
+limits by an amplitude loop (block ``level``) that turns down the drive's gain, and the stages
+stay linear: OUT2 settles at about 0.54 Vpp and OUT1 at 0.11 Vpp.
+
+Amplitude control through an attenuator
+---------------------------------------
+
+A MOS shunt attenuator between the stages was sized first. Its source must sit at an AC ground
+at VCM, and the VCM bypass (5.4 pF, 650 ohm at fp) and the high-pass return (354 ohm) are far
+from it, so the attenuator turned 25 to 50 deg as it closed. A series coupling capacitor that
+would let the shunt return to VSS turned 8 deg over the range unless it was 100 pF. Dropped.
+
+Drive phase moving with its current
+-----------------------------------
+
+The first drive regulated the tail current of its pair. The tail node's pole (about 45 fF against
+twice the pair's gm) fell from about 4 GHz to 600 MHz as the current fell, and the AC zero moved
+by about 200 ppm between the start-up state and the regulated one. The pair now runs at a fixed
+48 uA and CTRL steers a share of each half to SNS or to VSS. Scratch AC runs with CTRL forced
+(typ, code 12) moved the zero by 91 ppm between 0 and 0.30 V of CTRL, most of it from the SNS DC
+following the mirror.
+
+Ringing of the amplitude loop
+-----------------------------
+
+The first amplitude loops were integrating (a sink against the detected current on a hold
+capacitor with a series resistor). With the envelope of the tank as a second integrator they rang
+with a 3 to 6 us period, and MOS capacitors to VDD coupled the supply ramp onto CTRL and held the
+loop off for 6 us. The loop is now proportional (150 kohm and 2 pF, a 0.3 us pole, and a 25 ns
+ripple filter) and the envelope settles within 2% about 3 us after the oscillation reaches full
+amplitude (12 us scratch runs at 60 steps a period, typ, 721 plates).
+
+Gain below the band with a current drive
+----------------------------------------
+
+Without R_DRV and C_S the sensor is driven by a current, so below the band it is C0 alone and its
+voltage rises as 1/f. With the 14.5 MHz high-pass the gain at the zero of loop phase near 8 MHz
+was 0.12 of the excess gain. The high-pass corner moved to 30 MHz and a 150 MHz low-pass at the
+drive's input takes back its extra lead; the ratio fell to 0.081 (typ, 721 plates, code 10).

@@ -197,6 +197,30 @@ def time_to_fraction(centres, amplitudes, final, fraction=0.9):
     return centres[last] + share * (centres[last + 1] - centres[last])
 
 
+def settle_time(centres, amplitudes, final, tolerance=0.02):
+    """Time after which the envelope stays within tolerance of final."""
+    if final <= 0:
+        raise MeasureError("no final amplitude")
+    outside = np.nonzero(np.abs(amplitudes / final - 1) > tolerance)[0]
+    if len(outside) == 0:
+        return centres[0]
+    last = outside[-1]
+    if last == len(amplitudes) - 1:
+        raise MeasureError("envelope ends outside the tolerance")
+    return centres[last + 1]
+
+
+def trapezoid_corrected(frequency, step):
+    """Frequency of a sinusoid whose trapezoidal-rule simulation at a fixed step reads `frequency`.
+
+    The trapezoidal rule turns a phase advance of w h a step into 2 atan(w h / 2), so a
+    simulated oscillator runs low by about (w h)^2 / 12.
+    """
+    if step <= 0 or frequency <= 0 or frequency * step >= 0.5:
+        raise MeasureError("step too long for the frequency")
+    return math.tan(math.pi * frequency * step) / (math.pi * step)
+
+
 def average_power(time, power, start, stop, period):
     """Mean of power over the whole periods from start, up to stop."""
     whole = math.floor((stop - start) / period + 1e-9)

@@ -1,4 +1,8 @@
-"""Start-up bench: one transistor transient a sensor, then t90, swing, frequency and power."""
+"""Start-up bench: one transistor transient a sensor, then t90, swing, frequency and power.
+
+Each sensor also gets an AC run of its own open loop, so that the settled frequency can be held
+against the zero of loop phase that the small-signal benches see.
+"""
 import concurrent.futures
 import os
 import re
@@ -6,18 +10,18 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from himsa import measure, sensor
 
 ROOT = Path(__file__).resolve().parent.parent
-TEMPLATE = ROOT / "bench" / "startup.spice"
-SETTLED_SPAN = 5e-6
+TRANSIENT = ROOT / "bench" / "startup.spice"
+ZERO = ROOT / "bench" / "zero.spice"
+SETTLED_SPAN = 3e-6
+SETTLE_TOLERANCE = 0.02
 RUN_LIMIT_S = 3600
 
 
-def deck_for(plates, header, netlist):
-    lines = TEMPLATE.read_text().split("\n")
+def deck_for(template, plates, header, netlist):
+    lines = template.read_text().split("\n")
     body = []
     for line in lines[1:]:
         include = re.match(r"\.include\s+(\S+)", line)
@@ -31,20 +35,40 @@ def deck_for(plates, header, netlist):
     return "\n".join([title] + body) + "\n"
 
 
-def simulate(plates, header, netlist, folder):
-    run = folder / f"startup_{plates}"
+def transient_step(template=TRANSIENT):
+    match = re.search(r"(?m)^tran\s+(\S+)\s+\S+\s+\S+\s+(\S+)", template.read_text())
+    if not match or match[1] != match[2]:
+        raise measure.MeasureError(f"{template}: no tran line with its step as the largest step")
+    return sensor._number(match[1])
+
+
+def run_deck(template, plates, header, netlist, run):
     run.mkdir(parents=True, exist_ok=True)
-    (run / "deck.spice").write_text(deck_for(plates, header, netlist))
+    (run / "deck.spice").write_text(deck_for(template, plates, header, netlist))
     with open(run / "ngspice.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=run, stdout=log, stderr=subprocess.STDOUT,
                               timeout=RUN_LIMIT_S)
     text = (run / "ngspice.log").read_text(errors="replace")
     if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", text):
         raise measure.MeasureError(f"{plates} plates: ngspice failed, see {run / 'ngspice.log'}")
-    return run / "startup.txt"
 
 
-def figures(plates, record):
+def simulate(plates, header, netlist, folder):
+    transient = folder / f"startup_{plates}"
+    zero = folder / f"zero_{plates}"
+    run_deck(TRANSIENT, plates, header, netlist, transient)
+    run_deck(ZERO, plates, header, netlist, zero)
+    return transient / "startup.txt", zero
+
+
+def loop_zero(folder, plates):
+    frequency, voltage_run = measure.read_complex_probes(folder / "zero_v.txt", 3)
+    _, current_run = measure.read_complex_probes(folder / "zero_i.txt", 3)
+    gain = measure.loop_gain(voltage_run[0], voltage_run[1], current_run[2])
+    return measure.oscillation_zero(frequency, gain, sensor.loaded_resonance(plates))[0]
+
+
+def figures(plates, record, zero, step):
     time, (out, _, supply, current) = measure.read_real_probes(record, 4)
     target = sensor.loaded_resonance(plates)
     period = 1 / target
@@ -52,13 +76,20 @@ def figures(plates, record):
     centres, amplitudes = measure.envelope(time, out, period)
     final = measure.settled_amplitude(centres, amplitudes, SETTLED_SPAN)
     t90 = measure.time_to_fraction(centres, amplitudes, final)
-    frequency = measure.zero_crossing_frequency(time, out, end - SETTLED_SPAN, end)
+    settle = measure.settle_time(centres, amplitudes, final, SETTLE_TOLERANCE)
+    simulated = measure.zero_crossing_frequency(time, out, end - SETTLED_SPAN, end)
+    frequency = measure.trapezoid_corrected(simulated, step)
     power = measure.average_power(time, supply * current, end - SETTLED_SPAN, end, 1 / frequency)
     return [
         f"t90_us = {t90 * 1e6:.4f}",
+        f"settle_us = {settle * 1e6:.4f}",
+        f"overshoot_pct = {(amplitudes.max() / final - 1) * 100:.2f}",
         f"out_vpp = {final:.4f}",
         f"f_error_ppm = {abs(frequency / target - 1) * 1e6:.1f}",
         f"f_mhz_{plates} = {frequency / 1e6:.6f}",
+        f"f_simulated_mhz_{plates} = {simulated / 1e6:.6f}",
+        f"zero_mhz_{plates} = {zero / 1e6:.6f}",
+        f"zero_offset_ppm = {abs(frequency / zero - 1) * 1e6:.1f}",
         f"p_mw = {power * 1e3:.4f}",
     ]
 
@@ -76,11 +107,16 @@ def main():
     if unknown:
         sys.exit(f"startup: no sensor model of {', '.join(unknown)} plates")
     failures = []
+    try:
+        step = transient_step()
+    except measure.MeasureError as error:
+        sys.exit(f"startup: {error}")
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(chosen)) as pool:
         runs = {plates: pool.submit(simulate, plates, header, netlist, folder) for plates in chosen}
         for plates, run in runs.items():
             try:
-                print("\n".join(figures(plates, run.result())))
+                record, zero_folder = run.result()
+                print("\n".join(figures(plates, record, loop_zero(zero_folder, plates), step)))
             except (measure.MeasureError, subprocess.TimeoutExpired) as error:
                 failures.append(f"{plates} plates: {error}")
     if failures:

@@ -224,3 +224,36 @@ def test_negative_phase_margin_reads_negative():
     s = 1j * frequency
     loop = 1e4 / ((1 + s / 1e5) * (1 + s / 1e7) * (1 + s / 3e7))
     assert measure.phase_margin(frequency, loop) < 0
+
+
+# SETTLING AND STEP CORRECTION
+
+def test_settle_time_after_a_ring():
+    centres = np.arange(0, 10, 0.5)
+    amplitudes = np.ones_like(centres)
+    amplitudes[4] = 1.3
+    amplitudes[7] = 0.97
+    assert measure.settle_time(centres, amplitudes, 1.0) == pytest.approx(4.0)
+    assert measure.settle_time(centres, amplitudes, 1.0, tolerance=0.05) == pytest.approx(2.5)
+
+
+def test_settle_time_fails_when_still_moving():
+    centres = np.arange(0, 5, 0.5)
+    amplitudes = np.ones_like(centres)
+    amplitudes[-1] = 1.1
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(centres, amplitudes, 1.0)
+
+
+def test_trapezoid_correction_inverts_the_rule():
+    # a rotation of w h per step becomes 2 atan(w h / 2) under the trapezoidal rule
+    true_frequency = 44.7e6
+    step = 1 / (150 * true_frequency)
+    simulated = 2 * math.atan(math.pi * true_frequency * step) / (2 * math.pi * step)
+    assert simulated / true_frequency - 1 == pytest.approx(-(2 * math.pi / 150) ** 2 / 12, rel=0.01)
+    assert measure.trapezoid_corrected(simulated, step) == pytest.approx(true_frequency, rel=1e-12)
+
+
+def test_trapezoid_correction_refuses_a_step_too_long():
+    with pytest.raises(measure.MeasureError):
+        measure.trapezoid_corrected(44.7e6, 1 / (2 * 44.7e6))
