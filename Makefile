@@ -7,7 +7,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: run check test signoff pending tables trim plots budget clean layout layout-png
 
 # Whole loop at typical on 721 plates: frequency, amplitude, power and a start-up plot
-run:
+run: layout
 	HIMSA_PLATES=721 signoff sim signoff/himsa.toml startup --corner typ
 	$(PYTHON) scripts/plot_startup.py build/signoff/himsa.sim.startup/spec/startup/typ/startup_721/startup.txt doc/startup_721.png
 
@@ -34,18 +34,18 @@ pending:
 tables:
 	$(PYTHON) scripts/gmid_tables.py --out tables
 
-trim:
-	signoff sim signoff/himsa.toml trim --corner typ
-	cp build/signoff/himsa.sim.trim/spec/trim/typ/trim_settings.spice bench/trim_settings.spice
+trim: layout
+	signoff sim signoff/sweeps/himsa_sweeps.toml trim --corner typ
+	cp build/signoff/himsa_sweeps.sim.trim/spec/trim/typ/trim_settings.spice bench/trim_settings.spice
 
 # Phase budget and flicker estimate at every corner into doc/phase_budget.rst
 BUDGET_CORNERS := typ slow slow_cold fast
-budget:
+budget: layout
 	mkdir -p build/budget
 	git describe --always --dirty > build/budget/source.txt
 	@for corner in $(BUDGET_CORNERS); do \
-		signoff sim signoff/himsa.toml budget --corner $$corner || exit 1; \
-		cp build/signoff/himsa.sim.budget/spec/budget/$$corner/command.log build/budget/$$corner.log || exit 1; \
+		signoff sim signoff/sweeps/himsa_sweeps.toml budget --corner $$corner || exit 1; \
+		cp build/signoff/himsa_sweeps.sim.budget/spec/budget/$$corner/command.log build/budget/$$corner.log || exit 1; \
 	done
 	$(PYTHON) -m himsa.budget_doc build/budget doc/phase_budget.rst
 

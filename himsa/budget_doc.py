@@ -6,7 +6,7 @@ from pathlib import Path
 from himsa.phase_budget import BIAS_NODES, BUDGET_TERMS, NOISE_SENSOR, SENSORS
 
 CORNERS = ["typ", "slow", "slow_cold", "fast"]
-COMMAND = "signoff sim signoff/himsa.toml budget --corner CORNER"
+COMMAND = "signoff sim signoff/sweeps/himsa_sweeps.toml budget --corner CORNER"
 TERM_NAMES = {"divider": "divider", "stage1": "stage 1", "highpass": "high-pass", "stage2": "stage 2",
               "drive": "drive", "loading": "loading"}
 NODE_NAMES = {"pb": "PB", "nb": "NB", "vcm": "VCM", "tail1": "tail 1", "load1": "load 1",
