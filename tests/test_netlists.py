@@ -36,7 +36,7 @@ def test_top_level_is_the_core_with_its_points_joined():
 
 def test_core_opens_each_point_between_its_blocks():
     _, core = subckt("cells/himsa.spice", "himsa_core")
-    assert core["xdivider"][2] == "RET" and core["xstage1"][0] == "FWD"
+    assert core["xdivider"][1] == "RET" and core["xstage1"][0] == "FWD"
     assert core["xstage1"][1:4:2] == ["INN1", "FB1"]
     assert core["xstage2"][1:4:2] == ["INN2", "FB2"]
 
