@@ -8,39 +8,50 @@ Colpitts loop on IHP SG13G2 sg13_lv devices, for a supply of 1.08 to 1.32 V and 
 ```
  44 V -- R_B --+
                |
- sensor (BVD) -+-- C_B --+-- SNS (pin, 0.5 pF) <--- C_S --- R_DRV ------------------------------+
-                         |                                                                       |
-                         divider: C_D1 (+ C_D1X by DIVSEL), C_D2, R_IN to VCM                    |
-                         |                                                                       |
-                        IN1 --> gain stage 1 --> OUT1 --> high-pass --> IN2 --> gain stage 2 --> OUT2 --> buffer --> OUT (2 pF)
+ sensor (BVD) -+-- C_B --+-- SNS (pin, 0.5 pF) <---------- drive (steered pair) <---------------+-- CTRL <-- level <--+
+                         |                                                                     |                      |
+                         divider: C_D1 (+ C_D1X by DIVSEL), C_D2, R_IN to VCM                  |                      |
+                         |                                                                     |                      |
+                        IN1 --> gain stage 1 --> OUT1 --> high-pass --> IN2 --> gain stage 2 --> OUT2 ----------------+--> buffer --> OUT (2 pF)
                                 TRIM[3:0]                                       TRIM[3:0]
 
  bias: beta multiplier with start-up --> PB, NB, VCM to every block
 ```
 
-The sensor hangs between SNS and ground. Stage 2 drives it through R_DRV and C_S, so the sensor
-and the drive form the selective part of the loop. Both stages limit by clipping. The designed
-lead of the loop sits in C_S, after the last clipping stage, because a lead ahead of a clipping
-stage is lost in steady state (see `doc/failures.rst`).
+The sensor hangs between SNS and ground. The drive is a transconductance pair that feeds a
+current into SNS, so the sensor keeps its own Q and nothing resistive or capacitive of the drive
+loads it. Both gain stages stay in their linear range. The amplitude loop (`level`) detects OUT2
+and steers part of the drive's current away from SNS until the loop gain is one, so the loop runs
+where its small-signal zero of loop phase says, within the `zero_offset` row. The pair's own
+current never changes with the regulation, which keeps the drive's phase where it is at start-up.
+The 30 MHz high-pass between the stages cuts the gain below the band, where the sensor is C0
+alone, and a 150 MHz low-pass at the drive's input takes back most of its lead at fp. Both are
+rppd and cmim, so their phases track over temperature. See `doc/failures.rst` for how the loop
+came to this form and `doc/design_review.rst` for the cases that reviews raised against it.
 
 ## Blocks
 
 | block | file | contents |
 |---|---|---|
 | bias | `cells/bias.spice` | beta multiplier on rppd with cascodes and a start-up that releases, PB and NB references, VCM = VDD/3 from an rppd divider with a cmim bypass |
-| divider | `cells/divider.spice` | R_DRV (15 kohm rppd) in series with C_S (0.30 pF), C_D1 and C_D2 (0.20 pF), C_D1X (0.36 pF) behind an NMOS switch, R_IN and SNS returns to VCM |
-| gain_stage | `cells/gain_stage.spice` | Miller two-stage OTA with a PMOS input pair, a 16-tap rppd string whose taps are selected onto the inverting input (the switches carry no signal current), C_G to VSS |
-| highpass | `cells/highpass.spice` | C_HP (1.0 pF) in series, R_HP (10 kohm) to a local 10 pF return that reaches VCM through 20 kohm |
+| divider | `cells/divider.spice` | C_D1 and C_D2 (73.5 fF), C_D1X (73.5 fF) behind an NMOS switch, R_IN (1 Mohm) and R_SNS (0.97 Mohm) returns to VCM |
+| gain_stage | `cells/gain_stage.spice` | Miller two-stage OTA with a PMOS input pair, a 16-tap rppd string whose taps are selected onto the inverting input (the switches carry no signal current), C_G to VSS; drawn by `scripts/draw_gain_stage.py` (`doc/layout.rst`) |
+| highpass | `cells/highpass.spice` | C_HP (1.0 pF) in series, R_HP (4.8 kohm) to a local 10 pF return that reaches VCM through 20 kohm |
+| drive | `cells/drive.spice` | 20 kohm low-pass into a capacitive attenuator (0.3), PMOS pair at a fixed 48 uA, each half steered by CTRL to SNS or to VSS, NMOS mirror returning the left share |
+| level | `cells/level.spice` | weak-inversion NMOS detector on OUT2 against a copy of itself at rest, its mean current less 1.6 uA developing CTRL across 150 kohm and 2 pF, 25 ns ripple filter |
 | buffer | `cells/buffer.spice` | PMOS source follower in its own well, AC-coupled with its own gate bias, into the 2 pF pad |
-| himsa | `cells/himsa.spice` | the loop, instances only |
+| himsa | `cells/himsa.spice` | `himsa_core`, the loop with its opening points (IN1, each stage's feedback) as ports, and `himsa`, the core with the points joined |
 
 | pin | kind | function |
 |---|---|---|
-| SNS | analog | sensor node, drive and sense, DC at VCM through 0.97 Mohm, AC-coupled off-chip |
+| SNS | analog | sensor node, driven by a current and sensed, DC near VCM through 0.97 Mohm, AC-coupled off-chip |
 | OUT | analog | buffered oscillation into 2 pF |
 | TRIM0 to TRIM3 | static digital | feedback-tap code of both gain stages, TRIM3 is the MSB, gain rises with the code |
 | DIVSEL | static digital | 1 adds C_D1X to the divider (more gain, more pull) |
 | VDD, VSS | supply | 1.08 to 1.32 V |
+
+Every bench reaches the loop through `himsa` or `himsa_core`; the loop, trim, tempco and
+start-up benches open it at IN1, and `stage_pm` opens each stage's own feedback.
 
 ## Results
 
