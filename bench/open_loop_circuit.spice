@@ -1,5 +1,8 @@
 * THREE OPEN LOOPS
 * Each sensor's loop opened at IN1 by a series source and a shunt current source.
+* Each loop gets nodesets near its typical operating point, because Newton from zero never
+* converges with the self-biased reference and gmin stepping alone can miss a mismatch sample.
+* They only seed the first iterations, so the operating point that is found is unchanged.
 
 * 631 PLATES
 Vsup631 vdd631 0 dc {vdd}
@@ -11,6 +14,9 @@ Xdut631 vdd_631 0 sns_631 out_631 t0_631 t1_631 t2_631 t3_631 ds_631 ret_631 fwd
 Cload631 out_631 0 2p
 Vinj631 fwd_631 ret_631 dc 0 ac 1
 Iinj631 0 ret_631 dc 0 ac 0
+.nodeset v(xdut631.xbias.pref)={vdd-0.47} v(xdut631.xbias.nref)=0.38 v(xdut631.xbias.cascode)=0.61 v(xdut631.xbias.kick)=0
+.nodeset v(xdut631.pb)={vdd-0.53} v(xdut631.nb)=0.38 v(xdut631.vcm)={vdd/3} v(ret_631)={vdd/3} v(fwd_631)={vdd/3}
+.nodeset v(xdut631.out1)={vdd/3} v(xdut631.in2)={vdd/3} v(xdut631.out2)={vdd/3}
 
 * 721 PLATES
 Vsup721 vdd721 0 dc {vdd}
@@ -22,6 +28,9 @@ Xdut721 vdd_721 0 sns_721 out_721 t0_721 t1_721 t2_721 t3_721 ds_721 ret_721 fwd
 Cload721 out_721 0 2p
 Vinj721 fwd_721 ret_721 dc 0 ac 1
 Iinj721 0 ret_721 dc 0 ac 0
+.nodeset v(xdut721.xbias.pref)={vdd-0.47} v(xdut721.xbias.nref)=0.38 v(xdut721.xbias.cascode)=0.61 v(xdut721.xbias.kick)=0
+.nodeset v(xdut721.pb)={vdd-0.53} v(xdut721.nb)=0.38 v(xdut721.vcm)={vdd/3} v(ret_721)={vdd/3} v(fwd_721)={vdd/3}
+.nodeset v(xdut721.out1)={vdd/3} v(xdut721.in2)={vdd/3} v(xdut721.out2)={vdd/3}
 
 * 919 PLATES
 Vsup919 vdd919 0 dc {vdd}
@@ -33,3 +42,6 @@ Xdut919 vdd_919 0 sns_919 out_919 t0_919 t1_919 t2_919 t3_919 ds_919 ret_919 fwd
 Cload919 out_919 0 2p
 Vinj919 fwd_919 ret_919 dc 0 ac 1
 Iinj919 0 ret_919 dc 0 ac 0
+.nodeset v(xdut919.xbias.pref)={vdd-0.47} v(xdut919.xbias.nref)=0.38 v(xdut919.xbias.cascode)=0.61 v(xdut919.xbias.kick)=0
+.nodeset v(xdut919.pb)={vdd-0.53} v(xdut919.nb)=0.38 v(xdut919.vcm)={vdd/3} v(ret_919)={vdd/3} v(fwd_919)={vdd/3}
+.nodeset v(xdut919.out1)={vdd/3} v(xdut919.in2)={vdd/3} v(xdut919.out2)={vdd/3}

@@ -91,3 +91,53 @@ The loop-phase zero moves 2.9 to 4.2 ppm/C over 0 to 70 C (worst at fast). The s
 sits on the side of the tank curve, where the loop phase turns slowly with frequency, so every
 degree of drift in the stages and the RC lead moves the zero about three times further than at
 the tank centre. Not mended yet (review case 14).
+
+No operating point in mismatch sample 6
+---------------------------------------
+
+In the first sign-off run (before the NB mirrors were resized), sample 6 of the loop bench at typ
+found its operating points at 1.20 and 1.25 V but none at 1.15 V, the low supply of the pushing
+figure. Dynamic gmin stepping, true gmin stepping and source stepping failed, and the transient
+fallback ended on a timestep too small after more than ten minutes. The log is full of r3_cmc
+warnings that a voltage is greater than vmax. The kit leaves vmax at its default of 9.9e9 V, so
+the warning only says that Newton iterates ran far outside the supply. Good samples log it too.
+
+We ran the same netlist and seed as a transient from a 1 us supply ramp, with 10 pF added on IN1
+of each loop so that the loops settle instead of oscillating. One ramp went to 1.20 V and then to
+1.15 V, and one went straight to 1.15 V. Both gave the same state to 0.1 mV, with the start-up
+released (kick at 1.5 mV), and it matches a good sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - at 1.15 V
+     - PB (V)
+     - NB (V)
+     - supply, 631 / 721 / 919 plates (mA)
+   * - sample 6, ramp
+     - 0.6221
+     - 0.3787
+     - 3.079 / 3.110 / 3.155
+   * - sample 5, ramp
+     - 0.6198
+     - 0.3812
+     - 2.945 / 3.256 / 3.197
+   * - sample 5, operating point
+     - 0.6198
+     - 0.3812
+     - 2.942 / 3.253 / 3.194
+
+Cause: numerical. The circuit has its normal operating point there, but Newton from zero never
+converges on this circuit with its self-biased reference, so every operating point of the bench
+comes from gmin or source stepping, and sample 6 at 1.15 V defeated both.
+
+Fix: the open loops of the loop, tempco and trim benches get nodesets near the typical operating
+point on the bias, IN1, OUT1, IN2 and OUT2 of each loop. A nodeset only seeds the first
+iterations. The solution is then iterated to the usual tolerances without it, so it cannot move
+the operating point or any figure taken from it. With the nodesets, the operating points of
+sample 6 at 1.20 and 1.25 V agree with those found without them to eight digits, and the one at
+1.15 V agrees with the ramp (PB 0.6222 V, NB 0.3787 V, supply currents within 0.1%, the rest being
+SNS still charging through C_B at the end of the ramp). The resized NB mirrors changed the draws,
+and in the present netlist all ten samples converge even without nodesets, sample 10 only through
+source stepping. With the nodesets its operating points come from gmin stepping and agree with
+the earlier ones to eight digits.
