@@ -9,6 +9,7 @@ Xstage1 FWD INN1 OUT1 FB1 TRIM0 TRIM1 TRIM2 TRIM3 PB NB VDD VSS gain_stage
 Xhighpass OUT1 IN2 VCM VSS highpass
 Xstage2 IN2 INN2 OUT2 FB2 TRIM0 TRIM1 TRIM2 TRIM3 PB NB VDD VSS gain_stage
 Xbuffer OUT2 OUT PB NB VDD VSS buffer
+Xclamp SNS VDD VSS clamp
 
 * WIRE ESTIMATES
 Cw_out1 OUT1 VSS 15f

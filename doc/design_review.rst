@@ -179,8 +179,11 @@ specification and the revised plan worked cases through it with a numeric model 
      - SNS is held only by 0.97 Mohm. A 44 V step on the sensor bias in 10 us drives it to about
        21 V, and after power-up it takes about 2 ms to reach VCM.
      - serious
-     - Clamp SNS with the kit's ESD diodes and state a bias ramp rule in the datasheet.
-     - Not built yet. The case stands in ``signoff/pending``.
+     - Clamp SNS with a Schottky cell of the kit to each rail, which adds 4 fF where the ESD
+       diodes would add about 50 fF, and state a bias ramp rule in the datasheet (see "SNS
+       clamp", section "Bias ramp rule").
+     - ``clamp`` bench, rows ``sns_clamp`` and ``sns_clamp_cap``. The datasheet is not written
+       yet.
    * - 19
      - Clipping depth moves with the supply, about 250 ppm/V of pushing, which the AC loop bench
        cannot see.

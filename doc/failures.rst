@@ -141,3 +141,17 @@ SNS still charging through C_B at the end of the ramp). The resized NB mirrors c
 and in the present netlist all ten samples converge even without nodesets, sample 10 only through
 source stepping. With the nodesets its operating points come from gmin stepping and agree with
 the earlier ones to eight digits.
+
+SNS driven out of the supply by the sensor bias
+-----------------------------------------------
+
+A step of the 44 V sensor bias in 10 us, through R_B = 1 Mohm and C_B = 1 nF, drove SNS to 21.9 V
+with the chip powered, and SNS was still at 20.2 V 200 us later. This is the powered half of the
+``clamp`` bench at typ with the clamp block taken out, run over its first 200 us.
+
+Cause: on chip only R_SNS (0.97 Mohm) holds SNS, so the current of R_B charges SNS until R_B and
+R_SNS share the 44 V.
+
+Fix: a Schottky cell of the kit from SNS to each rail (see "SNS clamp"). SNS now stays within
+0.43 V of the rails at every corner, powered or not, and the clamp adds 4 fF. It returns within
+10 mV of VCM in 11 to 15 ms, a time set by (R_B + R_SNS) C_B that the clamp does not change much.

@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = {"bias", "divider", "gain_stage", "highpass", "buffer"}
+BLOCKS = {"bias", "divider", "gain_stage", "highpass", "buffer", "clamp"}
 
 
 def subckt(path, name):

@@ -32,11 +32,12 @@ stage is lost in steady state (see `doc/failures.rst`).
 | gain_stage | `cells/gain_stage.spice` | Miller two-stage OTA with a PMOS input pair, a 16-tap rppd string whose taps are selected onto the inverting input (the switches carry no signal current), C_G to VSS |
 | highpass | `cells/highpass.spice` | C_HP (1.0 pF) in series, R_HP (10 kohm) to a local 10 pF return that reaches VCM through 20 kohm |
 | buffer | `cells/buffer.spice` | PMOS source follower in its own well, AC-coupled with its own gate bias, into the 2 pF pad |
+| clamp | `cells/clamp.spice` | one schottky_nbl1 cell from SNS to each rail, against steps on the sensor bias |
 | himsa | `cells/himsa.spice` | the loop, instances only |
 
 | pin | kind | function |
 |---|---|---|
-| SNS | analog | sensor node, drive and sense, DC at VCM through 0.97 Mohm, AC-coupled off-chip |
+| SNS | analog | sensor node, drive and sense, DC at VCM through 0.97 Mohm, AC-coupled off-chip, clamped to both rails |
 | OUT | analog | buffered oscillation into 2 pF |
 | TRIM0 to TRIM3 | static digital | feedback-tap code of both gain stages, TRIM3 is the MSB, gain rises with the code |
 | DIVSEL | static digital | 1 adds C_D1X to the divider (more gain, more pull) |
