@@ -208,4 +208,6 @@ specification and the revised plan worked cases through it with a numeric model 
      - minor
      - The datasheet states a counting window of 40 to 46 MHz. A dead sensor (C0 present) must
        still give no output.
-     - ``dead_sensor``. An open-SNS case is not built yet.
+     - ``dead_sensor``, and the ``open_sns`` bench and row with nothing at SNS but the pin. It
+       oscillates near 17 MHz with 1.0 V at OUT, so the row is pending (see "Design failures",
+       section "Oscillation with SNS open").

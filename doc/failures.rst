@@ -155,3 +155,43 @@ R_SNS share the 44 V.
 Fix: a Schottky cell of the kit from SNS to each rail (see "SNS clamp"). SNS now stays within
 0.43 V of the rails at every corner, powered or not, and the clamp adds 4 fF. It returns within
 10 mV of VCM in 11 to 15 ms, a time set by (R_B + R_SNS) C_B that the clamp does not change much.
+
+Oscillation with SNS open
+-------------------------
+
+With nothing at SNS but the 0.5 pF pin (``open_sns`` bench), the loop oscillates at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - OUT (Vpp)
+     - SNS (Vpp)
+     - frequency (MHz)
+   * - typ
+     - 1.02
+     - 0.35
+     - 17.3
+   * - slow
+     - 0.85
+     - 0.33
+     - 14.0
+   * - slow_cold
+     - 0.87
+     - 0.33
+     - 13.5
+   * - fast
+     - 1.15
+     - 0.36
+     - 21.9
+
+Cause: without the sensor's C0 (6.6 pF), SNS carries only the pin, the divider and the clamp,
+so the drive through R_DRV and C_S reaches IN1 with little loss, and the RC network alone gives a
+zero of loop phase. An AC run of the open loop at typ (code 12, opened at IN1 by double injection)
+puts it at 28.3 MHz with a gain of 4.3, against the 5.8 to 6.6 near 33 MHz that review case 22
+estimated. At 17 MHz the small-signal loop still leads by 37 deg, and the clipped stages take
+that much lag in large signal, as in the first failure above.
+
+Not mended: the loop is not changed for this case, and the ``open_sns`` row is pending. Every
+frequency above lies outside the counting window of 40 to 46 MHz that the datasheet is to state,
+so the counter will reject it.
