@@ -56,7 +56,8 @@ The capacitances below come from an AC run at 44.7 MHz of the block alone, with 
 The total moves by 0.15 fF over the whole box. At about -7000 ppm/pF the block pulls the
 oscillation by -28 ppm, and its change adds about 2 ppm/V of pushing and 0.01 ppm/C of drift.
 In the ``loop`` bench at typ (nominal and ten mismatch samples) the block moved the zero of loop
-phase by -21 to -23 ppm, the pushing by +1.4 ppm/V and the excess gain by -0.005.
+phase by -19 to -23 ppm, raised the pushing by 1.1 to 1.4 ppm/V and lowered the excess gain by
+0.004 to 0.005.
 
 .. list-table::
    :header-rows: 1
@@ -85,6 +86,12 @@ phase by -21 to -23 ppm, the pushing by +1.4 ppm/V and the excess gain by -0.005
      - 1.003
      - 2.961
      - 3.964
+
+The clamp stays off in normal operation. Only in the first milliseconds after power-up, while
+C_B still charges and SNS sits near VCM/2 (review case 18), does the swing of SNS reach below VSS.
+In the ``startup`` bench at typ on 721 plates it swings 0.48 Vpp and dips 34 to 77 mV below VSS,
+where the low cell passes a few nA. That run gave 704 ppm, 1.02 Vpp at OUT and 1.73 us to 90%
+with the clamp in place.
 
 The Schottky barrier leaks more than a junction. At 70 C the high cell leaks 4.2 nA into SNS and
 the low cell 2.7 nA out of it, which moves SNS by about 1.4 mV through R_SNS.

@@ -54,7 +54,7 @@ named; frequency offsets are below the pin-loaded parallel resonance.
 | row | limit | typ | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|
 | excess_gain | 4 or more | 5.51 | 6.36 | 6.93 | 3.87 | missed at fast, pending |
-| excess_gain_mismatch (10 samples, typ) | 4 or more | 5.46 | | | | one sample gave no operating point, pending |
+| excess_gain_mismatch (10 samples, typ) | 4 or more | 5.46 | | | | one sample gave no operating point; met (5.54) in a later `signoff sim` with nodesets and the clamp |
 | spurious_gain (own) | 0.8 | 0.51 | 0.57 | 0.60 | 0.42 | met |
 | spurious_gain_typ (own) | 0.5 | 0.51 | | | | missed, pending |
 | tempco (ppm/C) | 3 | 3.03 | 3.14 | 3.14 | 4.24 | missed, pending |
@@ -68,6 +68,11 @@ named; frequency offsets are below the pin-loaded parallel resonance.
 | dead_sensor (own, V) | 0.02 | 1.3e-5 | 1.4e-5 | 1.3e-5 | 1.1e-5 | met |
 | supply_pushing (stretch, ppm/V) | 20 | 986 | 663 | 860 | 1730 | missed, gates nothing |
 | allan_floor, model_agreement | 10 Hz, 300 ppm | | | | | model not built, pending |
+
+The rows `sns_clamp`, `sns_clamp_cap` and `open_sns` came after that run. Their figures at each
+corner, from `signoff sim` of their benches, are in the notes "SNS clamp" and "Design failures"
+(section "Oscillation with SNS open"). The clamp holds SNS within 0.43 V of the rails with 4 fF,
+and the open-SNS row is missed at every corner and pending.
 
 The chosen settings (`bench/trim_settings.spice`, from the `trim` sweep at typ) are DIVSEL 0
 with code 12 for 631 and 721 plates and code 13 for 919 plates. In that sweep the excess gain
