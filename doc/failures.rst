@@ -138,3 +138,106 @@ Without R_DRV and C_S the sensor is driven by a current, so below the band it is
 voltage rises as 1/f. With the 14.5 MHz high-pass the gain at the zero of loop phase near 8 MHz
 was 0.12 of the excess gain. The high-pass corner moved to 30 MHz and a 150 MHz low-pass at the
 drive's input takes back its extra lead; the ratio fell to 0.081 (typ, 721 plates, code 10).
+No operating point in mismatch sample 6
+---------------------------------------
+
+In the first sign-off run (before the NB mirrors were resized), sample 6 of the loop bench at typ
+found its operating points at 1.20 and 1.25 V but none at 1.15 V, the low supply of the pushing
+figure. Dynamic gmin stepping, true gmin stepping and source stepping failed, and the transient
+fallback ended on a timestep too small after more than ten minutes. The log is full of r3_cmc
+warnings that a voltage is greater than vmax. The kit leaves vmax at its default of 9.9e9 V, so
+the warning only says that Newton iterates ran far outside the supply. Good samples log it too.
+
+We ran the same netlist and seed as a transient from a 1 us supply ramp, with 10 pF added on IN1
+of each loop so that the loops settle instead of oscillating. One ramp went to 1.20 V and then to
+1.15 V, and one went straight to 1.15 V. Both gave the same state to 0.1 mV, with the start-up
+released (kick at 1.5 mV), and it matches a good sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - at 1.15 V
+     - PB (V)
+     - NB (V)
+     - supply, 631 / 721 / 919 plates (mA)
+   * - sample 6, ramp
+     - 0.6221
+     - 0.3787
+     - 3.079 / 3.110 / 3.155
+   * - sample 5, ramp
+     - 0.6198
+     - 0.3812
+     - 2.945 / 3.256 / 3.197
+   * - sample 5, operating point
+     - 0.6198
+     - 0.3812
+     - 2.942 / 3.253 / 3.194
+
+Cause: numerical. The circuit has its normal operating point there, but Newton from zero never
+converges on this circuit with its self-biased reference, so every operating point of the bench
+comes from gmin or source stepping, and sample 6 at 1.15 V defeated both.
+
+Fix: the open loops of the loop, tempco and trim benches get nodesets near the typical operating
+point on the bias, IN1, OUT1, IN2 and OUT2 of each loop. A nodeset only seeds the first
+iterations. The solution is then iterated to the usual tolerances without it, so it cannot move
+the operating point or any figure taken from it. With the nodesets, the operating points of
+sample 6 at 1.20 and 1.25 V agree with those found without them to eight digits, and the one at
+1.15 V agrees with the ramp (PB 0.6222 V, NB 0.3787 V, supply currents within 0.1%, the rest being
+SNS still charging through C_B at the end of the ramp). The resized NB mirrors changed the draws,
+and in the present netlist all ten samples converge even without nodesets, sample 10 only through
+source stepping. With the nodesets its operating points come from gmin stepping and agree with
+the earlier ones to eight digits.
+
+SNS driven out of the supply by the sensor bias
+-----------------------------------------------
+
+A step of the 44 V sensor bias in 10 us, through R_B = 1 Mohm and C_B = 1 nF, drove SNS to 21.9 V
+with the chip powered, and SNS was still at 20.2 V 200 us later. This is the powered half of the
+``clamp`` bench at typ with the clamp block taken out, run over its first 200 us.
+
+Cause: on chip only R_SNS (0.97 Mohm) holds SNS, so the current of R_B charges SNS until R_B and
+R_SNS share the 44 V.
+
+Fix: a Schottky cell of the kit from SNS to each rail (see "SNS clamp"). SNS now stays within
+0.43 V of the rails at every corner, powered or not, and the clamp adds 4 fF. It returns within
+10 mV of VCM in 11 to 15 ms, a time set by (R_B + R_SNS) C_B that the clamp does not change much.
+
+Oscillation with SNS open
+-------------------------
+
+With nothing at SNS but the 0.5 pF pin (``open_sns`` bench), the loop oscillates at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - OUT (Vpp)
+     - SNS (Vpp)
+     - frequency (MHz)
+   * - typ
+     - 1.02
+     - 0.35
+     - 17.3
+   * - slow
+     - 0.85
+     - 0.33
+     - 14.0
+   * - slow_cold
+     - 0.87
+     - 0.33
+     - 13.5
+   * - fast
+     - 1.15
+     - 0.36
+     - 21.9
+
+Cause: without the sensor's C0 (6.6 pF), SNS carries only the pin, the divider and the clamp,
+so the drive through R_DRV and C_S reaches IN1 with little loss, and the RC network alone gives a
+zero of loop phase. An AC run of the open loop at typ (code 12, opened at IN1 by double injection)
+puts it at 28.3 MHz with a gain of 4.3, against the 5.8 to 6.6 near 33 MHz that review case 22
+estimated. At 17 MHz the small-signal loop still leads by 37 deg, and the clipped stages take
+that much lag in large signal, as in the first failure above.
+
+Not mended: the loop is not changed for this case, and the ``open_sns`` row is pending. Every
+frequency above lies outside the counting window of 40 to 46 MHz that the datasheet is to state,
+so the counter will reject it.

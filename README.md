@@ -40,11 +40,12 @@ came to this form and `doc/design_review.rst` for the cases that reviews raised 
 | drive | `cells/drive.spice` | 20 kohm low-pass into a capacitive attenuator (0.3), PMOS pair at a fixed 48 uA, each half steered by CTRL to SNS or to VSS, NMOS mirror returning the left share |
 | level | `cells/level.spice` | weak-inversion NMOS detector on OUT2 against a copy of itself at rest, its mean current less 1.6 uA developing CTRL across 150 kohm and 2 pF, 25 ns ripple filter |
 | buffer | `cells/buffer.spice` | PMOS source follower in its own well, AC-coupled with its own gate bias, into the 2 pF pad |
+| clamp | `cells/clamp.spice` | one schottky_nbl1 cell from SNS to each rail, against steps on the sensor bias (`doc/sns_clamp.rst`) |
 | himsa | `cells/himsa.spice` | `himsa_core`, the loop with its opening points (IN1, each stage's feedback) as ports, and `himsa`, the core with the points joined |
 
 | pin | kind | function |
 |---|---|---|
-| SNS | analog | sensor node, driven by a current and sensed, DC near VCM through 0.97 Mohm, AC-coupled off-chip |
+| SNS | analog | sensor node, driven by a current and sensed, DC near VCM through 0.97 Mohm, AC-coupled off-chip, clamped to both rails |
 | OUT | analog | buffered oscillation into 2 pF |
 | TRIM0 to TRIM3 | static digital | feedback-tap code of both gain stages, TRIM3 is the MSB, gain rises with the code |
 | DIVSEL | static digital | 1 adds C_D1X to the divider (more gain, more pull) |
@@ -64,7 +65,7 @@ named; frequency offsets are below the pin-loaded parallel resonance.
 | row | limit | typ | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|
 | excess_gain | 4 or more | 5.51 | 6.36 | 6.93 | 3.87 | missed at fast, pending |
-| excess_gain_mismatch (10 samples, typ) | 4 or more | 5.46 | | | | one sample gave no operating point, pending |
+| excess_gain_mismatch (10 samples, typ) | 4 or more | 5.46 | | | | one sample gave no operating point; met (5.54) in a later `signoff sim` with nodesets and the clamp |
 | spurious_gain (own) | 0.8 | 0.51 | 0.57 | 0.60 | 0.42 | met |
 | spurious_gain_typ (own) | 0.5 | 0.51 | | | | missed, pending |
 | tempco (ppm/C) | 3 | 3.03 | 3.14 | 3.14 | 4.24 | missed, pending |
@@ -78,6 +79,11 @@ named; frequency offsets are below the pin-loaded parallel resonance.
 | dead_sensor (own, V) | 0.02 | 1.3e-5 | 1.4e-5 | 1.3e-5 | 1.1e-5 | met |
 | supply_pushing (stretch, ppm/V) | 20 | 986 | 663 | 860 | 1730 | missed, gates nothing |
 | allan_floor, model_agreement | 10 Hz, 300 ppm | | | | | model not built, pending |
+
+The rows `sns_clamp`, `sns_clamp_cap` and `open_sns` came after that run. Their figures at each
+corner, from `signoff sim` of their benches, are in the notes "SNS clamp" and "Design failures"
+(section "Oscillation with SNS open"). The clamp holds SNS within 0.43 V of the rails with 4 fF,
+and the open-SNS row is missed at every corner and pending.
 
 The chosen settings (`bench/trim_settings.spice`, from the `trim` sweep at typ) are DIVSEL 0
 with code 12 for 631 and 721 plates and code 13 for 919 plates. In that sweep the excess gain
