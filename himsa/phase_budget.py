@@ -43,7 +43,9 @@ CORE_NODES = ("out1", "in2", "out2")
 PROBES = BENCH_NODES + CORE_NODES
 
 # BIAS NODES
-# Paths below himsa_core. Each is perturbed by drawing 1% of its reference current to VSS.
+# Schematic paths below himsa_core. An extracted cell is flat, so xstage1.xota.tail_bias is
+# found there as node xota_tail_bias of xstage1. Each node is perturbed by drawing 1% of its
+# reference current to VSS, except CTRL, which has no reference and is raised by 1 mV.
 BIAS_NODES = {
     "pb": "pb",
     "nb": "nb",
@@ -52,9 +54,20 @@ BIAS_NODES = {
     "load1": "xstage1.xota.load_bias",
     "tail2": "xstage2.xota.tail_bias",
     "load2": "xstage2.xota.load_bias",
+    "ctrl": "ctrl",
 }
-# NB reaches the stages only through the tail and load mirrors, so the correlated sum leaves it out
-LEAF_NODES = ["pb", "vcm", "tail1", "load1", "tail2", "load2"]
+VOLTAGE_STEPPED = {"ctrl"}
+STEP_MV = 1.0
+TRIAL_CURRENT = 1e-8
+# NB reaches the loop only through the tail and load mirrors and the level loop's sink on CTRL,
+# so the correlated sum leaves it out
+LEAF_NODES = ["pb", "vcm", "tail1", "load1", "tail2", "load2", "ctrl"]
+
+# STATES
+# The open loop's own operating point has CTRL near VSS, as at start-up. The regulated state
+# holds CTRL at its settled level from the typ transient on 721 plates, at every corner and
+# sensor, with an ideal source on the internal node.
+STATES = {"startup": None, "regulated": 0.31}
 CHAIN_TOLERANCE = 0.1
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 RESISTOR_MODELS = {"rppd", "rhigh", "rsil"}
@@ -70,8 +83,12 @@ def probe_node(node, sensor):
     return f"xdut{sensor}.{node}" if node in CORE_NODES else f"{node}_{sensor}"
 
 
-def bias_node(name, sensor):
-    return f"xdut{sensor}.{BIAS_NODES[name]}"
+def bias_node(name, sensor, paths=BIAS_NODES):
+    return f"xdut{sensor}.{paths[name]}"
+
+
+def step_unit(node):
+    return "step" if node in VOLTAGE_STEPPED else "pct"
 
 
 # NETLIST
@@ -103,26 +120,53 @@ def read_subckts(*texts):
     return subckts
 
 
+def has_node(subckts, cell, node):
+    ports, elements = subckts[cell]
+    return node in ports or any(node in e[1] for e in elements)
+
+
 def resolve(subckts, path, top="himsa_core"):
-    """The subcircuit that owns the last node of path, with the instance names that lead to it."""
+    """The subcircuit that owns the last node of path, with the instance names that lead to it.
+
+    Where an instance is missing, the rest of the path is taken as one flat node name joined
+    by underscores, as an extracted netlist names the inner nodes of its subcircuits.
+    """
     *instances, node = path.lower().split(".")
     cell = top
-    for instance in instances:
+    for depth, instance in enumerate(instances):
         found = [e for e in subckts[cell][1] if e[0] == instance]
-        if not found or found[0][2] not in subckts:
-            raise BudgetError(f"{path}: no instance {instance} in {cell}")
-        cell = found[0][2]
-    ports, elements = subckts[cell]
-    if node not in ports and not any(node in e[1] for e in elements):
+        if found and found[0][2] in subckts:
+            cell = found[0][2]
+            continue
+        flat = "_".join(instances[depth:] + [node])
+        if has_node(subckts, cell, flat):
+            return cell, instances[:depth], flat
+        raise BudgetError(f"{path}: no instance {instance} and no node {flat} in {cell}")
+    if not has_node(subckts, cell, node):
         raise BudgetError(f"{path}: no node {node} in {cell}")
     return cell, instances, node
+
+
+def node_paths(subckts):
+    """Each bias node's path below himsa_core as the netlist names it."""
+    paths = {}
+    for name, path in BIAS_NODES.items():
+        _, instances, node = resolve(subckts, path)
+        paths[name] = ".".join(instances + [node])
+    return paths
+
+
+def is_diode(nodes, node):
+    """A MOS with its gate and one channel end on node; extraction may swap drain and source."""
+    drain, gate, source = nodes[:3]
+    return gate == node and node in (drain, source) and drain != source
 
 
 def reference_devices(subckts, cell, node, prefix):
     """Diode-connected MOS on node, else a resistor from node to VSS, searched down the hierarchy."""
     ports, elements = subckts[cell]
     diodes = [(prefix + [name], model) for name, nodes, model in elements
-              if model in MOS_MODELS and nodes[0] == node and nodes[1] == node]
+              if model in MOS_MODELS and is_diode(nodes, node)]
     resistors = [(prefix + [name], model) for name, nodes, model in elements
                  if model in RESISTOR_MODELS and set(nodes[:2]) == {node, "vss"}]
     found = diodes or resistors
@@ -135,18 +179,23 @@ def reference_devices(subckts, cell, node, prefix):
 
 
 def reference_vector(subckts, name, sensor):
-    """ngspice vector of the DC current that sets the bias node's level."""
+    """ngspice expression of the DC current that sets the bias node's level.
+
+    Parallel diode fingers add up. Extraction may swap a finger's drain and source, which
+    turns the sign of its ids, so each finger's current is taken as a magnitude.
+    """
     cell, instances, node = resolve(subckts, BIAS_NODES[name])
     devices = reference_devices(subckts, cell, node, instances)
     diodes = [d for d in devices if d[1] in MOS_MODELS]
-    chosen = diodes or devices
-    if len(chosen) != 1:
-        raise BudgetError(f"bias node {name}: {len(chosen)} reference devices, expected one")
-    path, model = chosen[0]
-    where = ".".join([f"xdut{sensor}"] + path)
-    if model in MOS_MODELS:
-        return f"@n.{where}.n{model}[ids]"
-    return f"@n.{where}.nr1[ibody]"
+    if len({model for _, model in diodes}) > 1:
+        raise BudgetError(f"bias node {name}: diodes of more than one model")
+    if diodes:
+        vectors = [f"@n.{'.'.join([f'xdut{sensor}'] + path)}.n{model}[ids]" for path, model in diodes]
+        return vectors[0] if len(vectors) == 1 else " + ".join(f"abs({v})" for v in vectors)
+    if len(devices) != 1:
+        raise BudgetError(f"bias node {name}: {len(devices)} reference devices, expected one")
+    path, _ = devices[0]
+    return f"@n.{'.'.join([f'xdut{sensor}'] + path)}.nr1[ibody]"
 
 
 # VARIANTS
@@ -160,11 +209,17 @@ class Variant:
 
 
 def variants():
-    """Two decks that run side by side; each starts at nominal, so a bias step is taken against its own deck."""
+    """Two decks of seven variants that run side by side.
+
+    Every step is set back before the next, and the repeat of nominal in the second deck
+    checks that the two decks agree, so the last two bias steps balance the decks.
+    """
+    steps = [Variant(f"bias_{name}", bias=name) for name in BIAS_NODES]
+    bias = [Variant("nominal")] + steps[:-2]
     moves = [Variant("nominal_a"),
-             Variant("supply_low", supply=SUPPLY_RANGE[0]), Variant("supply_high", supply=SUPPLY_RANGE[1]),
-             Variant("cold", temperature=TEMPERATURES_C[0]), Variant("hot", temperature=TEMPERATURES_C[1])]
-    bias = [Variant("nominal")] + [Variant(f"bias_{name}", bias=name) for name in BIAS_NODES]
+             Variant("supply_low", supply=SUPPLY_RANGE[0]), Variant("supply_high", supply=SUPPLY_RANGE[1])]
+    moves += steps[-2:] + [Variant("cold", temperature=TEMPERATURES_C[0]),
+                           Variant("hot", temperature=TEMPERATURES_C[1])]
     return [bias, moves]
 
 
@@ -178,10 +233,49 @@ def include_lines(header, netlist, nodeset=None):
     return lines
 
 
-def operating_deck(header, netlist):
-    """The three open loops' operating point, from which every later deck takes its nodesets."""
+def netlist_paths(netlist):
+    return node_paths(read_subckts(Path(netlist).read_text(), (ROOT / "cells/himsa.spice").read_text()))
+
+
+def hold_lines(hold, paths, sensors=SENSORS):
+    """Ideal sources that hold CTRL of every loop at the regulated level; none at start-up."""
+    if hold is None:
+        return []
+    lines = ["", "* CTRL HELD AT THE REGULATED LEVEL"]
+    return lines + [f"Vhold{s} {bias_node('ctrl', s, paths)} 0 dc {hold:g}" for s in sensors]
+
+
+def operating_deck(header, netlist, hold=None, sensors=SENSORS):
+    """The three open loops' operating point, from which every later deck takes its nodesets.
+
+    With CTRL free, a trial current drawn from CTRL then gives its DC resistance, which sizes
+    the 1 mV step.
+    """
+    paths = netlist_paths(netlist)
     lines = ["Operating point of the three open loops, chosen trim"] + include_lines(header, netlist)
-    return "\n".join(lines + ["", ".control", "op", "print all > operating.txt", ".endc", ".end"]) + "\n"
+    lines += hold_lines(hold, paths, sensors)
+    control = ["", ".control", "op", "print all > operating.txt"]
+    if hold is None:
+        lines += ["", "* CTRL TRIAL"] + [f"Itrial{s} {bias_node('ctrl', s, paths)} 0 dc 0" for s in sensors]
+        control += [f"alter @itrial{s}[dc] = {TRIAL_CURRENT:g}" for s in sensors]
+        control += ["op", "print " + " ".join(f"v({bias_node('ctrl', s, paths)})" for s in sensors)
+                    + " > ctrl_trial.txt"]
+    return "\n".join(lines + control + [".endc", ".end"]) + "\n"
+
+
+def ctrl_currents(operating, trial, paths, sensors=SENSORS):
+    """Current into CTRL of each loop that raises it by STEP_MV, from the trial's move."""
+    currents = {}
+    for s in sensors:
+        node = bias_node("ctrl", s, paths)
+        try:
+            moved = trial[f"v({node})"] - operating[node]
+        except KeyError:
+            raise BudgetError(f"the CTRL trial or the operating point holds no {node}") from None
+        if moved >= 0:
+            raise BudgetError(f"{s} plates: drawing current from CTRL did not lower it")
+        currents[s] = STEP_MV * 1e-3 * TRIAL_CURRENT / moved
+    return currents
 
 
 def nodeset_text(operating):
@@ -192,24 +286,33 @@ def nodeset_text(operating):
     return "".join(f".nodeset v({name})={value:.10g}\n" for name, value in sorted(nodes.items()))
 
 
-def budget_deck(header, netlist, chosen, sensors=SENSORS, scan=SCAN, nodeset=None):
-    """ngspice deck that writes, per variant, op_<tag>.txt, <tag>_v.txt and <tag>_i.txt."""
+def budget_deck(header, netlist, chosen, sensors=SENSORS, scan=SCAN, nodeset=None, hold=None, ctrl_current=None):
+    """ngspice deck that writes, per variant, op_<tag>.txt, <tag>_v.txt and <tag>_i.txt.
+
+    CTRL is stepped through its holding source when held, else by ctrl_current (amperes into
+    the node, per sensor).
+    """
     subckts = read_subckts(Path(netlist).read_text(), (ROOT / "cells/himsa.spice").read_text())
-    references = {(name, s): reference_vector(subckts, name, s) for name in BIAS_NODES for s in sensors}
+    paths = node_paths(subckts)
+    references = {(name, s): reference_vector(subckts, name, s)
+                  for name in BIAS_NODES if name not in VOLTAGE_STEPPED for s in sensors}
+    if hold is None and any(name in VOLTAGE_STEPPED for name in (v.bias for v in chosen)) and ctrl_current is None:
+        raise BudgetError("a free CTRL needs its step current")
 
     lines = [f"Phase budget of the loop opened at IN1, {len(chosen)} variants, chosen trim"]
     lines += include_lines(header, netlist, nodeset)
+    lines += hold_lines(hold, paths, sensors)
     lines.append("")
     lines.append("* BIAS STEPS")
     for s in sensors:
         for name in BIAS_NODES:
-            lines.append(f"Istep_{name}_{s} {bias_node(name, s)} 0 dc 0")
+            lines.append(f"Istep_{name}_{s} {bias_node(name, s, paths)} 0 dc 0")
 
     voltage_probes = " ".join(
         " ".join(f"v({probe_node(p, s)})" for p in PROBES) + f" i(vinj{s})" for s in sensors)
     current_probes = " ".join(f"i(vinj{s})" for s in sensors)
     op_probes = " ".join(
-        " ".join(f"v({bias_node(name, s)})" for name in BIAS_NODES) + f" i(vsup{s})" for s in sensors)
+        " ".join(f"v({bias_node(name, s, paths)})" for name in BIAS_NODES) + f" i(vsup{s})" for s in sensors)
     sweep = f"ac lin {scan[2]} {scan[0]:g} {scan[1]:g}"
 
     # option temp is never set back, so the temperature steps close the deck
@@ -228,7 +331,11 @@ def budget_deck(header, netlist, chosen, sensors=SENSORS, scan=SCAN, nodeset=Non
             control += [f"alter @vsup{s}[dc] = {variant.supply}" for s in sensors]
         if variant.temperature is not None:
             control.append(f"option temp = {variant.temperature}")
-        if variant.bias is not None:
+        if variant.bias in VOLTAGE_STEPPED and hold is not None:
+            control += [f"alter @vhold{s}[dc] = {hold + STEP_MV * 1e-3:g}" for s in sensors]
+        elif variant.bias in VOLTAGE_STEPPED:
+            control += [f"alter @istep_{variant.bias}_{s}[dc] = {ctrl_current[s]:.6e}" for s in sensors]
+        elif variant.bias is not None:
             for s in sensors:
                 control.append(f"let step = {BIAS_STEP} * iref_{variant.bias}_{s}")
                 control.append(f"alter @istep_{variant.bias}_{s}[dc] = step")
@@ -242,29 +349,34 @@ def budget_deck(header, netlist, chosen, sensors=SENSORS, scan=SCAN, nodeset=Non
         control += [sweep, f"wrdata {variant.tag}_i.txt {current_probes}"]
         if variant.supply is not None:
             control += [f"alter @vsup{s}[dc] = vnominal_{s}" for s in sensors]
-        if variant.bias is not None:
+        if variant.bias in VOLTAGE_STEPPED and hold is not None:
+            control += [f"alter @vhold{s}[dc] = {hold:g}" for s in sensors]
+        elif variant.bias is not None:
             control += [f"alter @istep_{variant.bias}_{s}[dc] = 0" for s in sensors]
     control += [".endc", ".end"]
     return "\n".join(lines + [""] + control) + "\n"
 
 
-def noise_deck(header, netlist, weights, levels, sensor=NOISE_SENSOR, scan=NOISE_SCAN, nodeset=None):
-    """.noise at every bias node of one sensor's loop and at their sum weighted by the zero's sensitivity.
+def noise_deck(header, netlist, weights, levels, sensor=NOISE_SENSOR, scan=NOISE_SCAN, nodeset=None, hold=None):
+    """.noise at every free bias node of one sensor's loop and at their sum weighted by the zero's sensitivity.
 
     weights are ppm per mV of each node in LEAF_NODES, levels the nodes' nominal voltages. The
     sum node reads 1 V for 1 ppm of frequency, so that its noise keeps the nodes' correlation.
+    A held CTRL has no noise of its own and gets no output.
     """
+    paths = netlist_paths(netlist)
     lines = [f"Bias-node noise with flicker, {sensor} plates, chosen trim"]
     lines += include_lines(header, netlist, nodeset)
+    lines += hold_lines(hold, paths, [sensor])
     lines += ["", "* KLU breaks .noise", ".options sparse", ""]
-    terms = " + ".join(f"({weights[node] * 1e3:.8g})*(v({bias_node(node, sensor)}) - ({levels[node]:.10g}))"
+    terms = " + ".join(f"({weights[node] * 1e3:.8g})*(v({bias_node(node, sensor, paths)}) - ({levels[node]:.10g}))"
                        for node in LEAF_NODES)
     lines += ["* FREQUENCY SUM", f"Bfrequency frequency_sum 0 v = {terms}", ""]
     lines += ["* NOISE CHECK", f"Rcheck noise_check 0 {CHECK_RESISTOR:g}",
               "Xrppd_check rppd_check 0 0 rppd w=1e-6 l=20e-6", ""]
     sweep = f"dec {scan[2]} {scan[0]:g} {scan[1]:g}"
     control = [".control"]
-    outputs = [(name, bias_node(name, sensor)) for name in BIAS_NODES]
+    outputs = [(name, bias_node(name, sensor, paths)) for name in noisy_nodes(hold)]
     outputs += [("frequency", "frequency_sum"), ("resistor", "noise_check"), ("rppd", "rppd_check")]
     # the input source only names the analysis; its AC value does not touch output noise
     for k, (name, node) in enumerate(outputs):
@@ -272,6 +384,10 @@ def noise_deck(header, netlist, weights, levels, sensor=NOISE_SENSOR, scan=NOISE
         control.append(f"wrdata noise_{name}.txt noise{2 * k + 1}.onoise_spectrum")
     control += ["op", "print @n.xrppd_check.nr1[r_dc] > rppd_check.txt", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
+
+
+def noisy_nodes(hold):
+    return [name for name in BIAS_NODES if hold is None or name not in VOLTAGE_STEPPED]
 
 
 # RUNS
@@ -429,11 +545,11 @@ def move_lines(prefix, sensor, nominal, before, after, scale=1.0):
     return lines, shift
 
 
-def node_moves(operating, tag, sensor):
+def node_moves(operating, tag, sensor, paths=BIAS_NODES):
     """mV that each bias node moved in a variant against nominal."""
     moves = {}
     for node in BIAS_NODES:
-        voltage = f"v({bias_node(node, sensor)})"
+        voltage = f"v({bias_node(node, sensor, paths)})"
         try:
             moves[node] = (operating[tag][voltage] - operating["nominal"][voltage]) * 1e3
         except KeyError:
@@ -441,14 +557,13 @@ def node_moves(operating, tag, sensor):
     return moves
 
 
-def budget_figures(folder, sensors=SENSORS):
+def budget_figures(folder, sensors=SENSORS, paths=BIAS_NODES):
     folder = Path(folder)
     steps = [f"bias_{node}" for node in BIAS_NODES]
     tags = ["nominal", "nominal_a", "supply_low", "supply_high", "cold", "hot"] + steps
     records = {tag: read_variant(folder, tag, sensors) for tag in tags}
     operating = {tag: read_printed(folder / f"op_{tag}.txt") for tag in tags}
     references = read_printed(folder / "references.txt")
-    per_pct = 1 / (100 * BIAS_STEP)
 
     lines = []
     points = {}
@@ -456,7 +571,10 @@ def budget_figures(folder, sensors=SENSORS):
     levels = {}
     for s in sensors:
         nominal = points[s] = zero_point(records["nominal"][s])
-        levels[s] = {node: operating["nominal"][f"v({bias_node(node, s)})"] for node in BIAS_NODES}
+        try:
+            levels[s] = {node: operating["nominal"][f"v({bias_node(node, s, paths)})"] for node in BIAS_NODES}
+        except KeyError as missing:
+            raise BudgetError(f"op_nominal.txt: no {missing}") from None
         lines.append(f"zero_mhz_{s} = {nominal.frequency / 1e6:.7f}")
         lines.append(f"excess_gain_{s} = {nominal.excess:.5g}")
         lines.append(f"slope_deg_per_ppm_{s} = {nominal.slope:.5g}")
@@ -471,18 +589,22 @@ def budget_figures(folder, sensors=SENSORS):
         shifts = {}
         moves = {}
         for node in BIAS_NODES:
-            moves[node] = node_moves(operating, f"bias_{node}", s)
+            moves[node] = node_moves(operating, f"bias_{node}", s, paths)
             moved = moves[node][node]
             if moved == 0:
                 raise BudgetError(f"bias node {node}, {s} plates: the step did not move the node")
+            # a voltage step is scaled to exactly STEP_MV of move, a current step to 1%
+            unit = step_unit(node)
+            scale = STEP_MV / moved if node in VOLTAGE_STEPPED else 1 / (100 * BIAS_STEP)
             step_lines, shifts[node] = move_lines(f"sens_{node}", s, nominal, records["nominal"][s],
-                                                  records[f"bias_{node}"][s], per_pct)
+                                                  records[f"bias_{node}"][s], scale)
             sensitivity[(node, s)] = shifts[node] / moved
-            lines.append(f"iref_ua_{node}_{s} = {references[f'iref_{node}_{s}'] * 1e6:.5g}")
+            if node not in VOLTAGE_STEPPED:
+                lines.append(f"iref_ua_{node}_{s} = {references[f'iref_{node}_{s}'] * 1e6:.5g}")
             lines.append(f"step_mv_{node}_{s} = {moved:.5g}")
             lines.append(f"sens_ppm_per_mv_{node}_{s} = {sensitivity[(node, s)]:.5g}")
-            lines += [line.replace(f"sens_{node}_ppm", f"sens_ppm_per_pct_{node}", 1)
-                      .replace(f"sens_{node}_deg", f"sens_deg_per_pct_{node}", 1) for line in step_lines]
+            lines += [line.replace(f"sens_{node}_ppm", f"sens_ppm_per_{unit}_{node}", 1)
+                      .replace(f"sens_{node}_deg", f"sens_deg_per_{unit}_{node}", 1) for line in step_lines]
 
         # the NB step rebuilt from the leaf nodes it moved must match the NB step itself
         chain = sum(sensitivity[(leaf, s)] * moves["nb"][leaf] for leaf in LEAF_NODES)
@@ -523,7 +645,7 @@ def coefficient(folder, name):
     return max(values), values
 
 
-def flicker_figures(folder, budget, temperature_c, sensor=NOISE_SENSOR):
+def flicker_figures(folder, budget, temperature_c, sensor=NOISE_SENSOR, hold=None):
     folder = Path(folder)
     carrier = budget.points[sensor].frequency
     kelvin = temperature_c + 273.15
@@ -542,7 +664,7 @@ def flicker_figures(folder, budget, temperature_c, sensor=NOISE_SENSOR):
         raise BudgetError(f"an rppd gives only {poly_ratio:.3f} of 4kTR in .noise")
 
     power_sum = 0.0
-    for node in BIAS_NODES:
+    for node in noisy_nodes(hold):
         chosen, values = coefficient(folder, node)
         per_volt = budget.sensitivity[(node, sensor)] * 1e-3
         floor = allan_flicker_floor(per_volt ** 2 * chosen, carrier)
@@ -562,24 +684,40 @@ def flicker_figures(folder, budget, temperature_c, sensor=NOISE_SENSOR):
 
 # BENCH
 
-def simulate(header, netlist, folder, temperature_c):
+def simulate_state(header, netlist, folder, temperature_c, hold):
     """Both budget decks side by side, then the noise deck, which needs the sensitivities."""
     # Every op after an alter starts from scratch, and at slow_cold one fell back to a transient
     # op. Nodesets from one nominal op let each converge directly.
     folder = Path(folder)
-    run_deck(operating_deck(header, netlist), folder, "operating")
+    paths = netlist_paths(netlist)
+    run_deck(operating_deck(header, netlist, hold), folder, "operating")
+    operating = read_printed(folder / "operating.txt")
     nodeset = folder / "nodeset.spice"
-    nodeset.write_text(nodeset_text(read_printed(folder / "operating.txt")))
+    nodeset.write_text(nodeset_text(operating))
+    currents = None if hold is not None else ctrl_currents(operating, read_printed(folder / "ctrl_trial.txt"), paths)
 
-    decks = [(f"budget_{k}", budget_deck(header, netlist, chosen, nodeset=nodeset))
+    decks = [(f"budget_{k}", budget_deck(header, netlist, chosen, nodeset=nodeset, hold=hold, ctrl_current=currents))
              for k, chosen in enumerate(variants())]
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for run in [pool.submit(run_deck, text, folder, name) for name, text in decks]:
             run.result()
-    budget = budget_figures(folder)
+    budget = budget_figures(folder, paths=paths)
     weights = {node: budget.sensitivity[(node, NOISE_SENSOR)] for node in LEAF_NODES}
-    run_deck(noise_deck(header, netlist, weights, budget.levels[NOISE_SENSOR], nodeset=nodeset), folder, "noise")
-    return budget.lines + flicker_figures(folder, budget, temperature_c)
+    run_deck(noise_deck(header, netlist, weights, budget.levels[NOISE_SENSOR], nodeset=nodeset, hold=hold),
+             folder, "noise")
+    lines = budget.lines + flicker_figures(folder, budget, temperature_c, hold=hold)
+    if hold is not None:
+        lines.append(f"hold_v = {hold:g}")
+    return lines
+
+
+def simulate(header, netlist, folder, temperature_c):
+    """Every state in a folder of its own; lines of any state but the first carry its name."""
+    lines = []
+    for k, (state, hold) in enumerate(STATES.items()):
+        state_lines = simulate_state(header, netlist, Path(folder) / state, temperature_c, hold)
+        lines += state_lines if k == 0 else [f"{state}_{line}" for line in state_lines]
+    return lines
 
 
 def main():

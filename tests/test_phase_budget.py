@@ -173,37 +173,42 @@ def test_printed_values(tmp_path):
 
 # FIGURES
 
-NOMINAL_LEVELS = {"pb": 0.67, "nb": 0.31, "vcm": 0.40, "tail1": 0.766, "load1": 0.581, "tail2": 0.766, "load2": 0.581}
+NOMINAL_LEVELS = {"pb": 0.67, "nb": 0.31, "vcm": 0.40, "tail1": 0.766, "load1": 0.581, "tail2": 0.766,
+                  "load2": 0.581, "ctrl": 0.041}
 # mV that each step moves each node; the NB step moves the tail and load nodes through the mirrors
 STEP_MOVES = {
-    "pb": {"pb": -0.96}, "nb": {"nb": -0.71, "tail1": 0.59, "load1": 1.13, "tail2": 0.59, "load2": 1.13},
+    "pb": {"pb": -0.96},
+    "nb": {"nb": -0.71, "tail1": 0.59, "load1": 1.13, "tail2": 0.59, "load2": 1.13, "ctrl": 0.02},
     "vcm": {"vcm": -2.66}, "tail1": {"tail1": -0.59}, "load1": {"load1": -1.17},
-    "tail2": {"tail2": -0.59}, "load2": {"load2": -1.17},
+    "tail2": {"tail2": -0.59}, "load2": {"load2": -1.17}, "ctrl": {"ctrl": 0.98},
 }
 # phase that each step adds to stage 1, in degrees; the NB step is the sum of what it moves
-STEP_PHASE = {"pb": 0.0, "vcm": 0.002, "tail1": -0.06, "load1": -0.02, "tail2": -0.06, "load2": -0.02}
+STEP_PHASE = {"pb": 0.0, "vcm": 0.002, "tail1": -0.06, "load1": -0.02, "tail2": -0.06, "load2": -0.02,
+              "ctrl": 0.03}
 STEP_PHASE["nb"] = sum(STEP_PHASE[leaf] / STEP_MOVES[leaf][leaf] * move
                        for leaf, move in STEP_MOVES["nb"].items() if leaf != "nb")
 
 
-def write_operating(folder, tag, moves):
+def write_operating(folder, tag, moves, paths=budget.BIAS_NODES):
     lines = []
     for sensor in budget.SENSORS:
         for node, level in NOMINAL_LEVELS.items():
-            lines.append(f"v({budget.bias_node(node, sensor)}) = {level + moves.get(node, 0) * 1e-3:.10e}")
+            lines.append(f"v({budget.bias_node(node, sensor, paths)}) = {level + moves.get(node, 0) * 1e-3:.10e}")
         lines.append(f"i(vsup{sensor}) = -2.5e-03")
     (folder / f"op_{tag}.txt").write_text("\n".join(lines) + "\n")
 
 
-def write_budget_folder(folder):
+def write_budget_folder(folder, paths=budget.BIAS_NODES):
     shifts = {"nominal": {}, "nominal_a": {}, "supply_low": {"stage1": -0.5}, "supply_high": {"stage1": 0.5},
               "cold": {"stage2": -0.6, "divider": -0.25}, "hot": {"stage2": 0.6, "divider": 0.25}}
     for node in budget.BIAS_NODES:
         shifts[f"bias_{node}"] = {"stage1": STEP_PHASE[node]}
     for tag, shift in shifts.items():
         write_variant(folder, tag, same_for_all(known_blocks(shift)))
-        write_operating(folder, tag, STEP_MOVES.get(tag.removeprefix("bias_"), {}) if tag.startswith("bias_") else {})
-    references = [f"iref_{node}_{s} = 5.0e-05" for node in budget.BIAS_NODES for s in budget.SENSORS]
+        write_operating(folder, tag, STEP_MOVES.get(tag.removeprefix("bias_"), {}) if tag.startswith("bias_") else {},
+                        paths)
+    references = [f"iref_{node}_{s} = 5.0e-05" for node in budget.BIAS_NODES
+                  if node not in budget.VOLTAGE_STEPPED for s in budget.SENSORS]
     (folder / "references.txt").write_text("\n".join(references) + "\n")
 
 
@@ -241,6 +246,20 @@ def test_budget_figures_on_known_moves(tmp_path):
     assert values["chain_ratio_nb_721"] == pytest.approx(1, abs=0.01)
     assert values["repeat_ppm_721"] == 0
     assert result.sensitivity[("tail1", "721")] == pytest.approx(step / -0.59, rel=1e-4)
+
+    # CTRL is stepped in volts, and its figures are scaled to exactly 1 mV of move
+    assert "iref_ua_ctrl_721" not in values
+    assert values["sens_deg_per_step_ctrl_stage1_721"] == pytest.approx(0.03 / 0.98, abs=1e-4)
+    assert values["sens_ppm_per_step_ctrl_721"] == pytest.approx(values["sens_ppm_per_mv_ctrl_721"], rel=1e-4)
+
+
+def test_budget_figures_on_flat_paths(tmp_path):
+    paths = dict(budget.BIAS_NODES, tail1="xstage1.xota_tail_bias", load2="xstage2.xota_load_bias")
+    write_budget_folder(tmp_path, paths)
+    values = figures(budget.budget_figures(tmp_path, paths=paths).lines)
+    assert values["step_mv_tail1_721"] == pytest.approx(-0.59, rel=1e-6)
+    with pytest.raises(budget.BudgetError):
+        budget.budget_figures(tmp_path)
 
 
 def test_nb_acting_on_its_own_fails(tmp_path):
@@ -281,7 +300,7 @@ def cells_text():
 
 def test_every_bias_node_has_one_reference_device():
     subckts = budget.read_subckts(cells_text())
-    for name in budget.BIAS_NODES:
+    for name in set(budget.BIAS_NODES) - budget.VOLTAGE_STEPPED:
         vector = budget.reference_vector(subckts, name, "721")
         assert vector.startswith("@n.xdut721.")
         assert vector.endswith("[ids]") or vector.endswith("[ibody]")
@@ -307,16 +326,83 @@ Xbias VDD VSS PB NB VCM bias
         budget.reference_vector(subckts, "tail1", "631")
 
 
+# Extracted gain stage: flat inner nodes, the tail reference in two fingers (one with drain and
+# source swapped), a dummy shorted on the tail and the load reference in one finger
+FLAT_STAGE = """
+.subckt gain_stage INP INN OUT FB TRIM0 TRIM1 TRIM2 TRIM3 PB NB VDD VSS
+X3 xota_tail_bias NB VSS VSS sg13_lv_nmos w=5.6u l=2u
+X4 VDD xota_tail_bias xota_tail VDD sg13_lv_pmos w=10u l=0.5u
+X26 xota_tail xota_tail xota_tail xota_tail sg13_lv_pmos w=10u l=0.13u
+X28 xota_load_bias xota_load_bias VDD VDD sg13_lv_pmos w=4u l=0.2u
+X229 xota_tail_bias xota_tail_bias VDD VDD sg13_lv_pmos w=10u l=0.5u
+X264 VDD xota_tail_bias xota_tail_bias VDD sg13_lv_pmos w=10u l=0.5u
+Cw99 NB xota_tail_bias 7.7e-16
+.ends gain_stage
+.subckt himsa_core VDD VSS
+Xstage1 FWD INN1 OUT1 FB1 T0 T1 T2 T3 PB NB VDD VSS gain_stage
+.ends
+"""
+
+
+def test_flat_stage_sums_its_reference_fingers():
+    subckts = budget.read_subckts(FLAT_STAGE)
+    assert budget.resolve(subckts, "xstage1.xota.tail_bias") == ("gain_stage", ["xstage1"], "xota_tail_bias")
+    vector = budget.reference_vector(subckts, "tail1", "721")
+    assert vector == ("abs(@n.xdut721.xstage1.x229.nsg13_lv_pmos[ids])"
+                      " + abs(@n.xdut721.xstage1.x264.nsg13_lv_pmos[ids])")
+    assert budget.reference_vector(subckts, "load1", "721") == "@n.xdut721.xstage1.x28.nsg13_lv_pmos[ids]"
+    with pytest.raises(budget.BudgetError):
+        budget.resolve(subckts, "xstage1.xota.mirror")
+    with pytest.raises(budget.BudgetError):
+        budget.resolve(subckts, "xstage2.xota.tail_bias")
+
+
+def test_schematic_paths_are_kept():
+    assert budget.node_paths(budget.read_subckts(cells_text())) == budget.BIAS_NODES
+
+
+def test_ctrl_step_current_from_the_trial():
+    paths = budget.BIAS_NODES
+    operating = {f"xdut{s}.ctrl": 0.041 for s in budget.SENSORS}
+    trial = {f"v(xdut{s}.ctrl)": 0.041 - 1.12e-3 for s in budget.SENSORS}
+    currents = budget.ctrl_currents(operating, trial, paths)
+    # 112 kohm, so 8.9 nA into the node for 1 mV
+    assert currents["721"] == pytest.approx(-1e-3 / 112e3, rel=1e-6)
+    with pytest.raises(budget.BudgetError):
+        budget.ctrl_currents(operating, {f"v(xdut{s}.ctrl)": 0.042 for s in budget.SENSORS}, paths)
+
+
 def test_deck_steps_every_node_and_keeps_temperature_last(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(cells_text())
     bias, moves = budget.variants()
-    text = budget.budget_deck(tmp_path / "header.spice", netlist, bias)
+    assert len(bias) == len(moves)
+    assert {v.bias for v in bias + moves} - {None} == set(budget.BIAS_NODES)
+    currents = {s: -8.9e-9 for s in budget.SENSORS}
+    text = budget.budget_deck(tmp_path / "header.spice", netlist, bias, ctrl_current=currents)
     assert text.splitlines()[0] and not text.startswith("*")
     for node in budget.BIAS_NODES:
         for sensor in budget.SENSORS:
             assert f"Istep_{node}_{sensor} {budget.bias_node(node, sensor)} 0 dc 0" in text
-    assert "option temp" not in text
-    assert "option temp = 70" in budget.budget_deck(tmp_path / "header.spice", netlist, moves)
+    assert "option temp" not in text and "Vhold" not in text
+    moved = budget.budget_deck(tmp_path / "header.spice", netlist, moves, ctrl_current=currents)
+    assert "option temp = 70" in moved
+    assert "alter @istep_ctrl_721[dc] = -8.900000e-09" in moved
     with pytest.raises(budget.BudgetError):
-        budget.budget_deck(tmp_path / "header.spice", netlist, moves[::-1])
+        budget.budget_deck(tmp_path / "header.spice", netlist, moves[::-1], ctrl_current=currents)
+    with pytest.raises(budget.BudgetError):
+        budget.budget_deck(tmp_path / "header.spice", netlist, moves)
+
+
+def test_held_ctrl_is_stepped_through_its_source(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells_text())
+    moves = budget.variants()[1]
+    text = budget.budget_deck(tmp_path / "header.spice", netlist, moves, hold=0.31)
+    assert "Vhold721 xdut721.ctrl 0 dc 0.31" in text
+    assert "alter @vhold721[dc] = 0.311" in text and "alter @vhold721[dc] = 0.31\n" in text
+    noise = budget.noise_deck(tmp_path / "header.spice", netlist, {n: 1.0 for n in budget.LEAF_NODES},
+                              NOMINAL_LEVELS, hold=0.31)
+    assert "noise v(xdut721.ctrl)" not in noise and "noise v(xdut721.pb)" in noise
+    operating = budget.operating_deck(tmp_path / "header.spice", netlist, hold=0.31)
+    assert "Vhold631 xdut631.ctrl 0 dc 0.31" in operating and "Itrial" not in operating
