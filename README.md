@@ -89,7 +89,8 @@ Two commands cover normal work:
 `make trim` repeats the trim sweep at typical and rewrites `bench/trim_settings.spice`.
 `make budget` runs the phase-budget bench (each block's transfer at the loop-phase zero, its
 moves over temperature, supply and bias, and the bias-node flicker estimate) at the four
-corners and rewrites the generated phase-budget table in `doc/`.
+corners, with CTRL both free (start-up) and held at its regulated level, and rewrites the
+generated phase-budget table in `doc/`.
 `make tables` regenerates the gm/ID and switch tables in `tables/` from ngspice.
 
 The project needs the `signoff` command (the sign-off tool installed on this machine), ngspice
