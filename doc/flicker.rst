@@ -217,7 +217,8 @@ What this leaves out
   periodic noise analysis about the settled orbit, or a long transient with noise sources)
   would settle it. Neither was run.
 - The hold level is the typ figure for 721 plates and is used unchanged at every corner and
-  sensor, and CTRL does not follow temperature or supply in the regulated moves.
+  sensor, and CTRL does not follow temperature or supply in the regulated moves. At fast it
+  leaves the excess gain at 0.90 on 721 plates, below the level at which the loop settles.
 - The running loop clips, and this estimate is small-signal. The sensitivities are those of
   the small-signal zero of loop phase at the held operating point.
 - Only the bias nodes' noise is counted. Supply noise, the flicker of the signal-path devices

@@ -165,6 +165,8 @@ def document(runs, seconds, source):
         "SNS. In the regulated state an ideal source in the bench holds the internal node CTRL at",
         f"{STATES['regulated']:g} V, the settled level of the typ transient on 721 plates, at every corner and",
         "sensor. The source is a bench device for the budget only, and the cells are unchanged.",
+        "Where the held level leaves the excess gain below one, the running loop would settle",
+        "at a lower CTRL, so that corner's regulated figures are for a state it does not reach.",
         "",
         "Moves are the phase changes of each term at the nominal zero frequency, from 0 to 70 C,",
         "from 1.08 to 1.32 V, and for each bias step. Their sum over the loop-phase slope predicts",
