@@ -17,7 +17,7 @@ Cload out 0 2p
 * step that the frequency measurement corrects for.
 .save v(out) v(sns) v(vdd_chip) i(vsense)
 .control
-tran 149p 10u 0 149p
+tran 149p 11u 0 149p
 wrdata startup.txt v(out) v(sns) v(vdd_chip) i(vsense)
 .endc
 .end

@@ -18,21 +18,23 @@ xm_inn right_split VCM tail tail sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52
 
 * STEERING
 * CTRL low sends the whole right-hand current to SNS; as it rises past STEER the current is
-* dumped to VSS. The left half is steered alike into the mirror.
-xm_out SNS CTRL right_split right_split sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm_dump VSS steer right_split right_split sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm_copy left CTRL left_split left_split sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm_copy_dump VSS steer left_split left_split sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* STEER about 0.3 V, low enough to leave the pair 0.15 V of drain headroom at slow_cold
+* dumped to VSS. The left half is steered alike into the mirror. At 2 um the steering devices need
+* enough Vsg at start-up to leave xm_out some drain headroom above SNS, so that the drive's output
+* conductance, which loads the tank, changes less between start-up and regulation.
+xm_out SNS CTRL right_split right_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_dump VSS steer right_split right_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_copy left CTRL left_split left_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_copy_dump VSS steer left_split left_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* STEER about 0.19 V, low enough to leave the pair 0.15 V of drain headroom at slow_cold
 xm_steer_feed steer PB VDD VDD sg13_lv_pmos w=0.2u l=0.5u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xm_steer steer steer VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * MIRROR
 * The left share returns through a plain mirror, so the signal doubles and any ripple on CTRL
-* moves both shares together and cancels on SNS. Small devices keep its pole near 2 GHz at the
-* smallest share.
-xm_mirror left left VSS VSS sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm_mirror_out SNS left VSS VSS sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* moves both shares together and cancels on SNS. 4 um at L 0.25 sets SNS about 60 mV lower than
+* 2 um would, for the same reason as above, and keeps the pole near 1 GHz at the smallest share.
+xm_mirror left left VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_mirror_out SNS left VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * WIRE ESTIMATES
 c_input input VSS 5f

@@ -238,7 +238,7 @@ deck (no project cells).
        sink. The plan had no bench for the loop's stability.
      - serious
      - The start-up bench prints the envelope's overshoot and its settling time at every
-       corner and sensor, and the settling time is an own row (``amplitude_settle``, 10 us).
+       corner and sensor, and the settling time is an own row (``amplitude_settle``, 8 us).
        The detector is not degenerated yet.
      - ``startup.settle_us`` and ``startup.overshoot_pct`` at every corner.
    * - 24
