@@ -4,7 +4,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: run check test signoff pending tables trim plots budget clean layout layout-png
+.PHONY: run check test signoff pending tables trim plots budget crossings clean layout layout-png
 
 # Whole loop at typical on 721 plates: frequency, amplitude, power and a start-up plot
 run: layout
@@ -48,6 +48,17 @@ budget: layout
 		cp build/signoff/himsa_sweeps.sim.budget/spec/budget/$$corner/command.log build/budget/$$corner.log || exit 1; \
 	done
 	$(PYTHON) -m himsa.budget_doc build/budget doc/phase_budget.rst
+
+# Corner crossings on 721 plates, logs in build/crossings; never part of make check.
+# Each run is its own target, so make -j4 crossings keeps four single-threaded runs going,
+# the start-up runs first, and takes about an hour.
+CROSSING_CORNERS := fast_hot_low ss_bcs ff_wcs
+CROSSING_BENCHES := startup loop stage_pm bias
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),crossing-$(bench)-$(corner)))
+crossings: $(CROSSING_RUNS)
+
+crossing-%: layout
+	scripts/crossing.sh $(word 1,$(subst -, ,$*)) $(word 2,$(subst -, ,$*))
 
 clean:
 	rm -rf build
