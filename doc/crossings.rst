@@ -325,10 +325,11 @@ What missed
   2 pF load) grows through 3 to 5 us, peaks at 0.45 Vpp near 5.5 us, falls to 0.31 Vpp near
   7 us, rises to 0.35 Vpp near 8 us and ends at 0.339 Vpp at 10 us. Over the last 3 us it spans
   0.313 to 0.349 Vpp, where the bench requires it to hold within 2%. The amplitude loop is
-  therefore still ringing, and the level it is heading for is close to the 0.3 Vpp floor. The zero-crossing frequency over 7 to 10 us,
-  without the time-step correction, is 44.6358 MHz (-1265 ppm against the pin-loaded fp), and
-  the AC zero of the same run is 44.6440 MHz (-1083 ppm). No row figure exists at this corner
-  for t90, settling, output, frequency or power.
+  therefore still ringing, and the level it is heading for is close to the 0.3 Vpp floor. The
+  zero-crossing frequency over 7 to 10 us, without the time-step correction, is 44.6358 MHz
+  (-1265 ppm against the pin-loaded fp), and the AC zero of the same run is 44.6440 MHz
+  (-1083 ppm). No row figure exists at this corner for t90, settling, output, frequency or
+  power.
 - **Supply pushing**, a stretch row that gates nothing, is 373 to 476 ppm/V at all three
   corners against its 20 ppm/V bar.
 
