@@ -241,3 +241,26 @@ that much lag in large signal, as in the first failure above.
 Not mended: the loop is not changed for this case, and the ``open_sns`` row is pending. Every
 frequency above lies outside the counting window of 40 to 46 MHz that the datasheet is to state,
 so the counter will reject it.
+
+Zero moving with the regulation at fast
+---------------------------------------
+
+The first start-up runs of the steered drive at every corner (one ngspice run a sensor, 150 steps
+a period) put the settled frequency 240 to 290 ppm below the AC zero of the start-up state at
+fast, against 126 ppm at typ and about 60 ppm at slow_cold. AC runs with CTRL held by a source
+(scratch decks, schematic stage, 721 plates, code 10) moved the zero by -380 ppm at fast between
+CTRL at 0 and 0.3 V. A 12 uA bleed through the mirror, which held its pole above 1 GHz, mended
+typ (-61 ppm) but not fast (-420 ppm), and cost a fifth of the excess gain through the bleed
+devices' output conductance. More lag at the drive's input (30 kohm) cut the move at fast to -270
+ppm but took the zero at typ down to -945 ppm, against the 1000 ppm row.
+
+Cause: at start-up xm_out sat in triode, with SNS (the mirror's diode voltage, 0.43 to 0.50 V)
+above its source, so the drive loaded the tank with a conductance that fell away as the
+regulation steered the current off. With the loop's residual lead at fast (bcs passives), a
+change of the tank's loaded Q moves the zero.
+
+Fix (attempt 1 on the ``zero_offset`` row): steering devices of 2 um instead of 4 um (more Vsg,
+so more drain headroom) and a mirror of 4 um instead of 2 um (SNS 60 mV lower). The held-CTRL
+runs then move the zero by -254 ppm at fast and -82 ppm at typ, with the excess gain within 2% of
+the trim sweep's. Steering devices of 1 um moved it by only -185 ppm at fast but cost 16% of the
+excess gain, and the trim would then have needed codes whose other-zero gain passes 0.5 at typ.
