@@ -98,20 +98,27 @@ The plot is made by `make run` from the `startup` bench at typ (721 plates, DIVS
 
 Two commands cover normal work:
 
-- `make run` simulates the whole loop at typical on the 721-plate sensor model, prints its
-  frequency, amplitude and power, and writes `doc/startup_721.png`.
-- `make check` runs the tests, prints `signoff/pending`, and runs `signoff run` on every
-  configuration in `signoff/`.
+- `make run` draws the gain stage, simulates the whole loop at typical on the 721-plate sensor
+  model, prints its frequency, amplitude, settling and power, and writes `doc/startup_721.png`.
+  It takes about 15 minutes on one core.
+- `make check` runs the tests, prints `signoff/pending`, draws the gain stage and runs
+  `signoff run` on every configuration in `signoff/` (`gain_stage.toml`, the drawn stage, and
+  `himsa.toml`, the loop).
 
-`make trim` repeats the trim sweep at typical and rewrites `bench/trim_settings.spice`.
-`make budget` runs the phase-budget bench (each block's transfer at the loop-phase zero, its
-moves over temperature, supply and bias, and the bias-node flicker estimate) at the four
-corners, with CTRL both free (start-up) and held at its regulated level, and rewrites the
-generated phase-budget table in `doc/`.
-`make tables` regenerates the gm/ID and switch tables in `tables/` from ngspice.
+Longer sweeps are make targets in `signoff/sweeps/`, which `make check` does not run:
+
+- `make trim` repeats the trim sweep at typical (about 25 minutes) and rewrites
+  `bench/trim_settings.spice`.
+- `make budget` runs the phase-budget bench at the four corners and rewrites the generated
+  table `doc/phase_budget.rst`; `doc/flicker.rst` takes its estimate from the same runs.
+- `make crossings` runs the bias, loop, stage_pm and start-up benches at the three crossing
+  corners (`doc/crossings.rst`).
+- `make tables` regenerates the gm/ID and switch tables in `tables/` from ngspice, and
+  `make layout-png` the layout plot.
 
 The project needs the `signoff` command (the sign-off tool installed on this machine), ngspice
-with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and
-make. `signoff run` ends with its verdict, and only a last line of SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every
-unmet row and every part of the specification not built yet, each with its reason.
+with the IHP SG13G2 kit under `PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, Python 3
+with the packages in `requirements.txt`, and make. `signoff run` ends with its verdict, and only
+a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
+in `signoff/pending`, which lists every unmet row and every part of the specification not built
+yet, each with its reason.
