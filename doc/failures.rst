@@ -264,3 +264,13 @@ so more drain headroom) and a mirror of 4 um instead of 2 um (SNS 60 mV lower). 
 runs then move the zero by -254 ppm at fast and -82 ppm at typ, with the excess gain within 2% of
 the trim sweep's. Steering devices of 1 um moved it by only -185 ppm at fast but cost 16% of the
 excess gain, and the trim would then have needed codes whose other-zero gain passes 0.5 at typ.
+
+Benches timed out in the sign-off run
+-------------------------------------
+
+The first ``.ci/run`` of the amplitude-regulated loop (clean clone, 8 cores) ran the start-up
+bench at four corners, three ngspice runs each, beside the AC benches, and the machine carried
+about twice as many runs as cores. The tempco and stage_pm benches at typ, slow and slow_cold
+and the loop bench at slow_cold passed signoff's default 30 minutes a run and were stopped, so
+that run could not sign off. Every long bench now has ``minutes = 100``, and the start-up
+command allows 90 minutes a run. The sign-off was not run again in this session.

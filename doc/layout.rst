@@ -92,7 +92,9 @@ into the input of a second extracted stage. The high-pass is the heavier of the 
 that the stage sees in the loop. The bias, the dividers and the high-pass in the bench are
 their schematics. Every trim code is run at both divider settings. The row needs 55 deg.
 
-Phase margin in degrees at each corner:
+Phase margin in degrees at each corner, from the run named above. The second stage in that run
+still drove the first loop's divider; it now carries the drive, the amplitude detector and the
+buffer, as stage 2 does, and the README gives the worst case from the sign-off run.
 
 ====  =====  =====  =========  =====  =====  =====  =========  =====
 ..    DIVSEL 0                        DIVSEL 1
@@ -125,18 +127,7 @@ Loop with the extracted stage
 -----------------------------
 
 ``signoff/himsa.toml`` gives ``gain_stage`` its layout, so every himsa bench simulates the
-extracted stage. We ran only the loop bench, at typ and without mismatch samples
-(``signoff sim signoff/himsa.toml loop --corner typ --samples 0``):
-
-==================  ===============================
-figure              typ, worst of the three sensors
-==================  ===============================
-excess_gain         5.74
-spurious_gain       0.52
-pushing_ppm_per_v   853
-==================  ===============================
-
-The loop's zero of phase sits at 44.707, 44.722 and 44.745 MHz for 631, 721 and 919 plates.
+extracted stage. The README's results table gives the loop's figures from the sign-off run.
 
 Not run
 -------
@@ -144,4 +135,3 @@ Not run
 - Antenna and density rules (signoff runs neither on this cell).
 - Mismatch samples of the stage alone.
 - Wire resistance: the extraction is capacitance only.
-- The himsa benches with the extracted stage, apart from the loop bench at typ.

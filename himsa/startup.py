@@ -17,7 +17,7 @@ TRANSIENT = ROOT / "bench" / "startup.spice"
 ZERO = ROOT / "bench" / "zero.spice"
 SETTLED_SPAN = 3e-6
 SETTLE_TOLERANCE = 0.02
-RUN_LIMIT_S = 3600
+RUN_LIMIT_S = 5400
 
 
 def deck_for(template, plates, header, netlist):
