@@ -56,43 +56,50 @@ start-up benches open it at IN1, and `stage_pm` opens each stage's own feedback.
 
 ## Results
 
-All figures are from the schematic (transistors, with junction areas and estimated wire loads)
-in the sign-off run of `.ci/run` on a clean clone of the commit that added the gain stage
-(`signoff run signoff/himsa.toml`, 38 minutes on 8 cores). No figure comes from the model yet,
-and the layout is not drawn. Each cell gives the worst of the three sensors and of the corners
-named; frequency offsets are below the pin-loaded parallel resonance.
+Every figure below is from transistors with the gain stage extracted from its layout (the other
+blocks are schematics with estimated wire loads); none comes from the model, which is not built
+yet. Each cell gives the worst of the three sensors unless it names one. The sources are:
 
-| row | limit | typ | slow | slow_cold | fast | status |
+- **CI**: the `.ci/run` on a clean clone of commit 33daca5 (8 cores, empty HOME). Its
+  `gain_stage` sign-off passed (SIGNOFF PASS). In its `himsa` sign-off the tempco and stage_pm
+  benches at typ, slow and slow_cold and the loop bench at slow_cold hit signoff's default
+  30-minute limit under the load of the parallel runs and were stopped, so that run could not
+  sign off. The limits were raised to 100 minutes afterwards, and the sign-off was not run again
+  in this session.
+- **sim**: one bench at one corner with `signoff sim ... --samples 0` on the commit named.
+
+| row | limit | typ | slow | slow_cold | fast | source, status |
 |---|---|---|---|---|---|---|
-| excess_gain | 4 or more | 5.51 | 6.36 | 6.93 | 3.87 | missed at fast, pending |
-| excess_gain_mismatch (10 samples, typ) | 4 or more | 5.46 | | | | one sample gave no operating point; met (5.54) in a later `signoff sim` with nodesets and the clamp |
-| spurious_gain (own) | 0.8 | 0.51 | 0.57 | 0.60 | 0.42 | met |
-| spurious_gain_typ (own) | 0.5 | 0.51 | | | | missed, pending |
-| tempco (ppm/C) | 3 | 3.03 | 3.14 | 3.14 | 4.24 | missed, pending |
-| stage_phase_margin (deg) | 55 | 61.7 | 60.8 | 58.7 | 60.8 | met |
-| startup_time (us) | 20 | 2.00 | 2.12 | 2.13 | 1.86 | met |
-| output_swing (Vpp) | 0.3 | 1.02 | 0.86 | 0.86 | 1.14 | met |
-| oscillates_typ (ppm) | 1000 | 753 | | | | met |
-| oscillates (ppm) | 2500 | 753 | 1344 | 1752 | 575 | met |
-| power (mW) | 7.5 | 3.62 | | | | met |
-| bias_startup (us) | 3 | 0.85 | 1.00 | 0.93 | 0.76 | met |
-| dead_sensor (own, V) | 0.02 | 1.3e-5 | 1.4e-5 | 1.3e-5 | 1.1e-5 | met |
-| supply_pushing (stretch, ppm/V) | 20 | 986 | 663 | 860 | 1730 | missed, gates nothing |
-| allan_floor, model_agreement | 10 Hz, 300 ppm | | | | | model not built, pending |
+| excess_gain | 4 or more | 5.18 | 5.03 | 7.03 | 4.61 | CI; slow_cold sim at ac33bc4 (4 um steering); met |
+| excess_gain_mismatch (10 samples, typ) | 4 or more | 4.58 | | | | sim at 33daca5's circuit, 10 samples; met |
+| spurious_gain (own) | 0.8 | 0.43 | 0.48 | 0.62 | 0.35 | CI; slow_cold sim at ac33bc4; met |
+| spurious_gain_typ (own) | 0.5 | 0.43 | | | | CI; met |
+| tempco (ppm/C) | 3 | 2.1 | 1.7 | 1.7 | 1.83 | fast CI; the others are estimates from the phase-budget runs at 306e4b8 (4 um steering), pending |
+| stage_phase_margin (deg) | 55 | | | | 60.8 | fast CI; the others timed out |
+| stage_phase_margin_drawn (deg) | 55 | | | 69.3 | | CI, worst over corners and codes; met |
+| startup_time (us) | 20 | 3.24 | | 3.28 | 3.23 | sim, typ and fast 721 plates at 33daca5, slow_cold at ac33bc4; met |
+| amplitude_settle (own, us) | 8 | 5.07 | | 6.52 | 4.17 | as startup_time |
+| output_swing (Vpp) | 0.3 | 0.499 | | 0.436 | 0.446 | as startup_time |
+| oscillates_typ (ppm) | 1000 | 721 | | | | as startup_time |
+| oscillates (ppm) | 2500 | 721 | | 1248 | 191 | as startup_time |
+| zero_offset (own, ppm) | 300 | 157 | | 64 | 278 | as startup_time, pending for lack of margin |
+| power (mW) | 7.5 | 3.89 | | | | sim, typ, 721 plates; met |
+| supply_pushing (stretch, ppm/V) | 20 | 382 | 324 | 428 | 375 | CI; slow_cold sim at ac33bc4; missed, gates nothing |
+| allan_floor (estimate), model_agreement | 10 Hz, 300 ppm | | | | | model not built, pending; the flicker estimate of `doc/flicker.rst` gives 4.3 Hz at typ |
 
-The rows `sns_clamp`, `sns_clamp_cap` and `open_sns` came after that run. Their figures at each
-corner, from `signoff sim` of their benches, are in the notes "SNS clamp" and "Design failures"
-(section "Oscillation with SNS open"). The clamp holds SNS within 0.43 V of the rails with 4 fF,
-and the open-SNS row is missed at every corner and pending.
-
-The chosen settings (`bench/trim_settings.spice`, from the `trim` sweep at typ) are DIVSEL 0
-with code 12 for 631 and 721 plates and code 13 for 919 plates. In that sweep the excess gain
-at typ is 5.76, 5.51 and 5.61. The first run also stopped on the sensor row for a missing reason
-(it has no supply); that row was met in `signoff sim` at all four corners afterwards.
+The first cut (both stages clipping, schematic stage, the last README's run) had an excess gain
+of 3.87 at fast, a tempco of 3.03 to 4.24 ppm/C and pushing of 663 to 1730 ppm/V, and ran
+about 1310 ppm from its own AC zero at typ. The chosen settings (`bench/trim_settings.spice`,
+from the `trim` sweep at typ) are DIVSEL 0 with codes 9, 10 and 11 for 631, 721 and 919 plates;
+in that sweep the excess gain at typ is 5.55, 5.85 and 5.82 and the other-zero gain 0.47, 0.47
+and 0.42, before the steering devices went from 4 to 2 um. The crossing runs
+(`doc/crossings.rst`) miss the excess gain at fast, hot and low supply, and the amplitude loop
+still rings at 10 us with ff transistors and wcs passives; both stand in `signoff/pending`.
 
 ![Start-up at typical, 721 plates](doc/startup_721.png)
 
-The plot is made by `make run` from the `startup` bench at typ (721 plates, DIVSEL 0, code 12).
+The plot is from the `startup` bench at typ on 721 plates (DIVSEL 0, code 10), commit 33daca5;
+`make run` redraws it.
 
 ## Using it
 
