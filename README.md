@@ -77,13 +77,15 @@ yet. Each cell gives the worst of the three sensors unless it names one. The sou
 | tempco (ppm/C) | 3 | 2.1 | 1.7 | 1.7 | 1.83 | fast CI; the others are estimates from the phase-budget runs at 306e4b8 (4 um steering), pending |
 | stage_phase_margin (deg) | 55 | | | | 60.8 | fast CI; the others timed out |
 | stage_phase_margin_drawn (deg) | 55 | | | 69.3 | | CI, worst over corners and codes; met |
-| startup_time (us) | 20 | 3.39 | 4.05 | 3.28 | 3.23 | typ (631 plates) and slow CI; fast sim at 33daca5 (721 plates); slow_cold sim at ac33bc4; met |
-| amplitude_settle (own, us) | 8 | 5.20 | 5.80 | 6.52 | 4.17 | as startup_time |
-| output_swing (Vpp) | 0.3 | 0.497 | 0.574 | 0.436 | 0.446 | as startup_time |
+| startup_time (us) | 20 | 3.39 | 4.05 | 3.56 | 3.23 | typ, slow and slow_cold CI; fast sim at 33daca5 (721 plates); met |
+| amplitude_settle (own, us) | 8 | 5.20 | 5.80 | 6.03 | 4.17 | as startup_time |
+| output_swing (Vpp) | 0.3 | 0.497 | 0.574 | 0.446 | 0.446 | as startup_time |
 | oscillates_typ (ppm) | 1000 | 741 | | | | as startup_time |
-| oscillates (ppm) | 2500 | 741 | 1194 | 1248 | 191 | as startup_time |
-| zero_offset (own, ppm) | 300 | 165 | 87 | 64 | 278 | as startup_time, pending for lack of margin |
+| oscillates (ppm) | 2500 | 741 | 1194 | 1295 | 191 | as startup_time |
+| zero_offset (own, ppm) | 300 | 165 | 87 | 66 | 278 | as startup_time, pending for lack of margin |
 | power (mW) | 7.5 | 3.89 | | | | CI, typ; met |
+| dead_sensor (own, V) | 0.02 | 3e-8 to 2e-6 over the four corners | | | | CI; met |
+| open_sns (own, V) | 0.02 | 0.70 | | | | CI, typ; missed, pending |
 | supply_pushing (stretch, ppm/V) | 20 | 382 | 324 | 428 | 375 | CI; slow_cold sim at ac33bc4; missed, gates nothing |
 | allan_floor (estimate), model_agreement | 10 Hz, 300 ppm | | | | | model not built, pending; the flicker estimate of `doc/flicker.rst` gives 4.3 Hz at typ |
 
