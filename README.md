@@ -77,12 +77,12 @@ yet. Each cell gives the worst of the three sensors unless it names one. The sou
 | tempco (ppm/C) | 3 | 2.1 | 1.7 | 1.7 | 1.83 | fast CI; the others are estimates from the phase-budget runs at 306e4b8 (4 um steering), pending |
 | stage_phase_margin (deg) | 55 | | | | 60.8 | fast CI; the others timed out |
 | stage_phase_margin_drawn (deg) | 55 | | | 69.3 | | CI, worst over corners and codes; met |
-| startup_time (us) | 20 | 3.39 | 4.05 | 3.56 | 3.23 | typ, slow and slow_cold CI; fast sim at 33daca5 (721 plates); met |
-| amplitude_settle (own, us) | 8 | 5.20 | 5.80 | 6.03 | 4.17 | as startup_time |
-| output_swing (Vpp) | 0.3 | 0.497 | 0.574 | 0.446 | 0.446 | as startup_time |
-| oscillates_typ (ppm) | 1000 | 741 | | | | as startup_time |
-| oscillates (ppm) | 2500 | 741 | 1194 | 1295 | 191 | as startup_time |
-| zero_offset (own, ppm) | 300 | 165 | 87 | 66 | 278 | as startup_time, pending for lack of margin |
+| startup_time (us) | 20 | 3.39 | 4.05 | 3.56 | 3.33 | CI; met |
+| amplitude_settle (own, us) | 8 | 5.20 | 5.80 | 6.03 | 4.29 | CI; met |
+| output_swing (Vpp) | 0.3 | 0.497 | 0.574 | 0.446 | 0.444 | CI; met |
+| oscillates_typ (ppm) | 1000 | 741 | | | | CI; met |
+| oscillates (ppm) | 2500 | 741 | 1194 | 1295 | 206 | CI; met |
+| zero_offset (own, ppm) | 300 | 165 | 87 | 66 | 293 | CI; met with no margin at fast, pending |
 | power (mW) | 7.5 | 3.89 | | | | CI, typ; met |
 | dead_sensor (own, V) | 0.02 | 3e-8 to 2e-6 over the four corners | | | | CI; met |
 | open_sns (own, V) | 0.02 | 0.70 | | | | CI, typ; missed, pending |
