@@ -16,12 +16,12 @@ tran 447p 14u 0 447p
 meas tran out_vpp pp v(out) from=12u to=14u
 meas tran sns_vpp pp v(sns) from=12u to=14u
 
-* Frequency over 20 periods of OUT, only when it oscillates
+* Frequency over 10 periods of OUT, only when it oscillates
 if out_vpp gt 0.02
   meas tran out_mid avg v(out) from=12u to=14u
   meas tran t_first when v(out)=out_mid rise=1 td=12u
-  meas tran t_last when v(out)=out_mid rise=21 td=12u
-  let f_open_mhz = 20 / (t_last - t_first) / 1e6
+  meas tran t_last when v(out)=out_mid rise=11 td=12u
+  let f_open_mhz = 10 / (t_last - t_first) / 1e6
   echo "f_open_mhz = $&f_open_mhz"
 end
 .endc

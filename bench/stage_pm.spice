@@ -101,6 +101,7 @@ while divsel < 2
     alter @iinj2[acmag] = 1
     ac dec 50 1meg 20g
     wrdata stage_{$tag}_s2_i.txt v(inn2) v(fb2) i(vinj2)
+    destroy all
     let code = code + 1
   end
   let divsel = divsel + 1

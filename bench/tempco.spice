@@ -30,6 +30,7 @@ while k < 8
   alter @iinj919[acmag] = 1
   ac lin 4001 44.2meg 45.2meg
   wrdata tempco_{$tag}_i.txt v(fwd_631) v(ret_631) i(vinj631) v(fwd_721) v(ret_721) i(vinj721) v(fwd_919) v(ret_919) i(vinj919)
+  destroy all
   let k = k + 1
 end
 echo "temperature_step_c = 10"
