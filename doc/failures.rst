@@ -274,3 +274,12 @@ about twice as many runs as cores. The tempco and stage_pm benches at typ, slow 
 and the loop bench at slow_cold passed signoff's default 30 minutes a run and were stopped, so
 that run could not sign off. Every long bench now has ``minutes = 100``, and the start-up
 command allows 90 minutes a run. The sign-off was not run again in this session.
+
+Benches killed for memory
+-------------------------
+
+In the same run the tempco and stage_pm benches at typ and one mismatch sample of the loop bench
+ended with exit code -9: the kernel stopped ngspice runs of 5.6 to 7.8 GB for lack of memory,
+because these decks kept every AC plot of their sweep. They now free the plots after each step.
+The open-SNS bench measured its frequency over 20 periods from 12 us, which a slower oscillation
+of the new loop does not reach before 14 us; it now takes 10.
