@@ -60,12 +60,13 @@ Every figure below is from transistors with the gain stage extracted from its la
 blocks are schematics with estimated wire loads); none comes from the model, which is not built
 yet. Each cell gives the worst of the three sensors unless it names one. The sources are:
 
-- **CI**: the `.ci/run` on a clean clone of commit 33daca5 (8 cores, empty HOME). Its
-  `gain_stage` sign-off passed (SIGNOFF PASS). In its `himsa` sign-off the tempco and stage_pm
-  benches at typ, slow and slow_cold and the loop bench at slow_cold hit signoff's default
-  30-minute limit under the load of the parallel runs and were stopped, so that run could not
-  sign off. The limits were raised to 100 minutes afterwards, and the sign-off was not run again
-  in this session.
+- **CI**: the `.ci/run` on a clean clone of commit 33daca5 (8 cores, empty HOME, 76 minutes).
+  Its `gain_stage` sign-off passed (SIGNOFF PASS). Its `himsa` sign-off ended SIGNOFF FAIL
+  because runs gave no value: the loop bench at slow_cold passed signoff's default 30-minute
+  limit, and the tempco and stage_pm benches at typ, slow and slow_cold and loop sample 5 were
+  killed for memory (decks that kept every AC plot, 5.6 to 7.8 GB each). Afterwards the long
+  benches got 100 minutes and free their plots each step; the sign-off was not run again in
+  this session. No row that gave a figure missed, apart from the pending ones.
 - **sim**: one bench at one corner with `signoff sim ... --samples 0` on the commit named.
 
 | row | limit | typ | slow | slow_cold | fast | source, status |
