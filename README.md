@@ -83,7 +83,7 @@ yet. Each cell gives the worst of the three sensors unless it names one. The sou
 | output_swing (Vpp) | 0.3 | 0.497 | 0.574 | 0.446 | 0.444 | CI; met |
 | oscillates_typ (ppm) | 1000 | 741 | | | | CI; met |
 | oscillates (ppm) | 2500 | 741 | 1194 | 1295 | 206 | CI; met |
-| zero_offset (own, ppm) | 300 | 165 | 87 | 66 | 293 | CI; met with no margin at fast, pending |
+| zero_offset (own, ppm) | 300 | 165 | 87 | 66 | 293 | CI; met, with no margin at fast |
 | power (mW) | 7.5 | 3.89 | | | | CI, typ; met |
 | dead_sensor (own, V) | 0.02 | 3e-8 to 2e-6 over the four corners | | | | CI; met |
 | open_sns (own, V) | 0.02 | 0.70 | | | | CI, typ; missed, pending |
