@@ -38,12 +38,12 @@ while k < 3
   alter @iinj721[acmag] = 0
   alter @iinj919[acmag] = 0
   if k = 0
-    ac dec 400 100k 2g
+    ac dec 200 100k 2g
     wrdata loop_wide_v.txt v(fwd_631) v(ret_631) i(vinj631) v(fwd_721) v(ret_721) i(vinj721) v(fwd_919) v(ret_919) i(vinj919)
-    ac lin 2001 42meg 44.2meg
+    ac lin 1001 42meg 44.2meg
     wrdata loop_series_v.txt v(fwd_631) v(ret_631) i(vinj631) v(fwd_721) v(ret_721) i(vinj721) v(fwd_919) v(ret_919) i(vinj919)
   end
-  ac lin 4001 44.2meg 45.2meg
+  ac lin 1001 44.2meg 45.2meg
   wrdata loop_fine_{$tag}_v.txt v(fwd_631) v(ret_631) i(vinj631) v(fwd_721) v(ret_721) i(vinj721) v(fwd_919) v(ret_919) i(vinj919)
 
   alter @vinj631[acmag] = 0
@@ -53,12 +53,12 @@ while k < 3
   alter @iinj721[acmag] = 1
   alter @iinj919[acmag] = 1
   if k = 0
-    ac dec 400 100k 2g
+    ac dec 200 100k 2g
     wrdata loop_wide_i.txt v(fwd_631) v(ret_631) i(vinj631) v(fwd_721) v(ret_721) i(vinj721) v(fwd_919) v(ret_919) i(vinj919)
-    ac lin 2001 42meg 44.2meg
+    ac lin 1001 42meg 44.2meg
     wrdata loop_series_i.txt v(fwd_631) v(ret_631) i(vinj631) v(fwd_721) v(ret_721) i(vinj721) v(fwd_919) v(ret_919) i(vinj919)
   end
-  ac lin 4001 44.2meg 45.2meg
+  ac lin 1001 44.2meg 45.2meg
   wrdata loop_fine_{$tag}_i.txt v(fwd_631) v(ret_631) i(vinj631) v(fwd_721) v(ret_721) i(vinj721) v(fwd_919) v(ret_919) i(vinj919)
   destroy all
   let k = k + 1

@@ -6,6 +6,12 @@ Phase margin of each gain stage in its own loop, every code and divider setting
 * Each loop opens one stage's own feedback at its FB and INN ports. The sensor loop is held open
 * at IN1 by 1 kH, which keeps its DC, and a second divider on a second 721-plate sensor gives
 * stage 1 the source impedance that the loop gives it, returned to VCM of a bias of its own.
+* Nodesets near the typical operating point seed Newton for each of the 32 settings: without them
+* the operating points at slow_cold fell back to gmin and source stepping, and the run passed its
+* time limit. They only seed the first iterations; the point found is the circuit's own.
+* At some codes Newton still fails there, and gmin stepping fails after a minute before source
+* stepping finds the point, so gmin stepping is skipped (the same point, in a few seconds).
+.options gminsteps=0
 .subckt stage_source IN1 DIVSEL VDD VSS
 Xsource_bias VDD VSS source_pb source_nb VCM bias
 Xsource_divider source_sns IN1 VCM DIVSEL VSS divider
@@ -34,6 +40,14 @@ Xsource1 in1_1 d1 vdd1 0 stage_source
 Cload1 out1 0 2p
 Vinj1 inn1 fb1 dc 0 ac 0
 Iinj1 0 fb1 dc 0 ac 0
+.nodeset v(xdut1.xbias.pref)={vdd-0.47} v(xdut1.xbias.nref)=0.38 v(xdut1.xbias.cascode)=0.61 v(xdut1.xbias.kick)=0
+.nodeset v(xdut1.pb)={vdd-0.53} v(xdut1.nb)=0.38 v(xdut1.vcm)={vdd/3} v(xdut1.out1)={vdd/3} v(xdut1.in2)={vdd/3} v(xdut1.out2)={vdd/3}
+.nodeset v(sns1)=0.41 v(xdut1.xdrive.left)=0.41 v(xdut1.xdrive.right_split)=0.64 v(xdut1.xdrive.left_split)=0.64
+.nodeset v(xdut1.xdrive.tail)=0.9 v(xdut1.xdrive.steer)=0.2 v(xdut1.xdrive.input)={vdd/3} v(xdut1.ctrl)=0.04
+.nodeset v(xdut1.xlevel.developed)=0.04 v(xdut1.xlevel.detected)={vdd-0.47} v(xdut1.xlevel.gate)=0.29 v(xdut1.xlevel.reference)=0.29
+.nodeset v(xsource1.xsource_bias.pref)={vdd-0.47} v(xsource1.xsource_bias.nref)=0.38 v(xsource1.xsource_bias.cascode)=0.61 v(xsource1.xsource_bias.kick)=0
+.nodeset v(xsource1.source_pb)={vdd-0.53} v(xsource1.source_nb)=0.38 v(xsource1.vcm)={vdd/3}
+.nodeset v(ret1)={vdd/3} v(in1_1)={vdd/3}
 
 * LOOP WITH STAGE 2 OPENED
 Vsup2 vsrc2 0 dc {vdd}
@@ -56,6 +70,14 @@ Xsource2 in1_2 d2 vdd2 0 stage_source
 Cload2 out2 0 2p
 Vinj2 inn2 fb2 dc 0 ac 0
 Iinj2 0 fb2 dc 0 ac 0
+.nodeset v(xdut2.xbias.pref)={vdd-0.47} v(xdut2.xbias.nref)=0.38 v(xdut2.xbias.cascode)=0.61 v(xdut2.xbias.kick)=0
+.nodeset v(xdut2.pb)={vdd-0.53} v(xdut2.nb)=0.38 v(xdut2.vcm)={vdd/3} v(xdut2.out1)={vdd/3} v(xdut2.in2)={vdd/3} v(xdut2.out2)={vdd/3}
+.nodeset v(sns2)=0.41 v(xdut2.xdrive.left)=0.41 v(xdut2.xdrive.right_split)=0.64 v(xdut2.xdrive.left_split)=0.64
+.nodeset v(xdut2.xdrive.tail)=0.9 v(xdut2.xdrive.steer)=0.2 v(xdut2.xdrive.input)={vdd/3} v(xdut2.ctrl)=0.04
+.nodeset v(xdut2.xlevel.developed)=0.04 v(xdut2.xlevel.detected)={vdd-0.47} v(xdut2.xlevel.gate)=0.29 v(xdut2.xlevel.reference)=0.29
+.nodeset v(xsource2.xsource_bias.pref)={vdd-0.47} v(xsource2.xsource_bias.nref)=0.38 v(xsource2.xsource_bias.cascode)=0.61 v(xsource2.xsource_bias.kick)=0
+.nodeset v(xsource2.source_pb)={vdd-0.53} v(xsource2.source_nb)=0.38 v(xsource2.vcm)={vdd/3}
+.nodeset v(ret2)={vdd/3} v(in1_2)={vdd/3}
 
 .control
 let divsel = 0
@@ -77,29 +99,22 @@ while divsel < 2
     alter @et3_2[gain] = bit3
     alter @ed_2[gain] = divsel
     set tag = d{$&divsel}c{$&code}
+    * The two loops share nothing but ground, so each run drives both at once: the voltage
+    * injections, then the current injections. That halves the operating points, which at
+    * slow_cold fall back to gmin and source stepping at some codes.
     alter @vinj1[acmag] = 1
-    alter @iinj1[acmag] = 0
-    alter @vinj2[acmag] = 0
-    alter @iinj2[acmag] = 0
-    ac dec 50 1meg 20g
-    wrdata stage_{$tag}_s1_v.txt v(inn1) v(fb1) i(vinj1)
-    alter @vinj1[acmag] = 0
-    alter @iinj1[acmag] = 1
-    alter @vinj2[acmag] = 0
-    alter @iinj2[acmag] = 0
-    ac dec 50 1meg 20g
-    wrdata stage_{$tag}_s1_i.txt v(inn1) v(fb1) i(vinj1)
-    alter @vinj1[acmag] = 0
     alter @iinj1[acmag] = 0
     alter @vinj2[acmag] = 1
     alter @iinj2[acmag] = 0
     ac dec 50 1meg 20g
+    wrdata stage_{$tag}_s1_v.txt v(inn1) v(fb1) i(vinj1)
     wrdata stage_{$tag}_s2_v.txt v(inn2) v(fb2) i(vinj2)
     alter @vinj1[acmag] = 0
-    alter @iinj1[acmag] = 0
+    alter @iinj1[acmag] = 1
     alter @vinj2[acmag] = 0
     alter @iinj2[acmag] = 1
     ac dec 50 1meg 20g
+    wrdata stage_{$tag}_s1_i.txt v(inn1) v(fb1) i(vinj1)
     wrdata stage_{$tag}_s2_i.txt v(inn2) v(fb2) i(vinj2)
     destroy all
     let code = code + 1

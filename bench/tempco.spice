@@ -20,7 +20,7 @@ while k < 8
   alter @iinj631[acmag] = 0
   alter @iinj721[acmag] = 0
   alter @iinj919[acmag] = 0
-  ac lin 4001 44.2meg 45.2meg
+  ac lin 1001 44.2meg 45.2meg
   wrdata tempco_{$tag}_v.txt v(fwd_631) v(ret_631) i(vinj631) v(fwd_721) v(ret_721) i(vinj721) v(fwd_919) v(ret_919) i(vinj919)
   alter @vinj631[acmag] = 0
   alter @vinj721[acmag] = 0
@@ -28,7 +28,7 @@ while k < 8
   alter @iinj631[acmag] = 1
   alter @iinj721[acmag] = 1
   alter @iinj919[acmag] = 1
-  ac lin 4001 44.2meg 45.2meg
+  ac lin 1001 44.2meg 45.2meg
   wrdata tempco_{$tag}_i.txt v(fwd_631) v(ret_631) i(vinj631) v(fwd_721) v(ret_721) i(vinj721) v(fwd_919) v(ret_919) i(vinj919)
   destroy all
   let k = k + 1

@@ -283,3 +283,27 @@ ended with exit code -9: the kernel stopped ngspice runs of 5.6 to 7.8 GB for la
 because these decks kept every AC plot of their sweep. They now free the plots after each step.
 The open-SNS bench measured its frequency over 20 periods from 12 us, which a slower oscillation
 of the new loop does not reach before 14 us; it now takes 10.
+
+Operating points lost at slow_cold
+----------------------------------
+
+The next sign-off run (after the two fixes above) still gave no excess gain, spurious gain or
+pushing at slow_cold, no tempco at slow and slow_cold, and no stage phase margin at slow_cold.
+The loop and tempco decks ended in ngspice's transient operating point ("timestep too small"),
+and stage_pm passed its 100 minutes.
+
+Cause: every ``ac`` in a deck solves its own operating point from scratch. The first one of the
+loop bench at slow_cold only converged through source stepping, and the later ones failed. SNS
+is set only by the balance of the drive's two halves, and the drive and the amplitude loop had
+no nodesets. In stage_pm some trim codes failed Newton too, and gmin stepping then took about a
+minute before failing, before source stepping found the point in seconds. That bench solved 128
+operating points a corner.
+
+Fix: nodesets for the drive and the amplitude loop in the open-loop circuit and in stage_pm,
+``.options gminsteps=0`` there (straight to source stepping, which found the same point to
+within 1e-9 of the records at code 4), and stage_pm drives its two independent loops in the
+same AC run, which halves its operating points. The loop and tempco scans were thinned where the
+records show no loss: a zero found from every fourth point of the 4001-point scan moved by under
+0.005 ppm, and the spurious gain from every fourth point of the wide and series scans was
+unchanged. At slow_cold, stage_pm now takes 3.5 minutes and the loop bench 2.5 minutes (one
+run each, ``signoff sim``).
