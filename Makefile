@@ -4,7 +4,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: run check test signoff pending tables trim plots budget crossings clean layout layout-png
+.PHONY: run check test signoff pending tables trim plots budget crossings halving clean layout layout-png
 
 # Whole loop at typical on 721 plates: frequency, amplitude, power and a start-up plot
 run: layout
@@ -37,6 +37,10 @@ tables:
 trim: layout
 	signoff sim signoff/sweeps/himsa_sweeps.toml trim --corner typ
 	cp build/signoff/himsa_sweeps.sim.trim/spec/trim/typ/trim_settings.spice bench/trim_settings.spice
+
+# Step-halving check of the start-up frequency at typ on 721 plates; doc/halving.rst records its result
+halving: layout
+	signoff sim signoff/sweeps/himsa_sweeps.toml halving --corner typ
 
 # Phase budget and flicker estimate at every corner into doc/phase_budget.rst
 BUDGET_CORNERS := typ slow slow_cold fast

@@ -1,0 +1,161 @@
+Himsa sustaining amplifier
+==========================
+
+Himsa keeps a CMUT resonant humidity or vapour sensor oscillating at its parallel resonance
+(about 44.83 MHz) and gives a buffered copy of the oscillation to a frequency counter. It is one
+channel of a wearable breath monitor, built on IHP SG13G2 sg13_lv devices.
+
+The sensor hangs between SNS and ground. Two trimmed gain stages amplify the voltage that a
+capacitive divider takes from SNS, and a transconductance drive feeds a current back into SNS, so
+the sensor keeps its own Q. An amplitude loop detects the second stage's output and steers part
+of the drive current to VSS until the loop gain is one. Neither gain stage clips, so the loop
+runs where its small-signal zero of loop phase says. A 30 MHz high-pass between the stages cuts
+the gain below the band, where the sensor is C0 alone.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - kind
+     - function
+   * - SNS
+     - analog
+     - sensor node, driven by a current and sensed; DC near VDD/3 through 0.97 Mohm; clamped
+       to both rails by Schottky cells (4 fF)
+   * - OUT
+     - analog
+     - buffered oscillation into 2 pF
+   * - TRIM0 to TRIM3
+     - static digital
+     - feedback-tap code of both gain stages, TRIM3 is the MSB, gain rises with the code
+   * - DIVSEL
+     - static digital
+     - 1 adds C_D1X (73.5 fF) to the divider, for more gain and more pull
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - range
+   * - supply
+     - 1.08 to 1.32 V
+   * - die temperature
+     - 0 to 70 C
+   * - sensor
+     - CMUT of the 631, 721 or 919-plate family, parallel resonance near 44.83 MHz, through a
+       coupling capacitor and a bias network (bench: 1 Mohm and 1 nF from the sensor bias)
+   * - load at OUT
+     - 2 pF
+   * - trim pins
+     - tied to VDD or VSS, never switched while the loop runs
+
+Typical performance
+-------------------
+
+At typ (tt, 1.2 V, 27 C) on the 721-plate sensor model, DIVSEL 0 and code 10, from the sign-off
+run named under Results:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+   * - open-loop gain at the zero of loop phase
+     - about 5.2
+   * - start-up time to 90% of the final amplitude
+     - about 3.4 us
+   * - amplitude settled within 2%
+     - about 5.2 us
+   * - output swing into 2 pF
+     - about 0.5 Vpp
+   * - frequency against the pin-loaded parallel resonance
+     - about 740 ppm below
+   * - supply power while oscillating
+     - 3.9 mW
+   * - circuit's own drift of the zero of loop phase
+     - 1.6 ppm/C (box, 0 to 70 C)
+   * - supply pushing
+     - about 380 ppm/V
+
+Trim procedure
+--------------
+
+The code depends on the sensor type only. We picked it by the rule of the trim sweep
+(``make trim``, the loop bench at every code and DIVSEL setting at typ): the setting of least
+open-loop gain that reaches 5.5, with the gain at every other zero of loop phase at most 0.8,
+and DIVSEL 0 whenever one of its codes reaches 5.5, because C_D1X loads the sensor and pulls the
+oscillation down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sensor
+     - DIVSEL
+     - code
+   * - 631 plates
+     - 0
+     - 9
+   * - 721 plates
+     - 0
+     - 10
+   * - 919 plates
+     - 0
+     - 11
+
+Each code step raises each stage's gain by 1.0556, so the loop gain by about 11%. With these
+codes the open-loop gain stays at 4 or more at every sign-off corner (4.6 at fast, the lowest),
+so the code does not change with process, supply or temperature, and a production test measures
+nothing to pick it. It checks that OUT swings at least 0.3 Vpp within the counting window below.
+A die that is fast and hot at the low supply at once (the fast_hot_low crossing, outside the
+sign-off corners) has about 3.3 of loop gain, and would need two codes more to reach 4.
+
+Sensor bias ramp
+----------------
+
+The sensor bias must reach the coupling capacitor through at least 1 Mohm, or else change no
+faster than 50 V/ms. The Schottky clamps hold SNS within 0.5 V of the rails only while their
+current stays under 50 uA. A 10 us edge straight into the coupling capacitor drives about
+4.4 mA, which would take SNS about 6 V beyond the rail.
+
+Counting window
+---------------
+
+The counter must accept only 40 to 46 MHz. With nothing at SNS but the pin (a sensor open at
+its bond) the loop oscillates far below the band (7.9 MHz, 0.8 Vpp at OUT at typ), and the
+window rejects it. With the sensor's C0 alone (a dead membrane) there is no output.
+
+Results
+-------
+
+Every figure comes from transistors. The gain stage is simulated from its drawn layout,
+extracted with capacitance, and every other block from its schematic with estimated wire loads.
+Each cell gives the worst of the three sensors at that corner.
+
+.. include:: results.rst
+
+Curves
+------
+
+.. image:: loop_gain.png
+
+.. image:: tempco.png
+
+.. image:: startup_721.png
+
+The start-up plot is from the ``startup`` bench at typ on 721 plates (``make run``).
+
+Not run
+-------
+
+- Mismatch samples run only for the excess gain (ten fixed-seed samples at typ).
+- The crossing corners are outside the sign-off runs (``make crossings``, see "Corner crossings").
+- Nothing was measured on silicon.
