@@ -61,8 +61,9 @@ Operating conditions
 Typical performance
 -------------------
 
-At typ (tt, 1.2 V, 27 C) on the 721-plate sensor model, DIVSEL 0 and code 10, from the sign-off
-run named under Results:
+At typ (tt, 1.2 V, 27 C) on the 721-plate sensor model, DIVSEL 0 and code 10. The drift is from
+one tempco run at typ (``signoff sim``, commit d665ce7) and every other figure from the sign-off
+run of commit 33daca5, whose circuit is the one described here.
 
 .. list-table::
    :header-rows: 1
@@ -70,21 +71,21 @@ run named under Results:
    * - parameter
      - value
    * - open-loop gain at the zero of loop phase
-     - about 5.2
+     - 5.45
    * - start-up time to 90% of the final amplitude
-     - about 3.4 us
+     - 3.24 us
    * - amplitude settled within 2%
-     - about 5.2 us
+     - 5.07 us
    * - output swing into 2 pF
-     - about 0.5 Vpp
+     - 0.499 Vpp
    * - frequency against the pin-loaded parallel resonance
-     - about 740 ppm below
+     - 721 ppm below
    * - supply power while oscillating
-     - 3.9 mW
+     - 3.89 mW
    * - circuit's own drift of the zero of loop phase
-     - 1.6 ppm/C (box, 0 to 70 C)
+     - 1.64 ppm/C (box, 0 to 70 C)
    * - supply pushing
-     - about 380 ppm/V
+     - 379 ppm/V
 
 Trim procedure
 --------------
@@ -138,24 +139,21 @@ Results
 
 Every figure comes from transistors. The gain stage is simulated from its drawn layout,
 extracted with capacitance, and every other block from its schematic with estimated wire loads.
-Each cell gives the worst of the three sensors at that corner.
-
-.. include:: results.rst
-
-Curves
-------
-
-.. image:: loop_gain.png
-
-.. image:: tempco.png
+The per-corner table is written by ``scripts/results_table.py`` from a sign-off run's
+``values.csv``, and the loop-gain and drift curves by ``scripts/plot_datasheet.py`` from the same
+run's records. Neither has been made yet from a sign-off run in which every bench gave its
+figures. Until then the README's results table holds the figures, each with its run.
 
 .. image:: startup_721.png
 
-The start-up plot is from the ``startup`` bench at typ on 721 plates (``make run``).
+The start-up plot is from the ``startup`` bench at typ on 721 plates (``make run``, commit
+33daca5).
 
 Not run
 -------
 
 - Mismatch samples run only for the excess gain (ten fixed-seed samples at typ).
 - The crossing corners are outside the sign-off runs (``make crossings``, see "Corner crossings").
+- The model of errors and noise, and with it the Allan estimate and the frequency-noise budget
+  behind the trim procedure, is not part of this datasheet yet.
 - Nothing was measured on silicon.

@@ -4,13 +4,13 @@ The trapezoidal rule reads low by about (w h)^2 / 12, so each halving of the ste
 raw error to a quarter, and the corrected frequency should not move. Richardson's estimate from
 the two finest runs, f_h + (f_h - f_2h) / 3, gives the step-free frequency to hold them against.
 """
-import os
+import math
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from himsa import measure, sensor, startup
+from himsa import bench, measure, sensor, startup
 
 PLATES = "721"
 STEPS_PER_PERIOD = [150, 300, 600]
@@ -56,7 +56,7 @@ def figures(raw):
         step, simulated = raw[steps]
         raw_ppm = (simulated / limit - 1) * 1e6
         corrected_ppm = (corrected[steps] / limit - 1) * 1e6
-        predicted_ppm = -((2 * 3.141592653589793 * simulated * step) ** 2) / 12 * 1e6
+        predicted_ppm = -((2 * math.pi * simulated * step) ** 2) / 12 * 1e6
         worst = max(worst, abs(corrected_ppm))
         lines += [f"f_raw_mhz_{steps} = {simulated / 1e6:.7f}",
                   f"raw_error_ppm_{steps} = {raw_ppm:.2f}",
@@ -68,12 +68,7 @@ def figures(raw):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        sys.exit(f"halving: {missing} is not set; run it as a bench of signoff")
+    header, netlist, folder = bench.environment("halving")
     if PLATES not in sensor.PLATES:
         sys.exit(f"halving: no sensor model of {PLATES} plates")
     raw = {}

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from himsa import measure
+from himsa import bench, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 SENSORS = ["631", "721", "919"]
@@ -721,13 +721,10 @@ def simulate(header, netlist, folder, temperature_c):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        sys.exit(f"budget: {missing} is not set; run it as a bench of signoff")
+    header, netlist, folder = bench.environment("budget")
+    if "SIGNOFF_TEMP" not in os.environ:
+        sys.exit("budget: SIGNOFF_TEMP is not set; run it as a bench of signoff")
+    temperature = float(os.environ["SIGNOFF_TEMP"])
     start = time.monotonic()
     try:
         lines = simulate(header, netlist, folder, temperature)

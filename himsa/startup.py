@@ -10,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from himsa import measure, sensor
+from himsa import bench, measure, sensor
 
 ROOT = Path(__file__).resolve().parent.parent
 TRANSIENT = ROOT / "bench" / "startup.spice"
@@ -95,12 +95,7 @@ def figures(plates, record, zero, step):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        sys.exit(f"startup: {missing} is not set; run it as a bench of signoff")
+    header, netlist, folder = bench.environment("startup")
     # make run sets HIMSA_PLATES to one sensor; sign-off runs all three
     chosen = os.environ.get("HIMSA_PLATES", " ".join(sensor.PLATES)).split()
     unknown = [plates for plates in chosen if plates not in sensor.PLATES]

@@ -1,0 +1,43 @@
+Step-halving check
+==================
+
+The start-up bench runs at a fixed step of 150 steps a period and corrects the settled frequency
+for the trapezoidal rule, which makes a simulated oscillator read low by about (w h)^2 / 12. We
+check that correction on the whole loop by running the same transient at 150, 300 and 600 steps
+a period (``make halving``, the ``halving`` bench of ``signoff/sweeps/himsa_sweeps.toml``) and
+holding every corrected frequency against Richardson's step-free estimate from the two finest
+runs, f_600 + (f_600 - f_300) / 3. The correction itself is tested on an ideal LC tank in ngspice
+(``tests/test_trapezoid_ngspice.py``) and the check's arithmetic on exact trapezoid readings
+(``tests/test_halving.py``).
+
+Run: ``make halving`` at typ on 721 plates (DIVSEL 0, code 10), with the gain stage extracted,
+on commit 3470c10 with ``himsa/halving.py`` and its configuration entry as committed unchanged in
+520c53f. Frequencies come from zero crossings over the last 3 us of the 11 us record.
+
+.. list-table:: Settled frequency against the step-free estimate (44.6601565 MHz)
+   :header-rows: 1
+
+   * - steps a period
+     - raw (MHz)
+     - raw error (ppm)
+     - (w h)^2 / 12 (ppm)
+     - corrected error (ppm)
+   * - 150
+     - 44.6536384
+     - -145.95
+     - -145.91
+     - -0.03
+   * - 300
+     - 44.6585267
+     - -36.49
+     - -36.49
+     - -0.01
+   * - 600
+     - 44.6597490
+     - -9.12
+     - -9.12
+     - -0.00
+
+The raw error falls by four with each halving, as the trapezoidal rule predicts, and the
+corrected frequency at 150 steps a period is within 0.03 ppm of the estimate. The bench's own
+bar is 20 ppm. Only typ was run.

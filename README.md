@@ -75,8 +75,8 @@ yet. Each cell gives the worst of the three sensors unless it names one. The sou
 | excess_gain_mismatch (10 samples, typ) | 4 or more | 4.58 | | | | sim at 33daca5's circuit, 10 samples; met |
 | spurious_gain (own) | 0.8 | 0.43 | 0.48 | 0.62 | 0.35 | CI; slow_cold sim at ac33bc4; met |
 | spurious_gain_typ (own) | 0.5 | 0.43 | | | | CI; met |
-| tempco (ppm/C) | 3 | 2.1 | 1.7 | 1.7 | 1.83 | fast CI; the others are estimates from the phase-budget runs at 306e4b8 (4 um steering), pending |
-| stage_phase_margin (deg) | 55 | | | | 60.8 | fast CI; the others timed out |
+| tempco (ppm/C) | 3 | 1.64 | 1.92 | | 1.83 | fast CI; typ and slow sim at d665ce7 (slow_cold runs the same temperatures as slow); met |
+| stage_phase_margin (deg) | 55 | | | 58.6 | 60.8 | fast CI; slow_cold sim at d665ce7; typ and slow not measured since the benches were mended |
 | stage_phase_margin_drawn (deg) | 55 | | | 69.3 | | CI, worst over corners and codes; met |
 | startup_time (us) | 20 | 3.39 | 4.05 | 3.56 | 3.33 | CI; met |
 | amplitude_settle (own, us) | 8 | 5.20 | 5.80 | 6.03 | 4.29 | CI; met |
@@ -123,6 +123,8 @@ Longer sweeps are make targets in `signoff/sweeps/`, which `make check` does not
   table `doc/phase_budget.rst`; `doc/flicker.rst` takes its estimate from the same runs.
 - `make crossings` runs the bias, loop, stage_pm and start-up benches at the three crossing
   corners (`doc/crossings.rst`).
+- `make halving` runs the start-up transient at 150, 300 and 600 steps a period at typical
+  (about 35 minutes) and checks the step correction (`doc/halving.rst`).
 - `make tables` regenerates the gm/ID and switch tables in `tables/` from ngspice, and
   `make layout-png` the layout plot.
 
