@@ -1,0 +1,340 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from himsa import allan, measure, model, startup
+
+CASES = Path(__file__).parent / "cases"
+FREQUENCY = np.linspace(44.3e6, 45.1e6, 401)
+CENTRE = 44.72e6
+Q = 150
+
+
+# SYNTHETIC LOOP
+
+def resonant_loop(gain, lead_deg, centre=CENTRE, frequency=FREQUENCY):
+    """A flat gain with a phase lead ahead of a parallel resonance, and its known zero.
+
+    The phase is lead - atan(Q x) with x = f/fc - fc/f, so the zero is at Q x = tan(lead)
+    and |T| there is gain cos(lead).
+    """
+    x = frequency / centre - centre / frequency
+    values = gain * np.exp(1j * math.radians(lead_deg)) / (1 + 1j * Q * x)
+    x0 = math.tan(math.radians(lead_deg)) / Q
+    return values, centre * (x0 + math.sqrt(x0 ** 2 + 4)) / 2, gain * math.cos(math.radians(lead_deg))
+
+
+def known_nodes(lead_deg=4.0):
+    """Probe voltages of a loop whose blocks are known; the drive holds the resonance."""
+    tank, f0, _ = resonant_loop(0.3, 0.0)
+    blocks = {
+        "divider": 0.455 * np.exp(1j * math.radians(2.0)),
+        "stage1": 7.65 * np.exp(-1j * math.radians(3.7)),
+        "highpass": 0.853 * np.exp(1j * math.radians(16.7 + lead_deg)),
+        "stage2": 7.69 * np.exp(-1j * math.radians(3.9)),
+        "drive": tank * np.exp(-1j * math.radians(11.1)),
+    }
+    product = np.prod([np.broadcast_to(value, FREQUENCY.shape) for value in blocks.values()], axis=0)
+    fwd = 1 / (1 - product)  # v(ret) = product v(fwd) and v(fwd) - v(ret) = 1
+    v = {"fwd": fwd, "ret": fwd - 1}
+    v["out1"] = blocks["stage1"] * fwd
+    v["in2"] = blocks["highpass"] * v["out1"]
+    v["out2"] = blocks["stage2"] * v["in2"]
+    v["sns"] = blocks["drive"] * v["out2"]
+    return v, blocks, product
+
+
+def write_nodes(path, nodes_by_sensor):
+    columns = []
+    for v in nodes_by_sensor:
+        for probe in model.PROBES:
+            columns += [FREQUENCY, v[probe].real, v[probe].imag]
+    np.savetxt(path, np.column_stack(columns))
+
+
+# BLOCKS AND PRODUCT
+
+def test_each_block_and_their_product():
+    v, blocks, product = known_nodes()
+    for block in model.BLOCKS:
+        assert np.allclose(block(v), blocks[block.__name__], rtol=1e-9), block.__name__
+    assert np.allclose(model.loop(v), product, rtol=1e-9)
+
+
+@pytest.mark.parametrize("lead_deg", [0.0, 6.0, -6.0])
+def test_barkhausen_solve_of_a_known_product(lead_deg):
+    v, _, _ = known_nodes()
+    # 7.9 deg of net lead outside the tank in known_nodes, so add the rest here
+    values, f0, excess = resonant_loop(5.2, lead_deg)
+    found, magnitude = model.barkhausen(FREQUENCY, values)
+    assert found / f0 - 1 == pytest.approx(0, abs=0.05e-6)
+    assert magnitude == pytest.approx(excess, rel=1e-4)
+
+
+def test_product_of_the_record_solves_at_its_lead():
+    v, blocks, product = known_nodes(lead_deg=0.0)
+    lead = math.degrees(np.angle(blocks["divider"] * blocks["stage1"] * blocks["highpass"] * blocks["stage2"]
+                                 * np.exp(-1j * math.radians(11.1))))
+    _, f0, _ = resonant_loop(1.0, lead)
+    assert model.barkhausen(FREQUENCY, model.loop(v))[0] / f0 - 1 == pytest.approx(0, abs=0.05e-6)
+
+
+def test_a_factor_of_two_on_one_node_moves_two_blocks():
+    v, blocks, _ = known_nodes()
+    damaged = dict(v, out1=2 * v["out1"])
+    assert not np.allclose(model.stage1(damaged), blocks["stage1"])
+    assert not np.allclose(model.highpass(damaged), blocks["highpass"])
+
+
+@pytest.mark.parametrize("first, second", [(44.5e6, 44.9e6), (44.9e6, 44.5e6)])
+def test_nearest_falling_zero_in_either_order(first, second):
+    # phase falls through zero at both frequencies and rises between them
+    mhz = (FREQUENCY - first) / 1e6, (FREQUENCY - 44.7e6) / 1e6, (FREQUENCY - second) / 1e6
+    phase = -10 * mhz[0] * mhz[1] * mhz[2]
+    magnitude = np.where(np.abs(FREQUENCY - first) < 0.2e6, 2.0, 3.0)
+    found, excess = model.barkhausen(FREQUENCY, magnitude * np.exp(1j * phase), near=first)
+    assert found == pytest.approx(first, abs=1)
+    assert excess == pytest.approx(2.0)
+    found, excess = model.barkhausen(FREQUENCY, magnitude * np.exp(1j * phase), near=second)
+    assert found == pytest.approx(second, abs=1)
+    assert excess == pytest.approx(3.0)
+
+
+def test_rising_zero_and_phase_wrap_are_not_zeros():
+    values, _, _ = resonant_loop(2.0, 0.0)
+    with pytest.raises(model.ModelError):
+        model.barkhausen(FREQUENCY, np.conj(values))
+    with pytest.raises(model.ModelError):
+        model.barkhausen(FREQUENCY, -values)
+
+
+def test_scan_must_rise():
+    values, _, _ = resonant_loop(2.0, 0.0)
+    with pytest.raises(model.ModelError):
+        model.barkhausen(FREQUENCY[::-1], values[::-1])
+
+
+def test_phase_slope_of_a_resonance():
+    values, f0, _ = resonant_loop(2.0, 0.0)
+    # d(phase)/d(f/f0) is -2Q at the centre, so -2Q 1e-4 rad per 100 ppm
+    assert model.phase_slope(FREQUENCY, values, f0) == pytest.approx(-math.degrees(2 * Q * 1e-4), rel=1e-3)
+
+
+# RECORDS
+
+def test_record_of_two_loops_reads_back(tmp_path):
+    v, _, _ = known_nodes()
+    w, _, _ = known_nodes(lead_deg=-3.0)
+    write_nodes(tmp_path / "loops_v.txt", [v, w])
+    frequency, nodes = model.read_nodes(tmp_path / "loops_v.txt", ["631", "721"])
+    assert np.allclose(frequency, FREQUENCY)
+    assert np.allclose(nodes["721"]["out2"], w["out2"], rtol=1e-9)
+
+
+def test_swapped_injection_sides_fail(tmp_path):
+    v, _, _ = known_nodes()
+    write_nodes(tmp_path / "loops_v.txt", [dict(v, fwd=v["ret"], ret=v["fwd"])])
+    with pytest.raises(model.ModelError):
+        model.read_nodes(tmp_path / "loops_v.txt", ["721"])
+
+
+def test_truncated_record_fails():
+    with pytest.raises(measure.MeasureError):
+        model.read_nodes(CASES / "model_truncated_v.txt", ["721"])
+
+
+@pytest.mark.parametrize("garble", [
+    lambda lines: lines[:1],
+    lambda lines: [lines[0].replace("e+07", "e+O7", 1)] + lines[1:],
+    lambda lines: lines[:5] + [" ".join(lines[5].split()[:-2])] + lines[6:],
+    lambda lines: [lines[0].replace(lines[0].split()[4], "nan", 1)] + lines[1:],
+], ids=["one_row", "not_a_number", "short_row", "nan"])
+def test_garbled_record_fails(tmp_path, garble):
+    v, _, _ = known_nodes()
+    path = tmp_path / "loops_v.txt"
+    write_nodes(path, [v])
+    path.write_text("\n".join(garble(path.read_text().splitlines())) + "\n")
+    with pytest.raises(measure.MeasureError):
+        model.read_nodes(path, ["721"])
+
+
+def test_current_run_of_other_frequencies_fails(tmp_path):
+    np.savetxt(tmp_path / "loops_i.txt", np.column_stack([FREQUENCY * 1.001, FREQUENCY * 0, FREQUENCY * 0 + 1]))
+    with pytest.raises(model.ModelError):
+        model.read_currents(tmp_path / "loops_i.txt", FREQUENCY, ["721"])
+
+
+# NOISE TO ALLAN DEVIATION
+
+def test_power_law_fit_recovers_its_terms():
+    frequency = np.logspace(-1, 2, 31)
+    assert allan.power_law_fit(frequency, 3e-17 + 2e-16 / frequency) == pytest.approx((3e-17, 2e-16), rel=1e-9)
+
+
+def test_allan_floor_of_a_known_sum_node():
+    # a sum node that reads 1 V per ppm, with h_-1 = 1e-16: sigma_y = sqrt(2 ln2 1e-16) = 1.1774e-8
+    frequency = np.logspace(-1, 3, 41)
+    density = np.sqrt(1e-16 / frequency) * 1e6
+    floor, tau, h0, h_minus1, _ = model.allan_floor(*model.fractional_density(frequency, density, 1.0), 44.7e6)
+    assert floor == pytest.approx(44.7e6 * 1.1774100225e-8, rel=1e-6)
+    assert h_minus1 == pytest.approx(1e-16, rel=1e-6)
+    assert h0 == pytest.approx(0, abs=1e-22)
+
+
+def test_white_fm_sets_the_floor_at_the_shortest_tau():
+    # h0 = 2e-16 and h_-1 = 1e-18: sqrt(1e-15 + 1.386e-18) at 0.1 s
+    frequency = np.logspace(-1, 2, 31)
+    floor, tau, *_ = model.allan_floor(frequency, 2e-16 + 1e-18 / frequency, 44.7e6)
+    assert tau == pytest.approx(0.1)
+    assert floor == pytest.approx(44.7e6 * math.sqrt(1e-15 + 2 * math.log(2) * 1e-18), rel=1e-6)
+
+
+def test_node_sensitivity_enters_squared():
+    frequency = np.logspace(-1, 2, 31)
+    density = np.sqrt(1e-10 / frequency)  # V per root Hz
+    one = model.allan_floor(*model.fractional_density(frequency, density, 1000.0), 44.7e6)[0]
+    two = model.allan_floor(*model.fractional_density(frequency, density, -2000.0), 44.7e6)[0]
+    assert two == pytest.approx(2 * one, rel=1e-9)
+    # 1000 ppm/V: h_-1 = (1e-3)^2 1e-10
+    assert one == pytest.approx(44.7e6 * math.sqrt(2 * math.log(2) * 1e-16), rel=1e-6)
+
+
+def test_spectrum_off_the_power_law_fails():
+    frequency = np.logspace(-1, 2, 31)
+    with pytest.raises(model.ModelError):
+        model.allan_floor(frequency, 1e-16 / frequency ** 2, 44.7e6)
+
+
+def test_noise_scan_short_of_the_fit_band_fails():
+    frequency = np.logspace(1, 3, 21)
+    with pytest.raises(model.ModelError):
+        model.fractional_density(frequency, np.ones_like(frequency), 1.0)
+
+
+# TRANSIENT
+
+def write_transient(path, frequency, ctrl, step=149e-12, stop=11e-6, growth=None, columns=5):
+    time = np.arange(0, stop, step)
+    amplitude = np.ones_like(time) if growth is None else 1 - np.exp(-time / growth)
+    out = 0.6 + 0.25 * amplitude * np.sin(2 * math.pi * frequency * time)
+    values = [out, np.full_like(time, 0.4), np.full_like(time, 1.2), np.full_like(time, -3e-3), ctrl(time)]
+    table = np.column_stack([c for value in values[:columns] for c in (time, value)])
+    np.savetxt(path, table)
+
+
+def test_settled_transient_of_a_known_sine(tmp_path):
+    write_transient(tmp_path / "startup.txt", 44.66e6, lambda t: 0.31 + 1e-3 * np.sin(2 * math.pi * 44.66e6 * t))
+    corrected, simulated, amplitude, level, drift = model.settled_transient(tmp_path / "startup.txt", 149e-12)
+    assert simulated == pytest.approx(44.66e6, rel=2e-6)
+    assert corrected == pytest.approx(measure.trapezoid_corrected(simulated, 149e-12), rel=1e-12)
+    assert corrected / simulated - 1 > 100e-6
+    assert amplitude == pytest.approx(0.5, rel=2e-3)
+    assert level == pytest.approx(0.31, abs=5e-5)
+    assert abs(drift) < 1e-4
+
+
+def test_ctrl_level_is_the_mean_of_the_settled_span(tmp_path):
+    write_transient(tmp_path / "startup.txt", 44.66e6, lambda t: 0.2 + 0.01 * t / 1e-6)
+    _, _, _, level, drift = model.settled_transient(tmp_path / "startup.txt", 149e-12)
+    assert level == pytest.approx(0.2 + 0.01 * 9.5, abs=1e-4)
+    assert drift == pytest.approx(0.015, rel=1e-2)
+
+
+def test_unsettled_transient_fails(tmp_path):
+    write_transient(tmp_path / "startup.txt", 44.66e6, lambda t: 0.31 + 0 * t, growth=6e-6)
+    with pytest.raises(measure.MeasureError):
+        model.settled_transient(tmp_path / "startup.txt", 149e-12)
+
+
+def test_transient_without_ctrl_fails(tmp_path):
+    write_transient(tmp_path / "startup.txt", 44.66e6, lambda t: 0.31 + 0 * t, columns=4)
+    with pytest.raises(measure.MeasureError):
+        model.settled_transient(tmp_path / "startup.txt", 149e-12)
+
+
+# DECKS
+
+def test_transient_deck_is_the_start_up_deck_with_ctrl():
+    deck = model.transient_deck("header.spice", "netlist.spice")
+    original = startup.deck_for(startup.TRANSIENT, "721", "header.spice", "netlist.spice")
+    added = f" v({model.CTRL_IN_TRANSIENT})"
+    assert deck.count(added) == 2
+    assert deck.replace(added, "") == original
+
+
+def test_loop_circuit_keeps_only_the_chosen_sensors():
+    lines = model.loop_circuit(["721"])
+    text = "\n".join(lines)
+    assert "Vinj721 fwd_721 ret_721" in text and "Xsen721 top_721 sensor_721" in text
+    assert "631" not in text and "919" not in text
+    with pytest.raises(model.ModelError):
+        model.loop_circuit(["800"])
+
+
+def test_nodeset_of_one_loop():
+    operating = {"xdut721.pb": 0.67, "xdut631.pb": 0.66, "sns_721": 0.4, "vdd721": 1.2, "vdd_721": 1.2,
+                 "xdut721.xlevel.developed": 0.31, "vsup721#branch": -2e-3}
+    text = model.nodeset_text(operating, ["721"])
+    assert ".nodeset v(xdut721.pb)=0.67" in text and ".nodeset v(vdd721)=1.2" in text
+    assert "631" not in text and "#" not in text
+    assert text.count(".nodeset") == 5
+
+
+def test_hold_currents_need_ctrl_at_the_level(tmp_path):
+    paths = dict(model.budget.BIAS_NODES, filter="xlevel.developed")
+    (tmp_path / "operating.txt").write_text("xdut721.ctrl = 0.3104\n")
+    (tmp_path / "hold.txt").write_text("i(vhold721) = -4.0e-06\n")
+    (tmp_path / "hold_step.txt").write_text("i(vhold721) = -4.1e-06\n")
+    _, currents, steps = model.hold_currents(tmp_path, ["721"], 0.3102, paths)
+    assert currents["721"] == pytest.approx(-4.0e-6)
+    assert steps["721"] == pytest.approx(-0.1e-6)
+    with pytest.raises(model.ModelError):
+        model.hold_currents(tmp_path, ["721"], 0.32, paths)
+
+
+def schematic_netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    root = Path(model.ROOT)
+    path.write_text("\n".join(p.read_text() for p in sorted((root / "cells").glob("*.spice")) if p.name != "himsa.spice"))
+    return path
+
+
+def test_steps_deck_steps_every_bias_node_once(tmp_path):
+    netlist = schematic_netlist(tmp_path)
+    deck = model.steps_deck("header.spice", netlist, {"721": -4e-6}, {"721": -1e-8}, tmp_path / "nodeset.spice")
+    assert "Ihold721 xdut721.xlevel.developed 0 dc -4.00000000e-06" in deck
+    for name in model.BIAS_NODES:
+        assert f"> op_{name}.txt" in deck and f"wrdata {name}_v.txt" in deck
+    assert deck.count("alter @istep_") == 2 * (len(model.BIAS_NODES) - 1)
+    assert "alter @ihold721[dc] = -4.01000000e-06" in deck
+    assert "631" not in deck.split("* 721 PLATES")[1]
+
+
+def test_noise_deck_sums_the_leaf_nodes(tmp_path):
+    netlist = schematic_netlist(tmp_path)
+    sensitivity = {name: -1.0 - k for k, name in enumerate(model.BIAS_NODES)}
+    gain = {name: 0.01 for name in model.BIAS_NODES}
+    sums = model.frequency_sums(sensitivity, gain)
+    levels = {name: 0.5 for name in model.BIAS_NODES}
+    deck = model.noise_deck("header.spice", netlist, {"721": -4e-6}, sums, levels, tmp_path / "nodeset.spice")
+    free = next(line for line in deck.splitlines() if line.startswith("Bfrequency_free "))
+    slaved = next(line for line in deck.splitlines() if line.startswith("Bfrequency_slaved "))
+    assert free.count("v(xdut721.") == len(model.LEAF_NODES) and "v(xdut721.ctrl)" in free
+    assert slaved.count("v(xdut721.") == len(model.LEAF_NODES) - 1 and "ctrl" not in slaved
+    assert ".options sparse" in deck and "Vhold" not in deck
+    assert "noise v(frequency_slaved) vinj721" in deck
+
+
+def test_slaved_ctrl_cancels_a_node_that_only_moves_the_gain():
+    sensitivity = {name: 0.0 for name in model.BIAS_NODES}
+    gain = {name: 0.0 for name in model.BIAS_NODES}
+    sensitivity.update(ctrl=-4.0, tail1=-3.0, vcm=0.5)
+    gain.update(ctrl=-2.0, tail1=1.0, pb=0.5)
+    sums = model.frequency_sums(sensitivity, gain)
+    # tail1 raises the gain, so CTRL rises by half as much and adds -4 ppm/mV of it
+    assert sums["frequency_slaved"]["tail1"] == pytest.approx(-3.0 - 4.0 * 0.5)
+    assert sums["frequency_slaved"]["pb"] == pytest.approx(-4.0 * 0.25)
+    assert sums["frequency_slaved"]["vcm"] == pytest.approx(0.5)
+    assert "ctrl" not in sums["frequency_slaved"] and sums["frequency_free"]["ctrl"] == -4.0
