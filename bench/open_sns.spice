@@ -10,6 +10,8 @@ Xdut vdd 0 sns out t0 t1 t2 t3 ds himsa
 Cload out 0 2p
 
 * 50 steps a period of 44.7 MHz, as the dead-sensor bench
+* KLU: about a third faster a step than the default solver on this circuit (Step halving note)
+.options klu
 .save v(out) v(sns)
 .control
 tran 447p 14u 0 447p

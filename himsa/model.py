@@ -25,10 +25,24 @@ FIT_TOLERANCE = 0.25
 HOLD_TOLERANCE = 0.5e-3
 STEP_MV = 1.0
 PROBES = budget.PROBES
-BIAS_NODES = list(budget.BIAS_NODES)
-LEAF_NODES = budget.LEAF_NODES
+# SNS joins the bias nodes: its DC sets the drive's output devices and the clamp, and it sits on
+# the highest DC resistance of the chip. It has no reference current, so its step is a fixed
+# bench current drawn from it.
+SNS = "sns"
+SNS_STEP_CURRENT = 5e-9
+BIAS_NODES = list(budget.BIAS_NODES) + [SNS]
+LEAF_NODES = budget.LEAF_NODES + [SNS]
 LEVEL_FILTER = "xlevel.developed"
 CTRL_IN_TRANSIENT = "xdut.xcore.ctrl"
+FILTER_IN_TRANSIENT = "xdut.xcore.xlevel.developed"
+# The transient runs past the start-up bench's 11 us: at STEP_AT a bench current of PROBE_CURRENT
+# enters the level filter node, as a current noise of the level block would, and the span after
+# SETTLE_AFTER shows how far the closed amplitude loop lets CTRL and the frequency follow it.
+STEP_AT = 11e-6
+STEP_EDGE = 10e-9
+STOP_AT = 16e-6
+SETTLE_AFTER = 2e-6
+PROBE_CURRENT = 0.2e-6
 
 
 class ModelError(measure.MeasureError):
@@ -158,9 +172,17 @@ def read_currents(path, frequency, sensors):
     return dict(zip(sensors, values))
 
 
-def settled_transient(record, step, plates=MAIN_SENSOR, span=startup.SETTLED_SPAN):
-    """Corrected frequency, raw frequency, amplitude, and CTRL's mean and drift over the settled span."""
+def settled_transient(record, step, plates=MAIN_SENSOR, span=startup.SETTLED_SPAN, end=None):
+    """Corrected frequency, raw frequency, amplitude, and CTRL's mean and drift over the settled span.
+
+    The span ends at `end`, or at the end of the record.
+    """
     time_axis, (out, _, _, _, ctrl) = measure.read_real_probes(record, 5)
+    if end is not None:
+        if not time_axis[0] < end - span < end <= time_axis[-1]:
+            raise ModelError(f"{record}: no settled span of {span * 1e6:g} us ending at {end * 1e6:g} us")
+        keep = time_axis <= end
+        time_axis, out, ctrl = time_axis[keep], out[keep], ctrl[keep]
     end = time_axis[-1]
     centres, amplitudes = measure.envelope(time_axis, out, 1 / sensor.loaded_resonance(plates))
     amplitude = measure.settled_amplitude(centres, amplitudes, span)
@@ -169,6 +191,42 @@ def settled_transient(record, step, plates=MAIN_SENSOR, span=startup.SETTLED_SPA
     _, late = measure.window(time_axis, ctrl, end - span / 2, end)
     level = 0.5 * (early.mean() + late.mean())
     return measure.trapezoid_corrected(simulated, step), simulated, amplitude, level, late.mean() - early.mean()
+
+
+def frequency_drift(record, step, start, stop):
+    """Change of the corrected frequency in ppm from the first to the second half of a span."""
+    time_axis, (out, *_rest) = measure.read_real_probes(record, 5)
+    middle = 0.5 * (start + stop)
+    first = measure.zero_crossing_frequency(time_axis, out, start, middle)
+    second = measure.zero_crossing_frequency(time_axis, out, middle, stop)
+    return (measure.trapezoid_corrected(second, step) / measure.trapezoid_corrected(first, step) - 1) * 1e6
+
+
+def closed_response(before, after, free_mv, drift):
+    """How the closed amplitude loop passes a current on the level filter node to CTRL and f.
+
+    before and after are settled_transient's figures on each side of the probe step, free_mv
+    is how far the step moves CTRL with the amplitude loop open (the node's own resistance),
+    and drift is the larger frequency drift in ppm within either span. A move smaller than the
+    spans' own drift is taken at that drift, so that the figures are bounds and never zero.
+    Returns the suppression 1 + L, the frequency sensitivity in ppm per mV of free CTRL, and
+    the printed lines.
+    """
+    if free_mv <= 0:
+        raise ModelError("the probe current does not move the free CTRL")
+    ctrl_mv = (after[3] - before[3]) * 1e3
+    ctrl_floor = max(abs(before[4]), abs(after[4])) * 1e3
+    shift_ppm = (after[0] / before[0] - 1) * 1e6
+    suppression = free_mv / max(abs(ctrl_mv), ctrl_floor)
+    shift_bound = math.copysign(max(abs(shift_ppm), abs(drift)), shift_ppm)
+    lines = [f"probe_free_ctrl_mv = {free_mv:.4g}", f"probe_closed_ctrl_mv = {ctrl_mv:.4g}",
+             f"probe_ctrl_drift_mv = {ctrl_floor:.3g}", f"probe_shift_ppm = {shift_ppm:.4g}",
+             f"probe_frequency_drift_ppm = {abs(drift):.3g}",
+             f"probe_vpp_change_pct = {(after[2] / before[2] - 1) * 100:.4g}",
+             f"amplitude_loop_suppression = {suppression:.4g}",
+             f"amplitude_loop_suppression_is_bound = {int(abs(ctrl_mv) < ctrl_floor)}",
+             f"sens_ppm_per_mv_ctrl_closed = {shift_bound / free_mv:.4g}"]
+    return suppression, shift_bound / free_mv, lines
 
 
 # DECKS
@@ -192,7 +250,8 @@ def netlist_paths(netlist):
 
 
 def node(name, s, paths):
-    return budget.bias_node(name, s, paths)
+    """The node of a bias node in the open-loop bench: SNS is the bench's own node of the pin."""
+    return f"sns_{s}" if name == SNS else budget.bias_node(name, s, paths)
 
 
 def deck_lines(title, header, netlist, sensors, nodeset=None):
@@ -258,8 +317,8 @@ def loops_deck(header, netlist, currents, nodeset, sensors=SENSORS, scan=SCAN):
 def steps_deck(header, netlist, currents, ctrl_step, nodeset, s=MAIN_SENSOR, scan=SCAN):
     """One loop's voltage injection at nominal and with each bias node stepped.
 
-    A node with a reference current loses 1% of it to VSS. CTRL is raised by about 1 mV
-    through the current on its filter node.
+    A node with a reference current loses 1% of it to VSS, SNS loses SNS_STEP_CURRENT, and
+    CTRL is raised by about 1 mV through the current on its filter node.
     """
     subckts, paths = netlist_paths(netlist)
     stepped = [name for name in BIAS_NODES if name != "ctrl"]
@@ -273,12 +332,15 @@ def steps_deck(header, netlist, currents, ctrl_step, nodeset, s=MAIN_SENSOR, sca
 
     # const keeps the reference currents of the nominal point for every later step
     control = ["", ".control", "op", "setplot const"]
-    control += [f"let iref_{name} = abs({budget.reference_vector(subckts, name, s)})" for name in stepped]
-    control.append("print " + " ".join(f"iref_{name}" for name in stepped) + " > references.txt")
+    referenced = [name for name in stepped if name != SNS]
+    control += [f"let iref_{name} = abs({budget.reference_vector(subckts, name, s)})" for name in referenced]
+    control.append("print " + " ".join(f"iref_{name}" for name in referenced) + " > references.txt")
     for tag in ["nominal"] + BIAS_NODES:
         control.append(f"* {tag.upper()}")
         if tag == "ctrl":
             control.append(f"alter @ihold{s}[dc] = {currents[s] + ctrl_step[s]:.8e}")
+        elif tag == SNS:
+            control.append(f"alter @istep_{tag}[dc] = {SNS_STEP_CURRENT:g}")
         elif tag != "nominal":
             control += [f"let step = {budget.BIAS_STEP} * iref_{tag}", f"alter @istep_{tag}[dc] = step"]
         control += ["op", f"print {levels} > op_{tag}.txt", sweep, f"wrdata {tag}_v.txt {probes}"]
@@ -321,13 +383,20 @@ def noise_deck(header, netlist, currents, sums, levels, nodeset, s=MAIN_SENSOR, 
 
 
 def transient_deck(header, netlist, plates=MAIN_SENSOR):
-    """The start-up bench's own transient, with CTRL saved as well."""
+    """The start-up bench's own transient, with CTRL saved, run on to STOP_AT with the probe step.
+
+    The probe is a bench current source into the level filter node, at zero until STEP_AT.
+    """
     text = startup.deck_for(startup.TRANSIENT, plates, header, netlist)
     text, saves = re.subn(r"(?m)^(\.save .*)$", rf"\1 v({CTRL_IN_TRANSIENT})", text)
     text, writes = re.subn(r"(?m)^(wrdata startup\.txt .*)$", rf"\1 v({CTRL_IN_TRANSIENT})", text)
-    if saves != 1 or writes != 1:
-        raise ModelError(f"{startup.TRANSIENT}: expected one .save and one wrdata startup.txt line")
-    return text
+    text, runs = re.subn(r"(?m)^tran\s+(\S+)\s+\S+\s+(\S+)\s+(\S+)\s*$",
+                         lambda m: f"tran {m[1]} {STOP_AT:g} {m[2]} {m[3]}", text)
+    if saves != 1 or writes != 1 or runs != 1:
+        raise ModelError(f"{startup.TRANSIENT}: expected one .save, one tran and one wrdata startup.txt line")
+    probe = (f"* PROBE: a bench current into the level filter node from {STEP_AT * 1e6:g} us\n"
+             f"Iprobe 0 {FILTER_IN_TRANSIENT} pwl(0 0 {STEP_AT:g} 0 {STEP_AT + STEP_EDGE:g} {PROBE_CURRENT:g})\n")
+    return text.replace(".control\n", probe + ".control\n", 1)
 
 
 # FIGURES
@@ -359,8 +428,24 @@ def loop_figures(frequency, nodes, currents, sensors=SENSORS):
     return lines, solved
 
 
+def partial_sensitivities(moves, shifts, leaves):
+    """Each leaf node's own ppm per mV, from steps that each move several leaf nodes.
+
+    moves[i][j] is how far step i moved node j (mV), shifts[i] what step i did to the figure.
+    """
+    matrix = np.array([[moves[i][j] for j in leaves] for i in leaves])
+    if np.linalg.cond(matrix) > 1e6:
+        raise ModelError("the bias steps do not move the leaf nodes independently")
+    return dict(zip(leaves, np.linalg.solve(matrix, np.array([shifts[i] for i in leaves]))))
+
+
 def sensitivity_figures(folder, paths, s=MAIN_SENSOR):
-    """ppm per mV of each bias node, from the Barkhausen solve at the stepped bias."""
+    """ppm per mV of each bias node, from the Barkhausen solve at the stepped bias.
+
+    A step moves other leaf nodes as well (CTRL moves SNS, VCM moves SNS), so the leaf nodes'
+    own sensitivities come from solving all steps at once. NB is not a leaf: its step is
+    rebuilt from the leaf nodes it moves, and must match within budget.CHAIN_TOLERANCE.
+    """
     folder = Path(folder)
     operating = {tag: budget.read_printed(folder / f"op_{tag}.txt") for tag in ["nominal"] + BIAS_NODES}
     voltage = {name: f"v({node(name, s, paths)})" for name in BIAS_NODES}
@@ -371,7 +456,7 @@ def sensitivity_figures(folder, paths, s=MAIN_SENSOR):
     frequency, nominal = read_nodes(folder / "nominal_v.txt", [s])
     f_nominal, excess_nominal = barkhausen(frequency, loop(nominal[s]))
     lines = []
-    sensitivity, gain, moves, shifts = {}, {}, {}, {}
+    moves, shifts, gains = {}, {}, {}
     for name in BIAS_NODES:
         try:
             moves[name] = {other: (operating[name][voltage[other]] - levels[other]) * 1e3 for other in BIAS_NODES}
@@ -384,10 +469,14 @@ def sensitivity_figures(folder, paths, s=MAIN_SENSOR):
             raise ModelError(f"{name}_v.txt: not the nominal scan")
         f_stepped, excess_stepped = barkhausen(frequency, loop(stepped[s]))
         shifts[name] = (f_stepped / f_nominal - 1) * 1e6
-        sensitivity[name] = shifts[name] / moves[name][name]
-        gain[name] = math.log(excess_stepped / excess_nominal) * 100 / moves[name][name]
-        lines += [f"step_mv_{name} = {moves[name][name]:.5g}", f"sens_ppm_per_mv_{name} = {sensitivity[name]:.5g}",
-                  f"gain_pct_per_mv_{name} = {gain[name]:.5g}"]
+        gains[name] = math.log(excess_stepped / excess_nominal) * 100
+        lines += [f"step_mv_{name} = {moves[name][name]:.5g}", f"shift_ppm_{name} = {shifts[name]:.5g}"]
+    sensitivity = partial_sensitivities(moves, shifts, LEAF_NODES)
+    gain = partial_sensitivities(moves, gains, LEAF_NODES)
+    sensitivity["nb"] = shifts["nb"] / moves["nb"]["nb"]
+    gain["nb"] = gains["nb"] / moves["nb"]["nb"]
+    for name in BIAS_NODES:
+        lines += [f"sens_ppm_per_mv_{name} = {sensitivity[name]:.5g}", f"gain_pct_per_mv_{name} = {gain[name]:.5g}"]
 
     # the NB step rebuilt from the leaf nodes it moved must match the NB step itself
     chain = sum(sensitivity[leaf] * moves["nb"][leaf] for leaf in LEAF_NODES)
@@ -399,18 +488,27 @@ def sensitivity_figures(folder, paths, s=MAIN_SENSOR):
     return lines, sensitivity, gain, levels
 
 
-def frequency_sums(sensitivity, gain):
-    """ppm per mV of the leaf nodes in the two limits of the amplitude loop's gain at low frequency.
+def frequency_sums(sensitivity, gain, suppression, ctrl_closed):
+    """ppm per mV of the leaf nodes with the amplitude loop closed, and in its two limits.
 
-    free: CTRL keeps the noise it has with the amplitude loop open. slaved: the amplitude loop
-    holds the excess gain, so CTRL follows every node that moves the gain, with no noise of its
-    own. The loop gain is taken to move the regulated amplitude's gain in proportion.
+    closed: a node that moves the small-signal gain makes CTRL move back by the share
+    L / (1 + L) of what would hold the gain, where 1 + L is the amplitude loop's suppression
+    measured in the transient; CTRL's own noise, that of the level block with the loop open,
+    reaches the frequency by ctrl_closed, the transient's ppm per mV of free CTRL.
+    free: CTRL keeps the noise it has with the amplitude loop open (L = 0).
+    slaved: CTRL follows every node that moves the gain and has no noise of its own (L infinite).
     """
+    if suppression < 1:
+        raise ModelError(f"an amplitude loop suppression below 1 ({suppression:.3g}) is no feedback")
+    share = 1 - 1 / suppression
+    back = {leaf: sensitivity["ctrl"] * gain[leaf] / gain["ctrl"] for leaf in LEAF_NODES if leaf != "ctrl"}
+    closed = {leaf: sensitivity[leaf] - share * back[leaf] for leaf in back}
+    closed["ctrl"] = ctrl_closed
     free = {leaf: sensitivity[leaf] for leaf in LEAF_NODES}
-    slaved = {leaf: sensitivity[leaf] - sensitivity["ctrl"] * gain[leaf] / gain["ctrl"]
-              for leaf in LEAF_NODES if leaf != "ctrl"}
-    fixed = {leaf: sensitivity[leaf] for leaf in LEAF_NODES if leaf != "ctrl"}
-    return {"frequency_free": free, "frequency_slaved": slaved, "frequency_fixed": fixed}
+    slaved = {leaf: sensitivity[leaf] - back[leaf] for leaf in back}
+    fixed = {leaf: sensitivity[leaf] for leaf in back}
+    return {"frequency_closed": closed, "frequency_free": free, "frequency_slaved": slaved,
+            "frequency_fixed": fixed}
 
 
 def noise_checks(folder, kelvin):
@@ -428,13 +526,19 @@ def noise_checks(folder, kelvin):
 
 
 def noise_figures(folder, sensitivity, sums, carrier, kelvin):
-    """Allan floor of each correlated sum and of each node alone; the larger limit is the estimate."""
+    """Allan floor of each correlated sum and of each node alone; the closed sum is the estimate.
+
+    A leaf node alone is weighted as in the closed sum; NB, which reaches the loop through
+    the leaf nodes, by its own sensitivity.
+    """
     lines = noise_checks(folder, kelvin)
+    weights = dict(sensitivity, **sums["frequency_closed"])
     floors = {}
     for name in BIAS_NODES:
         frequency, density = budget.read_density(folder, name)
         lines.append(f"noise_uv_1hz_{name} = {np.interp(0, np.log(frequency), density) * 1e6:.5g}")
-        floors[name] = allan_floor(*fractional_density(frequency, density, sensitivity[name] * 1e3), carrier)[0]
+        lines.append(f"weight_ppm_per_mv_{name} = {weights[name]:.4g}")
+        floors[name] = allan_floor(*fractional_density(frequency, density, weights[name] * 1e3), carrier)[0]
         lines.append(f"floor_hz_{name} = {floors[name]:.4g}")
     total = sum(floors[name] ** 2 for name in LEAF_NODES)
     lines += [f"share_pct_{name} = {floors[name] ** 2 / total * 100:.3g}" for name in LEAF_NODES]
@@ -450,7 +554,7 @@ def noise_figures(folder, sensitivity, sums, carrier, kelvin):
         lines += [f"h0_{label} = {h0:.4g}", f"h_minus1_{label} = {h_minus1:.4g}",
                   f"fit_miss_pct_{label} = {miss * 100:.3g}", f"allan_floor_tau_s_{label} = {tau:.3g}",
                   f"allan_floor_{label}_hz = {floor:.4g}"]
-    lines += ["allan_floor_is_estimate = 1", f"allan_floor_hz = {max(floors['free'], floors['slaved']):.4g}"]
+    lines += ["allan_floor_is_estimate = 1", f"allan_floor_hz = {floors['closed']:.4g}"]
     return lines
 
 
@@ -481,8 +585,12 @@ def simulate(header, netlist, folder, kelvin):
     # transient
     text = transient_deck(header, netlist)
     budget.run_deck(text, folder / "transient", "startup")
-    f_transient, f_simulated, amplitude, level, drift = settled_transient(
-        folder / "transient" / "startup.txt", startup.transient_step())
+    record, step = folder / "transient" / "startup.txt", startup.transient_step()
+    before = settled_transient(record, step, end=STEP_AT)
+    after = settled_transient(record, step, span=STOP_AT - STEP_AT - SETTLE_AFTER)
+    drift_ppm = max(abs(frequency_drift(record, step, STEP_AT - startup.SETTLED_SPAN, STEP_AT)),
+                    abs(frequency_drift(record, step, STEP_AT + SETTLE_AFTER, STOP_AT)))
+    f_transient, f_simulated, amplitude, level, drift = before
     lines += [f"f_transient_mhz_{MAIN_SENSOR} = {f_transient / 1e6:.7f}",
               f"f_simulated_mhz_{MAIN_SENSOR} = {f_simulated / 1e6:.7f}",
               f"out_vpp_{MAIN_SENSOR} = {amplitude:.4f}",
@@ -509,13 +617,18 @@ def simulate(header, netlist, folder, kelvin):
     lines += loop_lines
     lines.append(f"agreement_ppm = {abs(solved[MAIN_SENSOR] / f_transient - 1) * 1e6:.1f}")
 
+    # the amplitude loop, closed in the transient
+    suppression, ctrl_closed, probe_lines = closed_response(
+        before, after, PROBE_CURRENT / abs(ctrl_step[MAIN_SENSOR]), drift_ppm)
+    lines += probe_lines
+
     # sensitivities
     budget.run_deck(steps_deck(header, netlist, currents, ctrl_step, main), state, "steps")
     step_lines, sensitivity, gain, levels = sensitivity_figures(state, paths)
     lines += step_lines
 
     # noise
-    sums = frequency_sums(sensitivity, gain)
+    sums = frequency_sums(sensitivity, gain, suppression, ctrl_closed)
     budget.run_deck(noise_deck(header, netlist, currents, sums, levels, main), state, "noise")
     lines += noise_figures(state, sensitivity, sums, solved[MAIN_SENSOR], kelvin)
     return lines

@@ -1,6 +1,7 @@
 """Per-corner results table of a sign-off run, for the datasheet."""
 import argparse
 import csv
+import re
 import subprocess
 import sys
 import tomllib
@@ -52,7 +53,7 @@ def read_values(path):
             except ValueError:
                 raise SystemExit(f"{path}: unreadable value {record['value']!r} in row {record['row']}") from None
             where = record["where"]
-            corner = "mismatch" if "_sample_" in where else where
+            corner = "mismatch" if re.search(r"\bsample\b", where) else where
             table[record["row"]][corner].append(value)
             views[record["row"]].add(record["netlist"])
     return table, views

@@ -1,10 +1,11 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from himsa import allan, measure, model, startup
+from himsa import allan, measure, model, sensor, startup
 
 CASES = Path(__file__).parent / "cases"
 FREQUENCY = np.linspace(44.3e6, 45.1e6, 401)
@@ -256,12 +257,29 @@ def test_transient_without_ctrl_fails(tmp_path):
 
 # DECKS
 
-def test_transient_deck_is_the_start_up_deck_with_ctrl():
+def test_transient_deck_is_the_start_up_deck_with_ctrl_and_the_probe():
     deck = model.transient_deck("header.spice", "netlist.spice")
     original = startup.deck_for(startup.TRANSIENT, "721", "header.spice", "netlist.spice")
     added = f" v({model.CTRL_IN_TRANSIENT})"
     assert deck.count(added) == 2
-    assert deck.replace(added, "") == original
+    step = startup.transient_step()
+    run = re.search(r"(?m)^tran (\S+) (\S+) (\S+) (\S+)$", deck)
+    assert sensor._number(run[1]) == pytest.approx(step) and sensor._number(run[4]) == pytest.approx(step)
+    assert float(run[2]) == pytest.approx(model.STOP_AT)
+    probe = [line for line in deck.splitlines() if line.startswith("Iprobe ")]
+    assert probe == [f"Iprobe 0 {model.FILTER_IN_TRANSIENT} pwl(0 0 1.1e-05 0 1.101e-05 2e-07)"]
+    # apart from the probe, the run's length and CTRL, the deck is the start-up bench's own
+    kept = [line for line in deck.replace(added, "").splitlines()
+            if not line.startswith(("Iprobe ", "* PROBE", "tran "))]
+    assert kept == [line for line in original.splitlines() if not line.startswith("tran ")]
+
+
+def test_transient_deck_without_a_tran_line_fails(monkeypatch, tmp_path):
+    template = tmp_path / "startup.spice"
+    template.write_text(startup.TRANSIENT.read_text().replace("tran ", "* tran "))
+    monkeypatch.setattr(startup, "TRANSIENT", template)
+    with pytest.raises(model.ModelError):
+        model.transient_deck("header.spice", "netlist.spice")
 
 
 def test_loop_circuit_keeps_only_the_chosen_sensors():
@@ -309,6 +327,8 @@ def test_steps_deck_steps_every_bias_node_once(tmp_path):
         assert f"> op_{name}.txt" in deck and f"wrdata {name}_v.txt" in deck
     assert deck.count("alter @istep_") == 2 * (len(model.BIAS_NODES) - 1)
     assert "alter @ihold721[dc] = -4.01000000e-06" in deck
+    assert "Istep_sns sns_721 0 dc 0" in deck and "alter @istep_sns[dc] = 5e-09" in deck
+    assert "iref_sns" not in deck
     assert "631" not in deck.split("* 721 PLATES")[1]
 
 
@@ -316,15 +336,35 @@ def test_noise_deck_sums_the_leaf_nodes(tmp_path):
     netlist = schematic_netlist(tmp_path)
     sensitivity = {name: -1.0 - k for k, name in enumerate(model.BIAS_NODES)}
     gain = {name: 0.01 for name in model.BIAS_NODES}
-    sums = model.frequency_sums(sensitivity, gain)
+    sums = model.frequency_sums(sensitivity, gain, 100.0, -0.01)
     levels = {name: 0.5 for name in model.BIAS_NODES}
     deck = model.noise_deck("header.spice", netlist, {"721": -4e-6}, sums, levels, tmp_path / "nodeset.spice")
     free = next(line for line in deck.splitlines() if line.startswith("Bfrequency_free "))
     slaved = next(line for line in deck.splitlines() if line.startswith("Bfrequency_slaved "))
-    assert free.count("v(xdut721.") == len(model.LEAF_NODES) and "v(xdut721.ctrl)" in free
-    assert slaved.count("v(xdut721.") == len(model.LEAF_NODES) - 1 and "ctrl" not in slaved
+    # SNS is the bench's node of the pin, every other leaf sits in the core
+    assert free.count("*(v(") == len(model.LEAF_NODES) and "v(xdut721.ctrl)" in free and "v(sns_721)" in free
+    assert slaved.count("*(v(") == len(model.LEAF_NODES) - 1 and "ctrl" not in slaved and "v(sns_721)" in slaved
+    closed = next(line for line in deck.splitlines() if line.startswith("Bfrequency_closed "))
+    assert closed.count("*(v(") == len(model.LEAF_NODES) and "v(xdut721.ctrl)" in closed
+    assert "noise v(sns_721) vinj721" in deck
     assert ".options sparse" in deck and "Vhold" not in deck
     assert "noise v(frequency_slaved) vinj721" in deck
+
+
+def test_partial_sensitivities_undo_the_steps_coupling():
+    # the CTRL step also moves SNS by half as much; SNS alone gives 2 ppm/mV, CTRL alone -4
+    leaves = ["ctrl", "sns"]
+    moves = {"ctrl": {"ctrl": 1.0, "sns": 0.5}, "sns": {"ctrl": 0.0, "sns": -1.0}}
+    shifts = {"ctrl": -4.0 + 0.5 * 2.0, "sns": -2.0}
+    partial = model.partial_sensitivities(moves, shifts, leaves)
+    assert partial["ctrl"] == pytest.approx(-4.0) and partial["sns"] == pytest.approx(2.0)
+
+
+def test_steps_that_move_the_nodes_together_fail():
+    leaves = ["ctrl", "sns"]
+    moves = {"ctrl": {"ctrl": 1.0, "sns": 1.0}, "sns": {"ctrl": 1.0, "sns": 1.0}}
+    with pytest.raises(model.ModelError):
+        model.partial_sensitivities(moves, {"ctrl": 1.0, "sns": 1.0}, leaves)
 
 
 def test_slaved_ctrl_cancels_a_node_that_only_moves_the_gain():
@@ -332,9 +372,76 @@ def test_slaved_ctrl_cancels_a_node_that_only_moves_the_gain():
     gain = {name: 0.0 for name in model.BIAS_NODES}
     sensitivity.update(ctrl=-4.0, tail1=-3.0, vcm=0.5)
     gain.update(ctrl=-2.0, tail1=1.0, pb=0.5)
-    sums = model.frequency_sums(sensitivity, gain)
+    sums = model.frequency_sums(sensitivity, gain, 4.0, -0.02)
     # tail1 raises the gain, so CTRL rises by half as much and adds -4 ppm/mV of it
     assert sums["frequency_slaved"]["tail1"] == pytest.approx(-3.0 - 4.0 * 0.5)
     assert sums["frequency_slaved"]["pb"] == pytest.approx(-4.0 * 0.25)
     assert sums["frequency_slaved"]["vcm"] == pytest.approx(0.5)
     assert "ctrl" not in sums["frequency_slaved"] and sums["frequency_free"]["ctrl"] == -4.0
+    # with a suppression of 4 the amplitude loop gives back three quarters of the slaved move
+    assert sums["frequency_closed"]["tail1"] == pytest.approx(-3.0 - 0.75 * 4.0 * 0.5)
+    assert sums["frequency_closed"]["ctrl"] == -0.02
+
+
+def test_no_feedback_is_no_amplitude_loop():
+    sensitivity = {name: 1.0 for name in model.BIAS_NODES}
+    gain = {name: 1.0 for name in model.BIAS_NODES}
+    with pytest.raises(model.ModelError):
+        model.frequency_sums(sensitivity, gain, 0.5, 0.0)
+
+
+# CLOSED AMPLITUDE LOOP
+
+def write_probe_transient(path, f_before, f_after, ctrl_before, ctrl_after, wobble=0.0, step=298e-12):
+    """A record whose frequency and CTRL change at the probe step.
+
+    With a wobble, CTRL also rises by that much over the second half of each settled span
+    against the first, about its own mean, so that the means do not move.
+    """
+    time = np.arange(0, model.STOP_AT, step)
+    after = time >= model.STEP_AT
+    phase = 2 * math.pi * np.where(after, f_before * model.STEP_AT + f_after * (time - model.STEP_AT), f_before * time)
+    out = 0.6 + 0.25 * np.sin(phase)
+    centre = np.where(after, model.STOP_AT - 1.5e-6, model.STEP_AT - 1.5e-6)
+    ctrl = np.where(after, ctrl_after, ctrl_before) + wobble * (time - centre) / 1.5e-6
+    values = [out, np.full_like(time, 0.4), np.full_like(time, 1.2), np.full_like(time, -3e-3), ctrl]
+    np.savetxt(path, np.column_stack([c for value in values for c in (time, value)]))
+
+
+def probe_figures(path, free_mv, step=298e-12):
+    before = model.settled_transient(path, step, end=model.STEP_AT)
+    after = model.settled_transient(path, step, span=model.STOP_AT - model.STEP_AT - model.SETTLE_AFTER)
+    drift = max(abs(model.frequency_drift(path, step, model.STEP_AT - 3e-6, model.STEP_AT)),
+                abs(model.frequency_drift(path, step, model.STEP_AT + model.SETTLE_AFTER, model.STOP_AT)))
+    return model.closed_response(before, after, free_mv, drift)
+
+
+def test_closed_response_of_a_known_record(tmp_path):
+    # 30 mV of free CTRL move CTRL by 0.1 mV and the frequency by -0.9 ppm
+    write_probe_transient(tmp_path / "startup.txt", 44.66e6, 44.66e6 * (1 - 0.9e-6), 0.3400, 0.3401)
+    suppression, ctrl_closed, lines = probe_figures(tmp_path / "startup.txt", 30.0)
+    assert suppression == pytest.approx(300, rel=0.02)
+    assert ctrl_closed == pytest.approx(-0.9 / 30, rel=0.05)
+    assert "amplitude_loop_suppression_is_bound = 0" in lines
+
+
+def test_closed_response_below_the_drift_is_a_bound(tmp_path):
+    # CTRL does not move at the step, but drifts 0.02 mV over each span: the suppression is a bound
+    write_probe_transient(tmp_path / "startup.txt", 44.66e6, 44.66e6, 0.34, 0.34, wobble=0.02e-3)
+    suppression, ctrl_closed, lines = probe_figures(tmp_path / "startup.txt", 30.0)
+    assert suppression == pytest.approx(30 / 0.02, rel=0.05)
+    assert "amplitude_loop_suppression_is_bound = 1" in lines
+    assert ctrl_closed != 0
+
+
+def test_a_probe_that_moves_nothing_fails(tmp_path):
+    write_probe_transient(tmp_path / "startup.txt", 44.66e6, 44.66e6, 0.34, 0.3401)
+    with pytest.raises(model.ModelError):
+        probe_figures(tmp_path / "startup.txt", 0.0)
+
+
+def test_settled_span_outside_the_record_fails(tmp_path):
+    write_probe_transient(tmp_path / "startup.txt", 44.66e6, 44.66e6, 0.34, 0.34)
+    with pytest.raises(model.ModelError):
+        model.settled_transient(tmp_path / "startup.txt", 298e-12, end=2e-6)
+
