@@ -36,21 +36,44 @@ nearest 44.7 MHz as the oscillation frequency f0, and \|T(f0)\| as the excess ga
 interpolated linearly and magnitude logarithmically between scan points, which are 2 kHz
 (45 ppm) apart over 44.3 to 45.1 MHz.
 
-A bias node's sensitivity s is the shift of f0 in ppm over the node's own move in mV when 1% of
-its reference current is drawn from it to VSS (CTRL is raised by 1 mV). The same steps give the
-excess gain's move g in percent per mV. The frequency noise is then
+A bias node's sensitivity s is the shift of f0 in ppm over the node's own move in mV. Each
+node with a reference current loses 1% of it to VSS, SNS loses 5 nA, and CTRL is raised by
+1 mV. A step moves other nodes too (CTRL and VCM both move SNS), so the sensitivities of the leaf
+nodes (PB, VCM, each stage's tail_bias and load_bias, CTRL and SNS) come from solving all steps
+at once. The same steps give the excess gain's move g in percent per mV.
 
-- S_y(f) = sum over the nodes of s_i s_j S_ij(f), taken as the ``.noise`` of one node that a
-  noiseless behavioural source sets to the sum of s_i v_i, so that the correlation between the
+SNS counts as a bias node because its DC sets the drive's output devices and the clamp, and it
+has the highest DC resistance on the chip (about 190 kohm, the 0.97 Mohm return against the
+drive's output conductance).
+
+The amplitude loop holds the oscillation, so a node that moves the small-signal gain makes CTRL
+move back. The model measures how far in its own transient. Once the loop has settled (11 us),
+a bench current of 0.2 uA steps into the level filter node, as a current noise of the level
+block would. With the loop open it would move CTRL by dV_free (from the operating point). In
+the transient CTRL moves by dV_closed, and the suppression is 1 + L = dV_free / dV_closed. The
+frequency shift over dV_free is CTRL's own weight, so it holds whatever the amplitude change
+does to the frequency as well. A move smaller than the settled spans' own drift is taken at that
+drift, so both figures are bounds rather than zero.
+
+The frequency noise is then
+
+- S_y(f) = sum over the nodes of w_i w_j S_ij(f), taken as the ``.noise`` of one node that a
+  noiseless behavioural source sets to the sum of w_i v_i, so that the correlation between the
   nodes is kept,
+- with w_i = s_i - (L / (1 + L)) s_CTRL g_i / g_CTRL for every leaf node but CTRL, and CTRL's own
+  weight from the probe step,
 - S_y fitted to h0 + h_-1/f over 0.1 to 100 Hz by least squares on the relative error (the fit
   must stay within 25% of every point),
 - sigma_y(tau) = sqrt(h0/(2 tau) + 2 ln2 h_-1), and the floor is the largest f0 sigma_y over
   tau from 0.1 to 10 s.
 
+The bench also prints the two limits, free (L = 0, CTRL keeps its open-loop noise) and slaved
+(L infinite), and the sum without CTRL. A loop that clips instead of regulating shows a
+suppression near 1, and then gives nothing back.
+
 NB reaches the loop only through the stage mirrors and the level block, so it is left out of
 the sum, as in the Phase budget note. The bench checks this on every run: the NB step rebuilt
-from the moves it causes at the other nodes must give the NB step itself within 10%.
+from the moves it causes at the leaf nodes must give the NB step itself within 10%.
 
 What is simulated
 -----------------
@@ -65,7 +88,8 @@ Every run makes these simulations, one after the other:
      - content
    * - transient
      - 721 plates
-     - the start-up bench's own deck, 11 us at a fixed 149 ps step, with CTRL saved as well
+     - the start-up bench's own deck (75 steps a period, KLU) run on to 16 us, with CTRL saved
+       and the 0.2 uA probe step at 11 us
    * - operating
      - all three
      - operating point with the level filter node held, and again 1 mV above it
@@ -74,14 +98,15 @@ Every run makes these simulations, one after the other:
      - voltage and current injection, 401 points
    * - steps
      - 721 plates
-     - nominal and each of the eight bias steps, voltage injection only
+     - nominal and each of the nine bias steps, voltage injection only
    * - noise
      - 721 plates
-     - ``.noise`` at every bias node and at three sums, 0.1 Hz to 1 kHz, and the 4kTR checks
+     - ``.noise`` at every bias node and at four sums, 0.1 Hz to 1 kHz, and the 4kTR checks
 
-The transient gives the settled frequency (zero crossings over the last 3 us, corrected for
-the trapezoidal step) and the mean of CTRL over the same span. The settled envelope must be
-flat within 2%. The agreement figure is the model's f0 at 721 plates against that frequency.
+The transient gives the settled frequency (zero crossings over the 3 us before the probe step,
+corrected for the trapezoidal step) and the mean of CTRL over the same span, and again over the
+last 3 us after the step. Each settled envelope must be flat within 2%. The agreement figure is
+the model's f0 at 721 plates against the frequency before the step.
 
 The operating point seeds every later deck with a ``.nodeset`` of every node, because each
 ``op`` after an ``alter`` starts from scratch.
@@ -101,27 +126,27 @@ The three sensors share their electronics, so a bias step moves the loop phase t
 for each, and their sensitivities differ only by their phase slopes. 631 plates have the slope
 of 721 plates and 919 plates a 4% steeper one, so the noise is simulated on 721 plates alone.
 
-CTRL noise
-~~~~~~~~~~
+CTRL and the amplitude loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the running loop, noise in the level block is divided by one plus the amplitude loop's gain
-at low frequency, which a small-signal run cannot give. We therefore compute both limits:
+A small-signal run cannot close the amplitude loop, because the loop runs through the envelope
+of the oscillation. The probe step measures it instead. At typ the 0.2 uA probe would move CTRL
+by 27.6 mV with the loop open and moved it by 0.62 mV in the transient, a suppression of 45,
+while OUT fell by 4.7% and the frequency rose by 1.7 ppm. CTRL's own noise therefore reaches the
+frequency with 0.063 ppm per mV of open-loop CTRL, where a step of CTRL alone gives -3.97 ppm
+per mV. The frequency drifted by up to 1.1 ppm within the settled spans, so this weight is known
+only to within about a factor of two. It leaves CTRL under 0.5 Hz either way.
 
-- **free**: CTRL keeps the noise that the level block gives it with the amplitude loop open, at
-  its regulated operating point. This is the open-loop end.
-- **slaved**: the amplitude loop holds the gain, so CTRL follows every node that moves the
-  excess gain and has no noise of its own. Each node's weight becomes s_i - s_CTRL g_i /
-  g_CTRL. This takes the small-signal gain's move for that of the regulated large-signal gain.
-
-``allan_floor_hz`` is the larger of the two. ``allan_floor_fixed_hz`` leaves CTRL out, as the
-regulated state of the Flicker estimate note did.
+The first cut of this bench bracketed CTRL between a free limit (39 Hz at typ) and a slaved limit
+(4.8 Hz) because it had no measure of the amplitude loop. The probe puts the loop much nearer
+the slaved end (L/(1 + L) = 0.978).
 
 Results at typ
 --------------
 
-Run: ``signoff sim signoff/himsa.toml model --corner typ --samples 0`` at commit feb59bd
-(tt, 1.2 V, 27 C, 721 plates for noise and agreement). Every figure is from the model, on the
-extracted gain stage and schematic blocks.
+Run: ``signoff sim signoff/himsa.toml model --corner typ --samples 0`` at commit 8c36c04 (tt,
+1.2 V, 27 C, 721 plates for noise and agreement), 565 s of wall time. Every figure is from the
+model, on the extracted gain stage and schematic blocks.
 
 .. list-table:: Loop in the regulated state (CTRL at 0.3435 V)
    :header-rows: 1
@@ -168,66 +193,82 @@ model's zero 15 to 22 ppm above that of double injection.
      - 46.5
    * - settled OUT (Vpp)
      - 0.499
-   * - CTRL, mean of the last 3 us (V)
+   * - CTRL, mean of the 3 us before the probe (V)
      - 0.3435
 
-.. list-table:: Bias nodes, 721 plates, free limit (estimate)
+.. list-table:: Bias nodes, 721 plates, amplitude loop closed (estimate)
    :header-rows: 1
 
    * - node
      - noise at 1 Hz (uV per root Hz)
      - s (ppm per mV)
      - g (% per mV)
+     - weight w (ppm per mV)
      - floor alone (Hz)
      - share (%)
    * - PB
      - 11.4
-     - -1.39
-     - -0.49
-     - 0.83
-     - 0.05
+     - -5.37
+     - -2.37
+     - -0.448
+     - 0.27
+     - 0.01
    * - NB
      - 7.47
      - 16.2
      - 4.22
+     - 16.2
      - 6.37
      - through the others
    * - VCM
      - 735
-     - 0.795
-     - 0.41
-     - 30.8
-     - 63.1
+     - 0.766
+     - 0.397
+     - -0.056
+     - 2.14
+     - 0.40
    * - stage 1 tail_bias
      - 9.88
-     - -3.20
-     - -0.015
-     - 1.66
-     - 0.18
+     - -3.17
+     - -0.007
+     - -3.16
+     - 1.64
+     - 0.23
    * - stage 1 load_bias
      - 30.8
-     - -0.800
-     - -0.017
-     - 1.30
-     - 0.11
+     - -0.759
+     - -0.009
+     - -0.741
+     - 1.20
+     - 0.13
    * - stage 2 tail_bias
      - 9.88
-     - -3.28
-     - -0.004
-     - 1.70
-     - 0.19
+     - -3.25
+     - 0.003
+     - -3.26
+     - 1.69
+     - 0.25
    * - stage 2 load_bias
      - 30.8
-     - -0.419
-     - 0.009
-     - 0.68
-     - 0.03
+     - -0.376
+     - 0.018
+     - -0.413
+     - 0.67
+     - 0.04
    * - CTRL
      - 111
-     - -4.02
-     - -1.89
-     - 23.4
-     - 36.4
+     - -3.97
+     - -1.87
+     - 0.063
+     - 0.36
+     - 0.01
+   * - SNS
+     - 28000
+     - 0.174
+     - 0.073
+     - 0.023
+     - 33.8
+     - 98.9
 
 .. list-table:: Allan floor, 721 plates (estimate)
    :header-rows: 1
@@ -235,46 +276,56 @@ model's zero 15 to 22 ppm above that of double injection.
    * - sum
      - h_-1
      - floor (Hz)
-   * - free (allan_floor_hz), limit 10, stretch 3
-     - 5.49e-13
-     - 39.0
+   * - closed (allan_floor_hz), limit 10, stretch 3
+     - 3.67e-13
+     - 31.8
+   * - free
+     - 2.96e-11
+     - 286
    * - slaved
-     - 8.31e-15
-     - 4.79
+     - 2.46e-13
+     - 26.1
    * - CTRL left out
-     - 3.47e-13
-     - 31.0
+     - 2.94e-11
+     - 285
 
-Every sum fits a pure flicker spectrum (h0 = 0, within 4 to 12% of every point), so the floor is
-flat in tau. A lone 10 kohm resistor and an rppd each gave 1.0000 of their 4kTR, and the NB
-chain check gave 0.997. The run took 1064 s of wall time on one core, of which the transient
-was about 16.5 minutes.
+Every sum fits a pure flicker spectrum (h0 = 0, within 10% of every point), so the floor is flat
+in tau. A lone 10 kohm resistor and an rppd each gave 1.0000 of their 4kTR, and the NB chain
+check gave 0.989.
 
-VCM is 54 times noisier than in the Flicker estimate note (13.7 uV per root Hz), because the
-SNS clamp has been added since. Its low-side Schottky cell sits reverse-biased by about 0.31 V
-between SNS and VSS, and the kit's model of that cell holds a parasitic PNP whose flicker
-exponent is 0.53. At the femtoampere currents of a reverse-biased junction this gives
-nanoamperes of 1/f current noise, far more than its own current. In a copy of the noise deck
-with the kit's Schottky flicker factor set to zero, the clamp's share of the VCM noise
-disappeared and the drive's steering devices led instead. The noise reaches VCM through the
-0.97 Mohm return from SNS. We take this to be outside the model's fitted range, but the bench
-counts it as the kit gives it.
+SNS and the clamp
+-----------------
 
-In the slaved limit VCM nearly drops out (its weight becomes -0.07 ppm per mV), because VCM
-moves gain and frequency in the ratio of CTRL, and so the floor falls to 4.8 Hz. The free
-limit counts both the clamp's flicker through VCM and CTRL's open-loop noise, and the row is
-missed by it.
+SNS carries 28 mV per root Hz at 1 Hz, and the row is missed by it alone. The clamp's low-side
+Schottky cell has its cathode on SNS, reverse-biased by about 0.31 V against the substrate, and
+the kit's model of that cell holds a parasitic PNP whose flicker exponent is 0.53. At the
+femtoampere leakage of that junction it gives about 150 nA per root Hz at 1 Hz, far more than
+its own current, and SNS turns it into a voltage across about 190 kohm. In a copy of the noise
+deck with the kit's Schottky flicker factor set to zero, SNS fell to 0.58 mV per root Hz and VCM
+from 735 to 15 uV per root Hz. A lone cell with its cathode on a stiff node (the high-side cell,
+cathode on VDD) gave 2.2 pA per root Hz, and one with its cathode on the high-resistance node
+gave 150 nA per root Hz whether its anode sat at VSS or at the node's own DC. Only a cell whose
+cathode is not on SNS is quiet, and the low-side clamp needs exactly that orientation. We take
+the figure as the kit gives it.
+
+SNS moves the frequency by 0.17 ppm per mV, through the drive's output devices, but the
+amplitude loop gives most of it back, because SNS moves the gain in nearly the ratio of CTRL.
+The remaining 0.023 ppm per mV is a difference of two close figures and is known only roughly.
+The VCM noise of the first cut came from the same cell, through the 0.97 Mohm return.
+
+The fix has to lower SNS's DC resistance at 0.1 to 100 Hz without loading the tank at fp (a DC
+servo that holds SNS at VCM), or clamp the low side with a device whose noise does not land on
+SNS. Neither is built yet.
 
 What is not done
 ----------------
 
+- The Allan row is missed at typ (31.8 Hz against 10 Hz), by the SNS clamp's flicker.
 - The trim code is not picked by the model. The bench solves the chosen trim only.
 - The block product is held against double injection in the bench's own figures (loading
   ratio and phase at f0), not in a test.
-- Only typ has been run. slow_cold has not been run with this bench.
-- The run costs about 18 minutes of one core at typ, twice what a CI run of four corners can
-  carry. The transient is all but one minute of it.
-- The row is missed in the free limit. The clamp's flicker and the amplitude loop's real gain
-  at low frequency decide where between the two limits the loop lies.
+- Only typ has been run by hand. The other corners run in the sign-off.
 - Supply noise, the signal path's own flicker, the sensor's noise and the counter are not
   counted, and the sensitivities are those of the small-signal zero at the held operating point.
+- The amplitude change that a bias node's noise leaves behind (its share 1 / (1 + L)) moves the
+  frequency through amplitude-to-phase conversion, which only CTRL's weight includes.

@@ -498,9 +498,10 @@ def frequency_sums(sensitivity, gain, suppression, ctrl_closed):
     free: CTRL keeps the noise it has with the amplitude loop open (L = 0).
     slaved: CTRL follows every node that moves the gain and has no noise of its own (L infinite).
     """
-    if suppression < 1:
-        raise ModelError(f"an amplitude loop suppression below 1 ({suppression:.3g}) is no feedback")
-    share = 1 - 1 / suppression
+    if not suppression > 0:
+        raise ModelError(f"amplitude loop suppression {suppression:.3g}")
+    # a loop that clips instead of regulating passes the probe as it is: no node is given back
+    share = max(0.0, 1 - 1 / suppression)
     back = {leaf: sensitivity["ctrl"] * gain[leaf] / gain["ctrl"] for leaf in LEAF_NODES if leaf != "ctrl"}
     closed = {leaf: sensitivity[leaf] - share * back[leaf] for leaf in back}
     closed["ctrl"] = ctrl_closed

@@ -383,11 +383,16 @@ def test_slaved_ctrl_cancels_a_node_that_only_moves_the_gain():
     assert sums["frequency_closed"]["ctrl"] == -0.02
 
 
-def test_no_feedback_is_no_amplitude_loop():
-    sensitivity = {name: 1.0 for name in model.BIAS_NODES}
-    gain = {name: 1.0 for name in model.BIAS_NODES}
+def test_a_loop_that_does_not_regulate_gives_nothing_back():
+    sensitivity = {name: 0.0 for name in model.BIAS_NODES}
+    gain = {name: 0.0 for name in model.BIAS_NODES}
+    sensitivity.update(ctrl=-4.0, tail1=-3.0)
+    gain.update(ctrl=-2.0, tail1=1.0)
+    sums = model.frequency_sums(sensitivity, gain, 0.99, -4.0)
+    assert sums["frequency_closed"]["tail1"] == pytest.approx(-3.0)
+    assert sums["frequency_closed"]["ctrl"] == -4.0
     with pytest.raises(model.ModelError):
-        model.frequency_sums(sensitivity, gain, 0.5, 0.0)
+        model.frequency_sums(sensitivity, gain, 0.0, -4.0)
 
 
 # CLOSED AMPLITUDE LOOP
