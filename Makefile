@@ -4,7 +4,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: run check test signoff pending tables trim plots budget crossings halving clean layout layout-png
+.PHONY: run check test signoff pending tables trim datasheet budget crossings halving clean layout layout-png
 
 # Whole loop at typical on 721 plates: frequency, amplitude, power and a start-up plot
 run: layout
@@ -27,6 +27,14 @@ signoff: layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
+
+# Datasheet table and curves from the last sign-off run in build/; RUN names it, e.g. RUN="CI of abc1234"
+SPEC := build/signoff/himsa/spec
+datasheet:
+	@test -n "$(RUN)" || { echo "make datasheet needs RUN, the name of the sign-off run in $(SPEC)"; exit 1; }
+	$(PYTHON) scripts/results_table.py --run "$(RUN)" $(SPEC)/values.csv doc/results.rst
+	$(PYTHON) scripts/plot_datasheet.py $(SPEC) --run "$(RUN)" --out doc
+	$(PYTHON) scripts/plot_allan.py $(SPEC)/model/typ --run-name "$(RUN)" --out doc/allan_721.png
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -13,13 +13,13 @@ Xsensor top sensor_721
 Xdut vdd_chip 0 sns out t0 t1 t2 t3 ds himsa
 Cload out 0 2p
 
-* No .ic and no uic: the unpowered state is the start. 75 steps a period of 44.7 MHz, a fixed
+* No .ic and no uic: the unpowered state is the start. 50 steps a period of 44.7 MHz, a fixed
 * step that the frequency measurement corrects for (see the Step halving note). KLU takes a
 * third off each step against the default solver, with the same record to 1e-8 V.
 .options klu
 .save v(out) v(sns) v(vdd_chip) i(vsense)
 .control
-tran 298p 11u 0 298p
+tran 447p 11u 0 447p
 wrdata startup.txt v(out) v(sns) v(vdd_chip) i(vsense)
 .endc
 .end

@@ -115,7 +115,10 @@ Two cases on the model were found by reading the plan and the specification.
      - serious
      - The model repeats the describing-function transients at each perturbed bias, solves the
        settled amplitude again, and includes the phase change in the sensitivity.
-     - Not built yet (the model). The case stands in ``signoff/pending``.
+     - The stages no longer clip, because the amplitude loop holds the gain. The ``model`` bench
+       solves the loop at every stepped bias in the regulated state, CTRL and SNS among the
+       nodes, and measures the amplitude loop's answer with a probe step in its own transient
+       (Model note, "CTRL and the amplitude loop"). ``allan_floor``; run at typ on 8c36c04.
    * - 13
      - Describing functions taken stage by stage miss the harmonics between the stages. About 19%
        third harmonic reaches IN2 at -135 deg, and stage 2, overdriven, follows the moved zero
@@ -126,8 +129,9 @@ Two cases on the model were found by reading the plan and the specification.
        also changed, because the effect was larger than the case says (see below).
      - Shown by a start-up transient of the first loop (721 plates, typ): fundamental phasors of
        the settled record gave stage 2 a lag of 33 deg against +5 deg in small signal, and the
-       oscillation sat 4983 ppm low. The model's describing function is not built yet, and the
-       case stands in ``signoff/pending``.
+       oscillation sat 4983 ppm low. The stages no longer clip, so the model needs no describing
+       function: ``model_agreement`` holds its small-signal zero against the transient (46.5 ppm
+       at typ, ``model`` bench on 8c36c04).
 
 Review of the revised loop
 --------------------------
@@ -174,7 +178,8 @@ specification and the revised plan worked cases through it with a numeric model 
      - serious
      - The model takes one describing function from IN1 to OUT2 with the stages and the
        high-pass connected (as case 13).
-     - ``model_agreement``. Not built yet.
+     - ``model_agreement`` (46.5 ppm at typ, ``model`` bench on 8c36c04). The stages no longer
+       clip.
    * - 18
      - SNS is held only by 0.97 Mohm. A 44 V step on the sensor bias in 10 us drives it to about
        21 V, and after power-up it takes about 2 ms to reach VCM.
@@ -196,7 +201,7 @@ specification and the revised plan worked cases through it with a numeric model 
      - minor
      - The model solves at the large-signal operating point with the describing functions
        repeated at the perturbed bias (as case 12).
-     - ``allan_floor``. Not built yet.
+     - ``allan_floor`` (as case 12).
    * - 21
      - The pull figures are stale: DIVSEL = 1 adds -1100 ppm, and the C_S branch adds -650 ppm
        and lowers the loaded Q from 300 to about 200.

@@ -307,3 +307,23 @@ records show no loss: a zero found from every fourth point of the 4001-point sca
 0.005 ppm, and the spurious gain from every fourth point of the wide and series scans was
 unchanged. At slow_cold, stage_pm now takes 3.5 minutes and the loop bench 2.5 minutes (one
 run each, ``signoff sim``).
+
+Allan floor missed through the SNS clamp (attempt 1)
+----------------------------------------------------
+
+The first model runs at typ gave an Allan estimate between 4.8 and 39 Hz, depending on how much
+of CTRL's noise the amplitude loop takes back, and VCM carried 735 uV per root Hz at 1 Hz where
+the Flicker estimate note had 13.7 uV. Once the model measured the amplitude loop (a probe step
+in its transient) and counted SNS as a bias node, the estimate became 31.8 Hz against the 10 Hz
+row (``model`` bench at typ, commit 8c36c04), 99% of it from SNS.
+
+Cause: the low-side clamp cell (schottky_nbl1, anode on VSS) has its cathode on SNS. The kit's
+model of that cell gives a flicker current of about 150 nA per root Hz at 1 Hz from a
+reverse-biased cathode to the substrate, and SNS sees about 190 kohm at low frequency (the
+0.97 Mohm return against the drive's output conductance), so SNS wanders by 28 mV per root Hz at
+1 Hz. VCM picks up part of it through the return. With the kit's Schottky flicker factor at zero
+SNS fell to 0.58 mV per root Hz. The high-side cell, cathode on VDD, is quiet.
+
+Fix: not made yet. Either SNS gets a DC servo that holds it at VCM with a low resistance at 0.1
+to 100 Hz and about 1 Mohm at fp (which review case 25 also asks for), or the low side is
+clamped by a device whose noise does not land on SNS. The row stands in ``signoff/pending``.

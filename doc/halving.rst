@@ -1,10 +1,10 @@
 Step-halving check
 ==================
 
-The start-up bench runs at a fixed step of 75 steps a period and corrects the settled frequency
+The start-up bench runs at a fixed step of 50 steps a period and corrects the settled frequency
 for the trapezoidal rule, which makes a simulated oscillator read low by about (w h)^2 / 12. We
 check that correction on the whole loop by running the same transient at 150, 300 and 600 steps
-a period (``make halving``, the ``halving`` bench of ``signoff/sweeps/himsa_sweeps.toml``, which now also runs 75 steps a period) and
+a period (``make halving``, the ``halving`` bench of ``signoff/sweeps/himsa_sweeps.toml``, which now also runs 50 and 75 steps a period) and
 holding every corrected frequency against Richardson's step-free estimate from the two finest
 runs, f_600 + (f_600 - f_300) / 3. The correction itself is tested on an ideal LC tank in ngspice
 (``tests/test_trapezoid_ngspice.py``) and the check's arithmetic on exact trapezoid readings
@@ -46,38 +46,48 @@ The bench's step
 ----------------
 
 The start-up bench and the model's transient first ran at 150 steps a period with ngspice's
-default solver, SPARSE. They now run at 75 steps a period with KLU, which costs about a third as
+default solver, SPARSE. They now run at 50 steps a period with KLU, which costs about a fifth as
 much. Over the first 1 us at typ on 721 plates the two solvers gave the same record within
 9.4e-9 V, and KLU took 68.6 s against 102.7 s (one run each, on the bench deck of the CI run of
-a415952). The whole record at 75 steps a period with KLU took 478 s against about 16 minutes
-before. Its figures against those of the CI run of a415952 at 150 steps a period with SPARSE,
-typ, 721 plates, same circuit:
+a415952). The whole record took 478 s at 75 steps a period and 326 s at 50, against about
+16 minutes before. The figures against those of the CI run of a415952 at 150 steps a period
+with SPARSE, typ, 721 plates, same circuit:
 
-.. list-table:: Start-up figures at two steps, typ, 721 plates
+.. list-table:: Start-up figures at three steps, typ, 721 plates
    :header-rows: 1
 
    * - figure
      - 150 steps a period, SPARSE
      - 75 steps a period, KLU
+     - 50 steps a period, KLU
    * - t90 (us)
      - 3.2428
      - 3.2444
+     - 3.2469
    * - settle (us)
+     - 5.0680
      - 5.0680
      - 5.0680
    * - OUT (Vpp)
      - 0.4991
      - 0.4990
+     - 0.4988
    * - raw frequency (MHz)
      - 44.653651
      - 44.634157
+     - 44.601739
    * - corrected frequency (MHz)
      - 44.660155
+     - 44.660154
      - 44.660154
    * - power (mW)
      - 3.8886
      - 3.8885
+     - 3.8886
 
-At 75 steps the raw frequency reads 582 ppm low and the correction brings it within 0.02 ppm of
-the 150-step figure. ``make halving`` has not been run again with the 75-step point and KLU.
-
+At 50 steps the raw frequency reads 1308 ppm low, and the correction brings it within 0.02 ppm
+of the 150-step figure. This is expected beyond the ideal tank: the trapezoidal rule maps every
+linear block's response at a frequency w onto that at (2/h) tan(w h / 2), so the whole loop's
+frequency is warped alike, and only the large-signal parts of the circuit can break the
+correction. t90 and the swing moved by 0.13% and 0.06%. ``make halving`` has not been run again
+with the 50 and 75-step points and KLU.

@@ -88,7 +88,7 @@ Every run makes these simulations, one after the other:
      - content
    * - transient
      - 721 plates
-     - the start-up bench's own deck (75 steps a period, KLU) run on to 16 us, with CTRL saved
+     - the start-up bench's own deck (50 steps a period, KLU) run on to 16 us, with CTRL saved
        and the 0.2 uA probe step at 11 us
    * - operating
      - all three

@@ -1,4 +1,4 @@
-"""Step-halving check of the start-up transient's frequency: 75, 150, 300 and 600 steps a period.
+"""Step-halving check of the start-up transient's frequency: 50, 75, 150, 300 and 600 steps a period.
 
 The trapezoidal rule reads low by about (w h)^2 / 12, so each halving of the step should cut the
 raw error to a quarter, and the corrected frequency should not move. Richardson's estimate from
@@ -13,7 +13,7 @@ from pathlib import Path
 from himsa import bench, measure, sensor, startup
 
 PLATES = "721"
-STEPS_PER_PERIOD = [75, 150, 300, 600]
+STEPS_PER_PERIOD = [50, 75, 150, 300, 600]
 CENTRE = 44.7e6
 # the corrected frequencies must agree with the step-free estimate to this
 AGREEMENT_PPM = 20.0

@@ -399,6 +399,14 @@ def transient_deck(header, netlist, plates=MAIN_SENSOR):
     return text.replace(".control\n", probe + ".control\n", 1)
 
 
+def deck_step(text):
+    """The fixed step of a transient deck's tran line, which must also be its largest step."""
+    match = re.search(r"(?m)^tran\s+(\S+)\s+\S+\s+\S+\s+(\S+)\s*$", text)
+    if not match or match[1] != match[2]:
+        raise ModelError("the transient deck has no tran line with its step as the largest step")
+    return sensor._number(match[1])
+
+
 # FIGURES
 
 def loop_figures(frequency, nodes, currents, sensors=SENSORS):
@@ -586,7 +594,8 @@ def simulate(header, netlist, folder, kelvin):
     # transient
     text = transient_deck(header, netlist)
     budget.run_deck(text, folder / "transient", "startup")
-    record, step = folder / "transient" / "startup.txt", startup.transient_step()
+    # the step of the deck that ran, not of the template, which may change under a long run
+    record, step = folder / "transient" / "startup.txt", deck_step(text)
     before = settled_transient(record, step, end=STEP_AT)
     after = settled_transient(record, step, span=STOP_AT - STEP_AT - SETTLE_AFTER)
     drift_ppm = max(abs(frequency_drift(record, step, STEP_AT - startup.SETTLED_SPAN, STEP_AT)),

@@ -274,6 +274,14 @@ def test_transient_deck_is_the_start_up_deck_with_ctrl_and_the_probe():
     assert kept == [line for line in original.splitlines() if not line.startswith("tran ")]
 
 
+def test_the_step_comes_from_the_deck_that_ran():
+    deck = model.transient_deck("header.spice", "netlist.spice")
+    assert model.deck_step(deck) == pytest.approx(startup.transient_step())
+    assert model.deck_step(deck.replace("447p", "298p")) == pytest.approx(298e-12)
+    with pytest.raises(model.ModelError):
+        model.deck_step(deck.replace("tran ", "* tran "))
+
+
 def test_transient_deck_without_a_tran_line_fails(monkeypatch, tmp_path):
     template = tmp_path / "startup.spice"
     template.write_text(startup.TRANSIENT.read_text().replace("tran ", "* tran "))

@@ -57,47 +57,54 @@ start-up benches open it at IN1, and `stage_pm` opens each stage's own feedback.
 ## Results
 
 Every figure below is from transistors with the gain stage extracted from its layout (the other
-blocks are schematics with estimated wire loads); none comes from the model, which is not built
-yet. Each cell gives the worst of the three sensors unless it names one. The sources are:
+blocks are schematics with estimated wire loads), except the model's rows, which come from the
+model built on the same netlists. Each cell gives the worst of the three sensors unless it names
+one. The datasheet (`doc/datasheet.rst`) holds the full per-corner table and the curves. The
+sources are:
 
-- **CI**: the `.ci/run` on a clean clone of commit 33daca5 (8 cores, empty HOME, 76 minutes).
-  Its `gain_stage` sign-off passed (SIGNOFF PASS). Its `himsa` sign-off ended SIGNOFF FAIL
-  because runs gave no value: the loop bench at slow_cold passed signoff's default 30-minute
-  limit, and the tempco and stage_pm benches at typ, slow and slow_cold and loop sample 5 were
-  killed for memory (decks that kept every AC plot, 5.6 to 7.8 GB each). Afterwards the long
-  benches got 100 minutes and free their plots each step; the sign-off was not run again in
-  this session. No row that gave a figure missed, apart from the pending ones.
+- **CI**: the `.ci/run` on a clean clone of commit a415952 (8 cores, empty HOME, 55 minutes of
+  wall time). `gain_stage`: SIGNOFF PASS. `himsa`: SIGNOFF OPEN, failing only the rows in
+  `signoff/pending` (the model bench was not on main then). The planted bias fault was caught.
 - **sim**: one bench at one corner with `signoff sim ... --samples 0` on the commit named.
+
+Since that run the start-up transient runs at 50 steps a period with KLU instead of 150 with the
+default solver, which moved the start-up figures at typ on 721 plates by at most 0.0041 us and
+0.0003 V (`doc/halving.rst`), and the model bench joined the sign-off.
 
 | row | limit | typ | slow | slow_cold | fast | source, status |
 |---|---|---|---|---|---|---|
-| excess_gain | 4 or more | 5.18 | 5.03 | 7.03 | 4.61 | CI; slow_cold sim at ac33bc4 (4 um steering); met |
-| excess_gain_mismatch (10 samples, typ) | 4 or more | 4.58 | | | | sim at 33daca5's circuit, 10 samples; met |
-| spurious_gain (own) | 0.8 | 0.43 | 0.48 | 0.62 | 0.35 | CI; slow_cold sim at ac33bc4; met |
+| excess_gain | 4 or more | 5.18 | 5.03 | 6.32 | 4.61 | CI; met |
+| excess_gain_mismatch (10 samples, typ) | 4 or more | 4.58 | | | | CI; met |
+| spurious_gain (own) | 0.8 | 0.43 | 0.48 | 0.57 | 0.35 | CI; met |
 | spurious_gain_typ (own) | 0.5 | 0.43 | | | | CI; met |
-| tempco (ppm/C) | 3 | 1.64 | 1.92 | | 1.83 | fast CI; typ and slow sim at d665ce7 (slow_cold runs the same temperatures as slow); met |
-| stage_phase_margin (deg) | 55 | | | 58.6 | 60.8 | fast CI; slow_cold sim at d665ce7; typ and slow not measured since the benches were mended |
-| stage_phase_margin_drawn (deg) | 55 | | | 69.3 | | CI, worst over corners and codes; met |
-| startup_time (us) | 20 | 3.39 | 4.05 | 3.56 | 3.33 | CI; met |
+| tempco (ppm/C) | 3 | 1.64 | 1.92 | 1.92 | 1.83 | CI; met |
+| stage_phase_margin (deg) | 55 | 61.7 | 60.9 | 58.6 | 60.8 | CI; met |
+| stage_phase_margin_drawn (deg) | 55 | 69.3 over every corner and code | | | | CI; met |
+| startup_time (us) | 20 | 3.40 | 4.05 | 3.56 | 3.33 | CI; met |
 | amplitude_settle (own, us) | 8 | 5.20 | 5.80 | 6.03 | 4.29 | CI; met |
 | output_swing (Vpp) | 0.3 | 0.497 | 0.574 | 0.446 | 0.444 | CI; met |
 | oscillates_typ (ppm) | 1000 | 741 | | | | CI; met |
 | oscillates (ppm) | 2500 | 741 | 1194 | 1295 | 206 | CI; met |
-| zero_offset (own, ppm) | 300 | 165 | 87 | 66 | 293 | CI; met, with no margin at fast |
-| power (mW) | 7.5 | 3.89 | | | | CI, typ; met |
-| dead_sensor (own, V) | 0.02 | 3e-8 to 2e-6 over the four corners | | | | CI; met |
-| open_sns (own, V) | 0.02 | 0.70 | | | | CI, typ; missed, pending |
-| supply_pushing (stretch, ppm/V) | 20 | 382 | 324 | 428 | 375 | CI; slow_cold sim at ac33bc4; missed, gates nothing |
-| allan_floor (estimate), model_agreement | 10 Hz, 300 ppm | | | | | model not built, pending; the flicker estimate of `doc/flicker.rst` gives 4.3 Hz at typ |
+| zero_offset (own, ppm) | 300 | 165 | 87 | 66 | 293 | CI; met, with little margin at fast |
+| power (mW) | 7.5 | 3.89 | | | | CI; met |
+| bias_startup (us) | 3 | 0.85 | 1.00 | 0.92 | 0.74 | CI; met |
+| dead_sensor (own, V) | 0.02 | 3e-8 | 4e-7 | 2e-6 | 4e-9 | CI; met |
+| open_sns (own, V) | 0.02 | 0.80 | 0.70 | 0.63 | 0.84 | CI; missed, pending (the counting window rejects it) |
+| sns_clamp (own, V) | 0.5 | 0.40 | 0.39 | 0.43 | 0.40 | CI; met |
+| sns_clamp_cap (own, fF) | 10 | 3.95 | 4.04 | 3.95 | 3.88 | CI; met |
+| supply_pushing (stretch, ppm/V) | 20 | 382 | 324 | 446 | 375 | CI; missed, gates nothing |
+| model_agreement (model, ppm) | 300 | 46.5 | | | | sim of `model` at 8c36c04; pending until every corner has run |
+| allan_floor (model, estimate, Hz) | 10 | 31.8 | | | | sim of `model` at 8c36c04; missed, pending |
 
-The first cut (both stages clipping, schematic stage, the last README's run) had an excess gain
-of 3.87 at fast, a tempco of 3.03 to 4.24 ppm/C and pushing of 663 to 1730 ppm/V, and ran
-about 1310 ppm from its own AC zero at typ. The chosen settings (`bench/trim_settings.spice`,
-from the `trim` sweep at typ) are DIVSEL 0 with codes 9, 10 and 11 for 631, 721 and 919 plates;
-in that sweep the excess gain at typ is 5.55, 5.85 and 5.82 and the other-zero gain 0.47, 0.47
-and 0.42, before the steering devices went from 4 to 2 um. The crossing runs
-(`doc/crossings.rst`) miss the excess gain at fast, hot and low supply, and the amplitude loop
-still rings at 10 us with ff transistors and wcs passives; both stand in `signoff/pending`.
+The Allan estimate is missed because of SNS: the kit's model of the low-side clamp cell, whose
+cathode sits on SNS, gives a flicker current that SNS turns into 28 mV per root Hz at 1 Hz
+(`doc/model.rst`, section "SNS and the clamp"). The other bias nodes give 3.5 Hz together. A DC
+servo on SNS, or a low-side clamp whose noise does not land on SNS, is the next attempt.
+
+The chosen settings (`bench/trim_settings.spice`, from the `trim` sweep at typ) are DIVSEL 0 with
+codes 9, 10 and 11 for 631, 721 and 919 plates. The crossing runs (`doc/crossings.rst`) miss the
+excess gain at fast, hot and low supply, and the amplitude loop still rings at 10 us with ff
+transistors and wcs passives; both stand in `signoff/pending`.
 
 ![Start-up at typical, 721 plates](doc/startup_721.png)
 
@@ -110,7 +117,7 @@ Two commands cover normal work:
 
 - `make run` draws the gain stage, simulates the whole loop at typical on the 721-plate sensor
   model, prints its frequency, amplitude, settling and power, and writes `doc/startup_721.png`.
-  It takes about 15 minutes on one core.
+  It takes about 8 minutes on one core.
 - `make check` runs the tests, prints `signoff/pending`, draws the gain stage and runs
   `signoff run` on every configuration in `signoff/` (`gain_stage.toml`, the drawn stage, and
   `himsa.toml`, the loop).
@@ -123,8 +130,10 @@ Longer sweeps are make targets in `signoff/sweeps/`, which `make check` does not
   table `doc/phase_budget.rst`; `doc/flicker.rst` takes its estimate from the same runs.
 - `make crossings` runs the bias, loop, stage_pm and start-up benches at the three crossing
   corners (`doc/crossings.rst`).
-- `make halving` runs the start-up transient at 150, 300 and 600 steps a period at typical
-  (about 35 minutes) and checks the step correction (`doc/halving.rst`).
+- `make halving` runs the start-up transient at 50, 75, 150, 300 and 600 steps a period at typical
+  and checks the step correction (`doc/halving.rst`).
+- `make datasheet RUN="..."` rewrites the datasheet's table (`doc/results.rst`) and curves from
+  the sign-off run in `build/signoff/himsa`, naming it RUN.
 - `make tables` regenerates the gm/ID and switch tables in `tables/` from ngspice, and
   `make layout-png` the layout plot.
 
