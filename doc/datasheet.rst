@@ -150,27 +150,40 @@ period with KLU, which changed its typ figures on 721 plates by at most 0.0041 u
 
 .. include:: results.rst
 
-Model at typ
-~~~~~~~~~~~~
+Model
+~~~~~
 
-From the ``model`` bench at typ on 721 plates (``signoff sim``, commit 8c36c04), labelled as an
-estimate where the specification asks for one.
+From the ``model`` bench at each corner on 721 plates (``signoff sim``; typ on commit 8c36c04,
+slow and slow_cold on 4135d43, fast on 8e7e2e1 with its agreement recomputed from its own records,
+see the Model note), labelled as an estimate where the specification asks for one.
 
 .. list-table::
    :header-rows: 1
 
    * - row
      - limit
-     - model at typ
-   * - model_agreement (model against the transient)
-     - 300 ppm or less
-     - 46.5 ppm
-   * - allan_floor (estimate)
-     - 10 Hz or less
-     - 31.8 Hz, missed
-   * - allan_floor_stretch (estimate)
-     - 3 Hz or less
-     - 31.8 Hz, missed
+     - typ
+     - slow
+     - slow_cold
+     - fast
+   * - model_agreement (model against the transient, ppm)
+     - 300 or less
+     - 46.5
+     - 79.5
+     - 59.7
+     - 32.0
+   * - allan_floor (estimate, Hz)
+     - 10 or less
+     - 31.8
+     - 51.1
+     - 80.0
+     - 7.6
+   * - allan_floor_stretch (estimate, Hz)
+     - 3 or less
+     - 31.8
+     - 51.1
+     - 80.0
+     - 7.6
 
 Frequency-noise budget
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -266,8 +279,8 @@ Not run
 
 - Mismatch samples run only for the excess gain (ten fixed-seed samples at typ).
 - The crossing corners are outside the sign-off runs (``make crossings``, see "Corner crossings").
-- The model ran by hand at typ only. In the sign-off it runs at every corner, but no complete
-  sign-off run with the model has been tabled here yet.
-- The Allan row is missed (31.8 Hz at typ). The fix, a DC servo on SNS or a quiet low-side clamp,
+- The model ran by hand, one corner at a time. No complete sign-off run with the model has been
+  tabled here yet, and the noise budget above is the typ run's alone.
+- The Allan row is missed (7.6 to 80 Hz over the corners). The fix, a DC servo on SNS or a quiet low-side clamp,
   is not built.
 - Nothing was measured on silicon.

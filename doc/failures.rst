@@ -327,3 +327,16 @@ SNS fell to 0.58 mV per root Hz. The high-side cell, cathode on VDD, is quiet.
 Fix: not made yet. Either SNS gets a DC servo that holds it at VCM with a low resistance at 0.1
 to 100 Hz and about 1 Mohm at fp (which review case 25 also asks for), or the low side is
 clamped by a device whose noise does not land on SNS. The row stands in ``signoff/pending``.
+
+Model frequency corrected with the wrong step
+---------------------------------------------
+
+A model run at fast gave an agreement of 697 ppm, where the start-up bench's own transient at
+the same corner sat within 32 ppm of the model's zero. The model read the transient's step from
+the start-up template after its simulation, and the template had changed from 298 ps to 447 ps
+while that run went on, so its 298 ps record was corrected for 447 ps. Corrected with the step it
+ran at, the same record gives 44.683860 MHz, the figure of the start-up deck at fast at 75 and
+150 steps a period, and an agreement of 32 ppm.
+
+Fix: the model takes the step from the tran line of the deck that it ran (``deck_step``), with a
+test.

@@ -89,5 +89,12 @@ At 50 steps the raw frequency reads 1308 ppm low, and the correction brings it w
 of the 150-step figure. This is expected beyond the ideal tank: the trapezoidal rule maps every
 linear block's response at a frequency w onto that at (2/h) tan(w h / 2), so the whole loop's
 frequency is warped alike, and only the large-signal parts of the circuit can break the
-correction. t90 and the swing moved by 0.13% and 0.06%. ``make halving`` has not been run again
+correction. t90 and the swing moved by 0.13% and 0.06%.
+
+The same deck at fast (ff, 1.32 V, 0 C) gave 44.683861 MHz at 150 steps a period with KLU,
+44.683860 MHz at 75 steps with SPARSE and with KLU, and 44.683863 MHz at 50 steps with KLU
+(corrected, 0.04 ppm apart), against 44.683861 MHz in the CI run of a415952. t90 was 3.2324,
+3.2349 and 3.2391 us and OUT 0.4463, 0.4463 and 0.4461 Vpp. The 150-step KLU run took 735 s, the
+75-step runs 348 s (KLU) and 415 s (SPARSE), and the 50-step run 290 s, four runs side by side
+on one machine. ``make halving`` has not been run again
 with the 50 and 75-step points and KLU.

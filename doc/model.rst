@@ -176,7 +176,10 @@ model, on the extracted gain stage and schematic blocks.
      - 0.957
      - -0.49
 
-Loading is the double-injection loop gain over the block product at f0. The block product
+Loading is the double-injection loop gain over the block product at f0. The bench prints the
+worst of the three sensors as ``product_phase_error_deg`` and ``product_gain_error_pct``, which
+own rows hold to 1.5 deg and 10% (worst over the four corners in the runs below: 0.89 deg and
+7.2%, at slow). The block product
 leaves out the divider driving the stage-1 input, which costs 0.4 to 0.7 deg and puts the
 model's zero 15 to 22 ppm above that of double injection.
 
@@ -293,6 +296,69 @@ Every sum fits a pure flicker spectrum (h0 = 0, within 10% of every point), so t
 in tau. A lone 10 kohm resistor and an rppd each gave 1.0000 of their 4kTR, and the NB chain
 check gave 0.989.
 
+The other corners
+-----------------
+
+Runs: ``signoff sim signoff/himsa.toml model --corner CORNER --samples 0``, slow and slow_cold on
+commit 4135d43 (start-up deck at 50 steps a period), fast on 8e7e2e1 (75 steps). The fast run
+read its step from the template after the template had changed (see Design failures, "Model
+frequency corrected with the wrong step"); its agreement below is recomputed from its own records
+with the step it ran at, and it printed 697 ppm. The bench now takes the step from its deck.
+
+.. list-table:: Model at each corner, 721 plates (Allan floor an estimate)
+   :header-rows: 1
+
+   * - corner
+     - transient (MHz)
+     - model f0 (MHz)
+     - agreement (ppm)
+     - suppression 1 + L
+     - SNS at 1 Hz (mV per root Hz)
+     - SNS weight (ppm per mV)
+     - Allan floor (Hz)
+     - SNS share (%)
+   * - typ
+     - 44.66015
+     - 44.66223
+     - 46.5
+     - 45
+     - 28.0
+     - 0.023
+     - 31.8
+     - 98.9
+   * - slow
+     - 44.63994
+     - 44.64349
+     - 79.5
+     - 21
+     - 14.5
+     - 0.064
+     - 51.1
+     - 99.3
+   * - slow_cold
+     - 44.63508
+     - 44.63775
+     - 59.7
+     - 47
+     - 17.7
+     - 0.084
+     - 80.0
+     - 99.6
+   * - fast
+     - 44.68386
+     - 44.68529
+     - 32.0
+     - 61
+     - 33.7
+     - 0.004
+     - 7.6
+     - 90.5
+
+The agreement is met at every corner, with 220 ppm of margin at the worst. The Allan floor is
+missed everywhere but fast, where SNS's weight nearly cancels, and SNS leads at every corner.
+Without SNS the other nodes give 2.4 to 5.0 Hz as power sums. A run took 478 to 770 s of wall
+time.
+
 SNS and the clamp
 -----------------
 
@@ -322,9 +388,7 @@ What is not done
 
 - The Allan row is missed at typ (31.8 Hz against 10 Hz), by the SNS clamp's flicker.
 - The trim code is not picked by the model. The bench solves the chosen trim only.
-- The block product is held against double injection in the bench's own figures (loading
-  ratio and phase at f0), not in a test.
-- Only typ has been run by hand. The other corners run in the sign-off.
+- No complete sign-off run with the model bench has been made yet; each corner was run alone.
 - Supply noise, the signal path's own flicker, the sensor's noise and the counter are not
   counted, and the sensitivities are those of the small-signal zero at the held operating point.
 - The amplitude change that a bias node's noise leaves behind (its share 1 / (1 + L)) moves the

@@ -413,6 +413,7 @@ def loop_figures(frequency, nodes, currents, sensors=SENSORS):
     """Barkhausen solve of the block product of each loop, held against double injection."""
     lines = []
     solved = {}
+    phase_error, gain_error = 0.0, 0.0
     for s in sensors:
         product = loop(nodes[s])
         f0, excess = barkhausen(frequency, product)
@@ -420,6 +421,8 @@ def loop_figures(frequency, nodes, currents, sensors=SENSORS):
         f_injection, excess_injection = barkhausen(frequency, injected)
         loading = at(frequency, injected, f0) / at(frequency, product, f0)
         solved[s] = f0
+        phase_error = max(phase_error, abs(math.degrees(np.angle(loading))))
+        gain_error = max(gain_error, abs(abs(loading) - 1) * 100)
         lines += [f"f_model_mhz_{s} = {f0 / 1e6:.7f}",
                   f"excess_gain_model_{s} = {excess:.5g}",
                   f"slope_deg_per_100ppm_{s} = {phase_slope(frequency, product, f0):.5g}",
@@ -433,6 +436,8 @@ def loop_figures(frequency, nodes, currents, sensors=SENSORS):
                 value = at(frequency, block(nodes[s]), f0)
                 lines += [f"gain_{block.__name__}_{s} = {abs(value):.5g}",
                           f"phase_deg_{block.__name__}_{s} = {math.degrees(np.angle(value)):.4f}"]
+    # the product against double injection at each f0, worst of the sensors
+    lines += [f"product_phase_error_deg = {phase_error:.4f}", f"product_gain_error_pct = {gain_error:.3f}"]
     return lines, solved
 
 

@@ -57,6 +57,22 @@ def write_nodes(path, nodes_by_sensor):
 
 # BLOCKS AND PRODUCT
 
+def test_product_held_against_double_injection(monkeypatch):
+    v, _, product = known_nodes(lead_deg=0.0)
+    nodes = {"721": v}
+    # a current run whose return ratio is the product itself: the two agree
+    lines, _ = model.loop_figures(FREQUENCY, nodes, {"721": np.full_like(v["fwd"], 1e-12)}, sensors=["721"])
+    figures = dict(line.split(" = ") for line in lines)
+    assert float(figures["product_phase_error_deg"]) < 1e-3 and float(figures["product_gain_error_pct"]) < 1e-3
+
+    # double injection that reads 3% low and 1 deg behind the product
+    monkeypatch.setattr(model.measure, "loop_gain", lambda fwd, ret, i: ret / fwd * 0.97 * np.exp(-1j * math.radians(1.0)))
+    lines, _ = model.loop_figures(FREQUENCY, nodes, {"721": np.full_like(v["fwd"], 1e-12)}, sensors=["721"])
+    figures = dict(line.split(" = ") for line in lines)
+    assert float(figures["product_phase_error_deg"]) == pytest.approx(1.0, abs=1e-3)
+    assert float(figures["product_gain_error_pct"]) == pytest.approx(3.0, abs=1e-2)
+
+
 def test_each_block_and_their_product():
     v, blocks, product = known_nodes()
     for block in model.BLOCKS:

@@ -93,13 +93,16 @@ default solver, which moved the start-up figures at typ on 721 plates by at most
 | sns_clamp (own, V) | 0.5 | 0.40 | 0.39 | 0.43 | 0.40 | CI; met |
 | sns_clamp_cap (own, fF) | 10 | 3.95 | 4.04 | 3.95 | 3.88 | CI; met |
 | supply_pushing (stretch, ppm/V) | 20 | 382 | 324 | 446 | 375 | CI; missed, gates nothing |
-| model_agreement (model, ppm) | 300 | 46.5 | | | | sim of `model` at 8c36c04; pending until every corner has run |
-| allan_floor (model, estimate, Hz) | 10 | 31.8 | | | | sim of `model` at 8c36c04; missed, pending |
+| model_agreement (model, ppm) | 300 | 46.5 | 79.5 | 59.7 | 32.0 | sim of `model`, typ at 8c36c04, slow and slow_cold at 4135d43, fast at 8e7e2e1 (recomputed, `doc/model.rst`); met |
+| model_product_phase, model_product_gain (own, model) | 1.5 deg, 10% | 0.66, 5.5 | 0.89, 7.2 | 0.75, 5.6 | 0.49, 4.3 | from the same `model` runs' loading figures; new rows, not yet in a sign-off run |
+| allan_floor (model, estimate, Hz) | 10 | 31.8 | 51.1 | 80.0 | 7.6 | sim of `model`, as above; missed, pending |
 
 The Allan estimate is missed because of SNS: the kit's model of the low-side clamp cell, whose
 cathode sits on SNS, gives a flicker current that SNS turns into 28 mV per root Hz at 1 Hz
-(`doc/model.rst`, section "SNS and the clamp"). The other bias nodes give 3.5 Hz together. A DC
-servo on SNS, or a low-side clamp whose noise does not land on SNS, is the next attempt.
+(`doc/model.rst`, section "SNS and the clamp"). The other bias nodes give 2.4 to 5.0 Hz together
+over the corners. A DC servo on SNS, or a low-side clamp whose noise does not land on SNS, is the
+next attempt; a first cut of the servo and its review stand outside main and are not part of
+these figures.
 
 The chosen settings (`bench/trim_settings.spice`, from the `trim` sweep at typ) are DIVSEL 0 with
 codes 9, 10 and 11 for 631, 721 and 919 plates. The crossing runs (`doc/crossings.rst`) miss the
