@@ -258,7 +258,8 @@ procedure), and the budget is not a reason to change it.
 
 .. image:: allan_721.png
 
-The Allan deviation is from the same run, from the fitted flicker level of each sum.
+The Allan deviation is drawn by ``scripts/plot_allan.py`` from the typ run, from the fitted
+flicker level of each sum.
 
 Curves
 ~~~~~~
