@@ -17,7 +17,7 @@ VIEWS = {
 
 
 def rows(configs):
-    """Every [[spec]] row of the configurations in file order: name -> (limit text, unit, stretch, bound, corners)."""
+    """Every [[spec]] row of the configurations in file order: name -> (limit text, unit, stretch, bound, corners, figure)."""
     found = {}
     for config in configs:
         data = tomllib.loads(Path(config).read_text())
@@ -30,7 +30,8 @@ def rows(configs):
             else:
                 limit, bound = f"{spec['max']:g} or less", ("max", spec["max"])
             corners = ["mismatch"] if spec.get("samples") else spec.get("corners", CORNERS)
-            found.setdefault(spec["name"], (limit, spec.get("unit", ""), spec.get("stretch", False), bound, corners))
+            found.setdefault(spec["name"], (limit, spec.get("unit", ""), spec.get("stretch", False), bound, corners,
+                                            spec.get("figure", "")))
     return found
 
 
@@ -73,9 +74,11 @@ def render(spec_rows, table, views, run):
         "",
     ]
     lines.append("   * - " + "\n     - ".join(columns))
-    for name, (limit, unit, stretch, bound, corners) in spec_rows.items():
+    for name, (limit, unit, stretch, bound, corners, figure) in spec_rows.items():
         measured = table.get(name, {})
         view = ", ".join(VIEWS.get(v, v) for v in sorted(views.get(name, ()))) or "not run"
+        if figure.startswith("model.") and view != "not run":
+            view = "model, on " + view
         entries = [name + (" (stretch)" if stretch else ""), limit, unit]
         entries += [cell(measured.get(corner, []), bound) if corner in corners else ""
                     for corner in CORNERS + ["mismatch"]]

@@ -62,40 +62,41 @@ model built on the same netlists. Each cell gives the worst of the three sensors
 one. The datasheet (`doc/datasheet.rst`) holds the full per-corner table and the curves. The
 sources are:
 
-- **CI**: the `.ci/run` on a clean clone of commit a415952 (8 cores, empty HOME, 55 minutes of
-  wall time). `gain_stage`: SIGNOFF PASS. `himsa`: SIGNOFF OPEN, failing only the rows in
-  `signoff/pending` (the model bench was not on main then). The planted bias fault was caught.
-- **sim**: one bench at one corner with `signoff sim ... --samples 0` on the commit named.
+- **CI**: the `.ci/run` on a clean clone of commit 860905b (8 cores, empty HOME, 49.8 minutes
+  of wall time, two cores of which were busy with other simulations for about the first 35
+  minutes). `gain_stage`: SIGNOFF PASS. `himsa`: SIGNOFF OPEN, 22 of 24 rows met, failing only
+  `allan_floor` and `open_sns`, which stand in `signoff/pending`. Both planted faults were caught
+  (`startup_sink_too_weak` by `bias_release`, `level_load_short` by `model_agreement`). The
+  specification rows took 32 minutes and the faults 15.
 
-Since that run the start-up transient runs at 50 steps a period with KLU instead of 150 with the
-default solver, which moved the start-up figures at typ on 721 plates by at most 0.0041 us and
-0.0003 V (`doc/halving.rst`), and the model bench joined the sign-off.
-
-| row | limit | typ | slow | slow_cold | fast | source, status |
+| row | limit | typ | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|
-| excess_gain | 4 or more | 5.18 | 5.03 | 6.32 | 4.61 | CI; met |
-| excess_gain_mismatch (10 samples, typ) | 4 or more | 4.58 | | | | CI; met |
-| spurious_gain (own) | 0.8 | 0.43 | 0.48 | 0.57 | 0.35 | CI; met |
-| spurious_gain_typ (own) | 0.5 | 0.43 | | | | CI; met |
-| tempco (ppm/C) | 3 | 1.64 | 1.92 | 1.92 | 1.83 | CI; met |
-| stage_phase_margin (deg) | 55 | 61.7 | 60.9 | 58.6 | 60.8 | CI; met |
-| stage_phase_margin_drawn (deg) | 55 | 69.3 over every corner and code | | | | CI; met |
-| startup_time (us) | 20 | 3.40 | 4.05 | 3.56 | 3.33 | CI; met |
-| amplitude_settle (own, us) | 8 | 5.20 | 5.80 | 6.03 | 4.29 | CI; met |
-| output_swing (Vpp) | 0.3 | 0.497 | 0.574 | 0.446 | 0.444 | CI; met |
-| oscillates_typ (ppm) | 1000 | 741 | | | | CI; met |
-| oscillates (ppm) | 2500 | 741 | 1194 | 1295 | 206 | CI; met |
-| zero_offset (own, ppm) | 300 | 165 | 87 | 66 | 293 | CI; met, with little margin at fast |
-| power (mW) | 7.5 | 3.89 | | | | CI; met |
-| bias_startup (us) | 3 | 0.85 | 1.00 | 0.92 | 0.74 | CI; met |
-| dead_sensor (own, V) | 0.02 | 3e-8 | 4e-7 | 2e-6 | 4e-9 | CI; met |
-| open_sns (own, V) | 0.02 | 0.80 | 0.70 | 0.63 | 0.84 | CI; missed, pending (the counting window rejects it) |
-| sns_clamp (own, V) | 0.5 | 0.40 | 0.39 | 0.43 | 0.40 | CI; met |
-| sns_clamp_cap (own, fF) | 10 | 3.95 | 4.04 | 3.95 | 3.88 | CI; met |
-| supply_pushing (stretch, ppm/V) | 20 | 382 | 324 | 446 | 375 | CI; missed, gates nothing |
-| model_agreement (model, ppm) | 300 | 46.5 | 79.5 | 59.7 | 32.0 | sim of `model`, typ at 8c36c04, slow and slow_cold at 4135d43, fast at 8e7e2e1 (recomputed, `doc/model.rst`); met |
-| model_product_phase, model_product_gain (own, model) | 1.5 deg, 10% | 0.66, 5.5 | 0.89, 7.2 | 0.75, 5.6 | 0.49, 4.3 | from the same `model` runs' loading figures; new rows, not yet in a sign-off run |
-| allan_floor (model, estimate, Hz) | 10 | 31.8 | 51.1 | 80.0 | 7.6 | sim of `model`, as above; missed, pending |
+| excess_gain | 4 or more | 5.18 | 5.03 | 6.32 | 4.61 | met |
+| excess_gain_mismatch (10 samples, typ) | 4 or more | 4.58 | | | | met |
+| spurious_gain (own) | 0.8 | 0.43 | 0.48 | 0.57 | 0.35 | met |
+| spurious_gain_typ (own) | 0.5 | 0.43 | | | | met |
+| tempco (ppm/C) | 3 | 1.64 | 1.92 | 1.92 | 1.83 | met |
+| stage_phase_margin (deg) | 55 | 61.7 | 60.9 | 58.6 | 60.8 | met |
+| stage_phase_margin_drawn (deg) | 55 | 69.3 over every corner and code | | | | met |
+| startup_time (us) | 20 | 3.40 | 4.06 | 3.56 | 3.34 | met |
+| amplitude_settle (own, us) | 8 | 5.20 | 5.81 | 6.03 | 4.31 | met |
+| output_swing (Vpp) | 0.3 | 0.497 | 0.574 | 0.446 | 0.443 | met |
+| oscillates_typ (ppm) | 1000 | 741 | | | | met |
+| oscillates (ppm) | 2500 | 741 | 1194 | 1295 | 206 | met |
+| zero_offset (own, ppm) | 300 | 165 | 87 | 66 | 293 | met, with little margin at fast |
+| power (mW) | 7.5 | 3.89 | | | | met |
+| bias_startup (us) | 3 | 0.85 | 1.00 | 0.92 | 0.74 | met |
+| dead_sensor (own, V) | 0.02 | 3e-8 | 4e-7 | 2e-6 | 1e-8 | met |
+| open_sns (own, V) | 0.02 | 0.80 | 0.70 | 0.63 | 0.84 | missed, pending (the counting window rejects it) |
+| sns_clamp (own, V) | 0.5 | 0.40 | 0.39 | 0.43 | 0.40 | met |
+| sns_clamp_cap (own, fF) | 10 | 3.95 | 4.04 | 3.95 | 3.88 | met |
+| supply_pushing (stretch, ppm/V) | 20 | 382 | 324 | 446 | 375 | missed, gates nothing |
+| model_agreement (model, ppm) | 300 | 46.5 | 79.5 | 59.7 | 31.9 | met |
+| model_product_phase, model_product_gain (own, model) | 1.5 deg, 10% | 0.66, 5.5 | 0.89, 7.2 | 0.75, 5.6 | 0.49, 4.3 | met |
+| allan_floor (model, estimate, Hz) | 10 | 31.8 | 51.1 | 80.0 | 7.6 | missed, pending |
+
+Every cell above is from the CI run of 860905b. No run of the present loop with the gain stage
+as a schematic was made, so the table has no schematic column.
 
 The Allan estimate is missed because of SNS: the kit's model of the low-side clamp cell, whose
 cathode sits on SNS, gives a flicker current that SNS turns into 28 mV per root Hz at 1 Hz
