@@ -34,7 +34,6 @@ datasheet:
 	@test -n "$(RUN)" || { echo "make datasheet needs RUN, the name of the sign-off run in $(SPEC)"; exit 1; }
 	$(PYTHON) scripts/results_table.py --run "$(RUN)" $(SPEC)/values.csv doc/results.rst
 	$(PYTHON) scripts/plot_datasheet.py $(SPEC) --run "$(RUN)" --out doc
-	$(PYTHON) scripts/plot_allan.py $(SPEC)/model/typ --run-name "$(RUN)" --out doc/allan_721.png
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

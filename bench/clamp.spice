@@ -36,7 +36,7 @@ Xsensor_off top_off sensor_dead c0=6.6335p
 Xoff vdd_off 0 sns_off out_off t0_off t1_off t2_off t3_off ds_off himsa
 Cload_off out_off 0 2p
 
-* KLU: about a third faster a step than the default solver on the whole chip (Step halving note)
+* KLU, as in the start-up bench, where it gave the same record a third faster (Step halving note)
 .options klu
 .save v(sns) v(vdd) v(xdut.xcore.vcm) v(sns_off) v(vdd_off) v(xoff.xcore.vcm) v(hv) v(top)
 .save i(vsns_ac) i(vhigh_ac) i(vlow_ac)

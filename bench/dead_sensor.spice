@@ -12,7 +12,7 @@ Xdut vdd 0 sns out t0 t1 t2 t3 ds himsa
 Cload out 0 2p
 
 * A relaxation mode at 10 to 25 MHz would grow within this span; 50 steps a period of 44.7 MHz.
-* KLU: about a third faster a step than the default solver on this circuit (Step halving note)
+* KLU, as in the start-up bench, where it gave the same record a third faster (Step halving note)
 .options klu
 .save v(out) v(sns)
 .tran 447p 14u 0 447p

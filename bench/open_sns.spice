@@ -10,7 +10,7 @@ Xdut vdd 0 sns out t0 t1 t2 t3 ds himsa
 Cload out 0 2p
 
 * 50 steps a period of 44.7 MHz, as the dead-sensor bench
-* KLU: about a third faster a step than the default solver on this circuit (Step halving note)
+* KLU, as in the start-up bench, where it gave the same record a third faster (Step halving note)
 .options klu
 .save v(out) v(sns)
 .control

@@ -223,7 +223,7 @@ procedure), and the budget is not a reason to change it.
 
 .. image:: allan_721.png
 
-The Allan deviation is drawn by ``scripts/plot_allan.py`` from the typ model run of the same CI
+The Allan deviation is drawn by ``scripts/plot_datasheet.py`` from the typ model run of the same CI
 run, from the fitted flicker level of each sum; the budget table above is from the typ run on
 8c36c04, which gave the same floor (31.8 Hz).
 

@@ -338,5 +338,5 @@ while that run went on, so its 298 ps record was corrected for 447 ps. Corrected
 ran at, the same record gives 44.683860 MHz, the figure of the start-up deck at fast at 75 and
 150 steps a period, and an agreement of 32 ppm.
 
-Fix: the model takes the step from the tran line of the deck that it ran (``deck_step``), with a
+Fix: the model takes the step from the tran line of the deck that it ran (``startup.step_of``), with a
 test.

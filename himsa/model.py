@@ -33,8 +33,9 @@ SNS_STEP_CURRENT = 5e-9
 BIAS_NODES = list(budget.BIAS_NODES) + [SNS]
 LEAF_NODES = budget.LEAF_NODES + [SNS]
 LEVEL_FILTER = "xlevel.developed"
-CTRL_IN_TRANSIENT = "xdut.xcore.ctrl"
-FILTER_IN_TRANSIENT = "xdut.xcore.xlevel.developed"
+CORE_IN_TRANSIENT = "xdut.xcore"
+CTRL_IN_TRANSIENT = f"{CORE_IN_TRANSIENT}.ctrl"
+FILTER_IN_TRANSIENT = f"{CORE_IN_TRANSIENT}.{LEVEL_FILTER}"
 # The transient runs past the start-up bench's 11 us: at STEP_AT a bench current of PROBE_CURRENT
 # enters the level filter node, as a current noise of the level block would, and the span after
 # SETTLE_AFTER shows how far the closed amplitude loop lets CTRL and the frequency follow it.
@@ -173,9 +174,10 @@ def read_currents(path, frequency, sensors):
 
 
 def settled_transient(record, step, plates=MAIN_SENSOR, span=startup.SETTLED_SPAN, end=None):
-    """Corrected frequency, raw frequency, amplitude, and CTRL's mean and drift over the settled span.
+    """Figures of the settled span, which ends at `end` or at the end of the record.
 
-    The span ends at `end`, or at the end of the record.
+    Returns the corrected and raw frequency, the amplitude, CTRL's mean, and the drift from the
+    span's first half to its second of CTRL (V) and of the corrected frequency (ppm).
     """
     time_axis, (out, _, _, _, ctrl) = measure.read_real_probes(record, 5)
     if end is not None:
@@ -184,31 +186,28 @@ def settled_transient(record, step, plates=MAIN_SENSOR, span=startup.SETTLED_SPA
         keep = time_axis <= end
         time_axis, out, ctrl = time_axis[keep], out[keep], ctrl[keep]
     end = time_axis[-1]
+    middle = end - span / 2
     centres, amplitudes = measure.envelope(time_axis, out, 1 / sensor.loaded_resonance(plates))
     amplitude = measure.settled_amplitude(centres, amplitudes, span)
     simulated = measure.zero_crossing_frequency(time_axis, out, end - span, end)
-    _, early = measure.window(time_axis, ctrl, end - span, end - span / 2)
-    _, late = measure.window(time_axis, ctrl, end - span / 2, end)
+    halves = [measure.zero_crossing_frequency(time_axis, out, end - span, middle),
+              measure.zero_crossing_frequency(time_axis, out, middle, end)]
+    corrected = [measure.trapezoid_corrected(half, step) for half in halves]
+    frequency_drift = (corrected[1] / corrected[0] - 1) * 1e6
+    _, early = measure.window(time_axis, ctrl, end - span, middle)
+    _, late = measure.window(time_axis, ctrl, middle, end)
     level = 0.5 * (early.mean() + late.mean())
-    return measure.trapezoid_corrected(simulated, step), simulated, amplitude, level, late.mean() - early.mean()
+    return (measure.trapezoid_corrected(simulated, step), simulated, amplitude, level, late.mean() - early.mean(),
+            frequency_drift)
 
 
-def frequency_drift(record, step, start, stop):
-    """Change of the corrected frequency in ppm from the first to the second half of a span."""
-    time_axis, (out, *_rest) = measure.read_real_probes(record, 5)
-    middle = 0.5 * (start + stop)
-    first = measure.zero_crossing_frequency(time_axis, out, start, middle)
-    second = measure.zero_crossing_frequency(time_axis, out, middle, stop)
-    return (measure.trapezoid_corrected(second, step) / measure.trapezoid_corrected(first, step) - 1) * 1e6
-
-
-def closed_response(before, after, free_mv, drift):
+def closed_response(before, after, free_mv):
     """How the closed amplitude loop passes a current on the level filter node to CTRL and f.
 
-    before and after are settled_transient's figures on each side of the probe step, free_mv
-    is how far the step moves CTRL with the amplitude loop open (the node's own resistance),
-    and drift is the larger frequency drift in ppm within either span. A move smaller than the
-    spans' own drift is taken at that drift, so that the figures are bounds and never zero.
+    before and after are settled_transient's figures on each side of the probe step, and free_mv
+    is how far the step moves CTRL with the amplitude loop open (the node's own resistance). A
+    move smaller than the spans' own drift is taken at that drift, so that the figures are
+    bounds and never zero.
     Returns the suppression 1 + L, the frequency sensitivity in ppm per mV of free CTRL, and
     the printed lines.
     """
@@ -216,12 +215,13 @@ def closed_response(before, after, free_mv, drift):
         raise ModelError("the probe current does not move the free CTRL")
     ctrl_mv = (after[3] - before[3]) * 1e3
     ctrl_floor = max(abs(before[4]), abs(after[4])) * 1e3
+    drift = max(abs(before[5]), abs(after[5]))
     shift_ppm = (after[0] / before[0] - 1) * 1e6
     suppression = free_mv / max(abs(ctrl_mv), ctrl_floor)
     shift_bound = math.copysign(max(abs(shift_ppm), abs(drift)), shift_ppm)
     lines = [f"probe_free_ctrl_mv = {free_mv:.4g}", f"probe_closed_ctrl_mv = {ctrl_mv:.4g}",
              f"probe_ctrl_drift_mv = {ctrl_floor:.3g}", f"probe_shift_ppm = {shift_ppm:.4g}",
-             f"probe_frequency_drift_ppm = {abs(drift):.3g}",
+             f"probe_frequency_drift_ppm = {drift:.3g}",
              f"probe_vpp_change_pct = {(after[2] / before[2] - 1) * 100:.4g}",
              f"amplitude_loop_suppression = {suppression:.4g}",
              f"amplitude_loop_suppression_is_bound = {int(abs(ctrl_mv) < ctrl_floor)}",
@@ -397,14 +397,6 @@ def transient_deck(header, netlist, plates=MAIN_SENSOR):
     probe = (f"* PROBE: a bench current into the level filter node from {STEP_AT * 1e6:g} us\n"
              f"Iprobe 0 {FILTER_IN_TRANSIENT} pwl(0 0 {STEP_AT:g} 0 {STEP_AT + STEP_EDGE:g} {PROBE_CURRENT:g})\n")
     return text.replace(".control\n", probe + ".control\n", 1)
-
-
-def deck_step(text):
-    """The fixed step of a transient deck's tran line, which must also be its largest step."""
-    match = re.search(r"(?m)^tran\s+(\S+)\s+\S+\s+\S+\s+(\S+)\s*$", text)
-    if not match or match[1] != match[2]:
-        raise ModelError("the transient deck has no tran line with its step as the largest step")
-    return sensor._number(match[1])
 
 
 # FIGURES
@@ -600,12 +592,10 @@ def simulate(header, netlist, folder, kelvin):
     text = transient_deck(header, netlist)
     budget.run_deck(text, folder / "transient", "startup")
     # the step of the deck that ran, not of the template, which may change under a long run
-    record, step = folder / "transient" / "startup.txt", deck_step(text)
+    record, step = folder / "transient" / "startup.txt", startup.step_of(text, "the model's transient deck")
     before = settled_transient(record, step, end=STEP_AT)
     after = settled_transient(record, step, span=STOP_AT - STEP_AT - SETTLE_AFTER)
-    drift_ppm = max(abs(frequency_drift(record, step, STEP_AT - startup.SETTLED_SPAN, STEP_AT)),
-                    abs(frequency_drift(record, step, STEP_AT + SETTLE_AFTER, STOP_AT)))
-    f_transient, f_simulated, amplitude, level, drift = before
+    f_transient, f_simulated, amplitude, level, drift, _ = before
     lines += [f"f_transient_mhz_{MAIN_SENSOR} = {f_transient / 1e6:.7f}",
               f"f_simulated_mhz_{MAIN_SENSOR} = {f_simulated / 1e6:.7f}",
               f"out_vpp_{MAIN_SENSOR} = {amplitude:.4f}",
@@ -634,7 +624,7 @@ def simulate(header, netlist, folder, kelvin):
 
     # the amplitude loop, closed in the transient
     suppression, ctrl_closed, probe_lines = closed_response(
-        before, after, PROBE_CURRENT / abs(ctrl_step[MAIN_SENSOR]), drift_ppm)
+        before, after, PROBE_CURRENT / abs(ctrl_step[MAIN_SENSOR]))
     lines += probe_lines
 
     # sensitivities

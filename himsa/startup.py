@@ -35,11 +35,16 @@ def deck_for(template, plates, header, netlist):
     return "\n".join([title] + body) + "\n"
 
 
-def transient_step(template=TRANSIENT):
-    match = re.search(r"(?m)^tran\s+(\S+)\s+\S+\s+\S+\s+(\S+)", template.read_text())
+def step_of(text, name="the deck"):
+    """Fixed step of a transient deck's tran line, which must also be its largest step."""
+    match = re.search(r"(?m)^tran\s+(\S+)\s+\S+\s+\S+\s+(\S+)", text)
     if not match or match[1] != match[2]:
-        raise measure.MeasureError(f"{template}: no tran line with its step as the largest step")
+        raise measure.MeasureError(f"{name}: no tran line with its step as the largest step")
     return sensor._number(match[1])
+
+
+def transient_step(template=TRANSIENT):
+    return step_of(template.read_text(), template)
 
 
 def run_deck(template, plates, header, netlist, run):

@@ -1,4 +1,4 @@
-"""Datasheet curves from the records of a sign-off run: loop gain around fp and the zero over temperature."""
+"""Datasheet curves from the records of a sign-off run: loop gain around fp, the zero over temperature, Allan deviation."""
 import argparse
 import sys
 from pathlib import Path
@@ -10,11 +10,15 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from himsa import measure  # noqa: E402
+from himsa import allan, measure, model  # noqa: E402
+from himsa import phase_budget as budget  # noqa: E402
 from himsa.post_loop import SENSORS, TEMPERATURES_C, sensor_gains  # noqa: E402
 
 CORNERS = ["typ", "slow", "slow_cold", "fast"]
-SENSOR = "721"
+SENSOR = model.MAIN_SENSOR
+NODE_LABELS = {"sns": "SNS", "vcm": "VCM", "tail1": "stage 1 tail_bias", "tail2": "stage 2 tail_bias",
+               "load1": "stage 1 load_bias", "load2": "stage 2 load_bias", "ctrl": "CTRL", "pb": "PB"}
+SHOWN_HZ = 0.5
 
 
 def corner_folders(spec, bench):
@@ -59,6 +63,39 @@ def plot_tempco(spec, out, run):
     figure.savefig(out, dpi=90)
 
 
+def allan_curve(state, name, ppm_per_volt, carrier, taus):
+    frequency, density = budget.read_density(state, name)
+    h0, h_minus1 = allan.power_law_fit(*model.fractional_density(frequency, density, ppm_per_volt))
+    return allan.power_law_adev(h0, h_minus1, taus) * carrier
+
+
+def plot_allan(spec, out, run):
+    """The model's closed sum at typ and every node alone that reaches SHOWN_HZ."""
+    folder = spec / "model" / "typ"
+    values = budget.read_printed(folder / "command.log")
+    try:
+        carrier = values[f"f_model_mhz_{SENSOR}"] * 1e6
+    except KeyError:
+        raise SystemExit(f"{folder / 'command.log'}: no model frequency; the run did not finish")
+    taus = np.logspace(-1, 1, 41)
+    figure, axis = plt.subplots(figsize=(6, 4))
+    # a sum node reads 1 V per ppm
+    axis.loglog(taus, allan_curve(folder / "state", "frequency_closed", 1.0, carrier, taus), color="black",
+                linewidth=2, label="all nodes, correlated")
+    for name in model.LEAF_NODES:
+        curve = allan_curve(folder / "state", name, values[f"weight_ppm_per_mv_{name}"] * 1e3, carrier, taus)
+        if curve.max() >= SHOWN_HZ:
+            axis.loglog(taus, curve, label=NODE_LABELS.get(name, name))
+    axis.axhline(10, color="red", linewidth=0.8, linestyle="--", label="limit, 10 Hz")
+    axis.axhline(3, color="grey", linewidth=0.8, linestyle=":", label="stretch, 3 Hz")
+    axis.set_xlabel("tau (s)")
+    axis.set_ylabel("Allan deviation (Hz)")
+    axis.set_title(f"Model estimate at typ, {SENSOR} plates, amplitude loop closed ({run})", fontsize=9)
+    axis.legend(fontsize=7, loc="center right")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", help="spec folder of a sign-off run, e.g. build/signoff/himsa/spec")
@@ -70,6 +107,7 @@ def main():
         raise SystemExit(f"no sensor {SENSOR}")
     plot_loop(spec, out / "loop_gain.png", args.run)
     plot_tempco(spec, out / "tempco.png", args.run)
+    plot_allan(spec, out / f"allan_{SENSOR}.png", args.run)
 
 
 if __name__ == "__main__":

@@ -243,18 +243,31 @@ def write_transient(path, frequency, ctrl, step=149e-12, stop=11e-6, growth=None
 
 def test_settled_transient_of_a_known_sine(tmp_path):
     write_transient(tmp_path / "startup.txt", 44.66e6, lambda t: 0.31 + 1e-3 * np.sin(2 * math.pi * 44.66e6 * t))
-    corrected, simulated, amplitude, level, drift = model.settled_transient(tmp_path / "startup.txt", 149e-12)
+    figures = model.settled_transient(tmp_path / "startup.txt", 149e-12)
+    corrected, simulated, amplitude, level, drift, frequency_drift = figures
     assert simulated == pytest.approx(44.66e6, rel=2e-6)
     assert corrected == pytest.approx(measure.trapezoid_corrected(simulated, 149e-12), rel=1e-12)
     assert corrected / simulated - 1 > 100e-6
     assert amplitude == pytest.approx(0.5, rel=2e-3)
     assert level == pytest.approx(0.31, abs=5e-5)
     assert abs(drift) < 1e-4
+    assert abs(frequency_drift) < 0.05
+
+
+def test_frequency_drift_across_the_settled_span(tmp_path):
+    # 2 ppm higher in the second half of the last 3 us
+    time = np.arange(0, 11e-6, 149e-12)
+    frequency = np.where(time < 9.5e-6, 44.66e6, 44.66e6 * (1 + 2e-6))
+    phase = 2 * math.pi * np.cumsum(frequency) * 149e-12
+    values = [0.6 + 0.25 * np.sin(phase), np.full_like(time, 0.4), np.full_like(time, 1.2),
+              np.full_like(time, -3e-3), np.full_like(time, 0.31)]
+    np.savetxt(tmp_path / "startup.txt", np.column_stack([c for value in values for c in (time, value)]))
+    assert model.settled_transient(tmp_path / "startup.txt", 149e-12)[5] == pytest.approx(2.0, abs=0.2)
 
 
 def test_ctrl_level_is_the_mean_of_the_settled_span(tmp_path):
     write_transient(tmp_path / "startup.txt", 44.66e6, lambda t: 0.2 + 0.01 * t / 1e-6)
-    _, _, _, level, drift = model.settled_transient(tmp_path / "startup.txt", 149e-12)
+    _, _, _, level, drift, _ = model.settled_transient(tmp_path / "startup.txt", 149e-12)
     assert level == pytest.approx(0.2 + 0.01 * 9.5, abs=1e-4)
     assert drift == pytest.approx(0.015, rel=1e-2)
 
@@ -292,10 +305,10 @@ def test_transient_deck_is_the_start_up_deck_with_ctrl_and_the_probe():
 
 def test_the_step_comes_from_the_deck_that_ran():
     deck = model.transient_deck("header.spice", "netlist.spice")
-    assert model.deck_step(deck) == pytest.approx(startup.transient_step())
-    assert model.deck_step(deck.replace("447p", "298p")) == pytest.approx(298e-12)
-    with pytest.raises(model.ModelError):
-        model.deck_step(deck.replace("tran ", "* tran "))
+    assert startup.step_of(deck) == pytest.approx(startup.transient_step())
+    assert startup.step_of(deck.replace("447p", "298p")) == pytest.approx(298e-12)
+    with pytest.raises(measure.MeasureError):
+        startup.step_of(deck.replace("tran ", "* tran "))
 
 
 def test_transient_deck_without_a_tran_line_fails(monkeypatch, tmp_path):
@@ -440,9 +453,7 @@ def write_probe_transient(path, f_before, f_after, ctrl_before, ctrl_after, wobb
 def probe_figures(path, free_mv, step=298e-12):
     before = model.settled_transient(path, step, end=model.STEP_AT)
     after = model.settled_transient(path, step, span=model.STOP_AT - model.STEP_AT - model.SETTLE_AFTER)
-    drift = max(abs(model.frequency_drift(path, step, model.STEP_AT - 3e-6, model.STEP_AT)),
-                abs(model.frequency_drift(path, step, model.STEP_AT + model.SETTLE_AFTER, model.STOP_AT)))
-    return model.closed_response(before, after, free_mv, drift)
+    return model.closed_response(before, after, free_mv)
 
 
 def test_closed_response_of_a_known_record(tmp_path):
