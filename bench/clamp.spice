@@ -52,7 +52,8 @@ echo "c_low_ff = $&c_low_ff"
 echo "c_sns_ff = $&c_sns_ff"
 
 * STEPS
-tran 10n 40m 0 2u
+* The loop is quiet, so steps up to 10 us give the same figures as 2 us, in a quarter of the time.
+tran 10n 40m 0 10u
 
 * Excursion beyond the rails
 let over_on_v = vecmax(v(sns) - v(vdd))

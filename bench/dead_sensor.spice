@@ -11,11 +11,13 @@ Xsensor top sensor_dead c0=6.6335p
 Xdut vdd 0 sns out t0 t1 t2 t3 ds himsa
 Cload out 0 2p
 
-* A relaxation mode at 10 to 25 MHz would grow within this span; 50 steps a period of 44.7 MHz.
+* A relaxation mode at 10 to 25 MHz would grow within this span. Trapezoidal steps keep a growing
+* mode growing at any step, so 2 ns (11 a period of 44.7 MHz) is enough to show one; at slow_cold
+* OUT came within 0.2% of 447 ps steps.
 * KLU, as in the start-up bench, where it gave the same record a third faster (Step halving note)
 .options klu
 .save v(out) v(sns)
-.tran 447p 14u 0 447p
+.tran 2n 14u 0 2n
 .meas tran out_vpp pp v(out) from=12u to=14u
 .meas tran sns_vpp pp v(sns) from=12u to=14u
 .end

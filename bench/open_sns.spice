@@ -9,12 +9,12 @@ Cpin sns 0 0.5p
 Xdut vdd 0 sns out t0 t1 t2 t3 ds himsa
 Cload out 0 2p
 
-* 50 steps a period of 44.7 MHz, as the dead-sensor bench
+* 2 ns steps, as the dead-sensor bench: at typ OUT and its frequency came within 0.1% of 447 ps steps
 * KLU, as in the start-up bench, where it gave the same record a third faster (Step halving note)
 .options klu
 .save v(out) v(sns)
 .control
-tran 447p 14u 0 447p
+tran 2n 14u 0 2n
 meas tran out_vpp pp v(out) from=12u to=14u
 meas tran sns_vpp pp v(sns) from=12u to=14u
 

@@ -308,8 +308,8 @@ records show no loss: a zero found from every fourth point of the 4001-point sca
 unchanged. At slow_cold, stage_pm now takes 3.5 minutes and the loop bench 2.5 minutes (one
 run each, ``signoff sim``).
 
-Allan floor missed through the SNS clamp (attempt 1)
-----------------------------------------------------
+Allan floor missed through the SNS clamp
+----------------------------------------
 
 The first model runs at typ gave an Allan estimate between 4.8 and 39 Hz, depending on how much
 of CTRL's noise the amplitude loop takes back, and VCM carried 735 uV per root Hz at 1 Hz where
@@ -324,9 +324,14 @@ reverse-biased cathode to the substrate, and SNS sees about 190 kohm at low freq
 1 Hz. VCM picks up part of it through the return. With the kit's Schottky flicker factor at zero
 SNS fell to 0.58 mV per root Hz. The high-side cell, cathode on VDD, is quiet.
 
-Fix: not made yet. Either SNS gets a DC servo that holds it at VCM with a low resistance at 0.1
-to 100 Hz and about 1 Mohm at fp (which review case 25 also asks for), or the low side is
-clamped by a device whose noise does not land on SNS. The row stands in ``signoff/pending``.
+Fix (attempt 2): the low side is now a grounded-gate NMOS (sg13_lv_nmos, 6 um by 0.5 um, drain on
+SNS), see "SNS clamp". An off MOSFET carries almost no channel current, so its flicker is small:
+lone-device ``.noise`` runs into 190 kohm gave 30.6 mV per root Hz at 1 Hz for the low schottky
+cell, 0.41 uV for the high one and 5 nV for the NMOS at tt and 27 C, and 0.98 uV for the NMOS at
+ff and 70 C with its 30 nA of leakage. In the ``model`` bench at slow_cold, the worst corner of
+attempt 1, SNS fell to 580 uV per root Hz and the estimate to 6.87 Hz (signoff sim, this clamp,
+gain stage extracted). The DC servo of SNS was drafted and reviewed on a branch; it is not built
+in, since it added 3.2 uS and 14 fF at SNS and 11.5 uW.
 
 Model frequency corrected with the wrong step
 ---------------------------------------------
