@@ -33,6 +33,7 @@ SPEC := build/signoff/himsa/spec
 datasheet:
 	@test -n "$(RUN)" || { echo "make datasheet needs RUN, the name of the sign-off run in $(SPEC)"; exit 1; }
 	$(PYTHON) scripts/results_table.py --run "$(RUN)" $(SPEC)/values.csv doc/results.rst
+	$(PYTHON) scripts/budget_table.py --run "$(RUN)" $(SPEC) doc/noise_budget.rst
 	$(PYTHON) scripts/plot_datasheet.py $(SPEC) --run "$(RUN)" --out doc
 
 pending:

@@ -187,8 +187,10 @@ specification and the revised plan worked cases through it with a numeric model 
      - Clamp SNS with a Schottky cell of the kit to each rail, which adds 4 fF where the ESD
        diodes would add about 50 fF, and state a bias ramp rule in the datasheet (see "SNS
        clamp", section "Bias ramp rule").
-     - ``clamp`` bench, rows ``sns_clamp`` and ``sns_clamp_cap``. The datasheet is not written
-       yet.
+     - ``clamp`` bench, rows ``sns_clamp`` and ``sns_clamp_cap``, and the bias ramp rule in the
+       datasheet. The low-side cell put its flicker on SNS and was replaced by a grounded-gate
+       NMOS (5 fF in all, see "Allan floor missed through the SNS clamp" in the Design failures
+       note); ``allan_floor`` holds its noise.
    * - 19
      - Clipping depth moves with the supply, about 250 ppm/V of pushing, which the AC loop bench
        cannot see.

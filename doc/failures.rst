@@ -329,8 +329,8 @@ SNS), see "SNS clamp". An off MOSFET carries almost no channel current, so its f
 lone-device ``.noise`` runs into 190 kohm gave 30.6 mV per root Hz at 1 Hz for the low schottky
 cell, 0.41 uV for the high one and 5 nV for the NMOS at tt and 27 C, and 0.98 uV for the NMOS at
 ff and 70 C with its 30 nA of leakage. In the ``model`` bench at slow_cold, the worst corner of
-attempt 1, SNS fell to 580 uV per root Hz and the estimate to 6.87 Hz (signoff sim, this clamp,
-gain stage extracted). The DC servo of SNS was drafted and reviewed on a branch; it is not built
+attempt 1, SNS fell to 580 uV per root Hz and the estimate to 6.87 Hz (signoff sim, the clamp cell of
+9fd0c29 on 086c33c, gain stage extracted). The DC servo of SNS was drafted and reviewed on a branch; it is not built
 in, since it added 3.2 uS and 14 fF at SNS and 11.5 uW.
 
 Model frequency corrected with the wrong step

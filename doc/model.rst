@@ -299,96 +299,39 @@ check gave 0.989.
 The other corners
 -----------------
 
-Runs: ``signoff sim signoff/himsa.toml model --corner CORNER --samples 0``, slow and slow_cold on
-commit 4135d43 (start-up deck at 50 steps a period), fast on 8e7e2e1 (75 steps). The fast run
-read its step from the template after the template had changed (see Design failures, "Model
-frequency corrected with the wrong step"); its agreement below is recomputed from its own records
-with the step it ran at, and it printed 697 ppm. The bench now takes the step from its deck.
+The model at every corner, with each node's share, is in the generated tables below, from the
+sign-off run that they name. Until the low-side clamp became an NMOS, the runs at slow,
+slow_cold and fast (commits 4135d43 and 8e7e2e1) gave agreements of 79.5, 59.7 and 32.0 ppm
+and Allan floors of 51.1, 80.0 and 7.6 Hz, with SNS's share 90 to 99.6%.
 
-.. list-table:: Model at each corner, 721 plates (Allan floor an estimate)
-   :header-rows: 1
-
-   * - corner
-     - transient (MHz)
-     - model f0 (MHz)
-     - agreement (ppm)
-     - suppression 1 + L
-     - SNS at 1 Hz (mV per root Hz)
-     - SNS weight (ppm per mV)
-     - Allan floor (Hz)
-     - SNS share (%)
-   * - typ
-     - 44.66015
-     - 44.66223
-     - 46.5
-     - 45
-     - 28.0
-     - 0.023
-     - 31.8
-     - 98.9
-   * - slow
-     - 44.63994
-     - 44.64349
-     - 79.5
-     - 21
-     - 14.5
-     - 0.064
-     - 51.1
-     - 99.3
-   * - slow_cold
-     - 44.63508
-     - 44.63775
-     - 59.7
-     - 47
-     - 17.7
-     - 0.084
-     - 80.0
-     - 99.6
-   * - fast
-     - 44.68386
-     - 44.68529
-     - 32.0
-     - 61
-     - 33.7
-     - 0.004
-     - 7.6
-     - 90.5
-
-The agreement is met at every corner, with 220 ppm of margin at the worst. The Allan floor is
-missed everywhere but fast, where SNS's weight nearly cancels, and SNS leads at every corner.
-Without SNS the other nodes give 2.4 to 5.0 Hz as power sums. A run took 478 to 770 s of wall
-time.
+.. include:: noise_budget.rst
 
 SNS and the clamp
 -----------------
 
-SNS carries 28 mV per root Hz at 1 Hz, and the row is missed by it alone. The clamp's low-side
-Schottky cell has its cathode on SNS, reverse-biased by about 0.31 V against the substrate, and
-the kit's model of that cell holds a parasitic PNP whose flicker exponent is 0.53. At the
-femtoampere leakage of that junction it gives about 150 nA per root Hz at 1 Hz, far more than
-its own current, and SNS turns it into a voltage across about 190 kohm. In a copy of the noise
-deck with the kit's Schottky flicker factor set to zero, SNS fell to 0.58 mV per root Hz and VCM
-from 735 to 15 uV per root Hz. A lone cell with its cathode on a stiff node (the high-side cell,
-cathode on VDD) gave 2.2 pA per root Hz, and one with its cathode on the high-resistance node
-gave 150 nA per root Hz whether its anode sat at VSS or at the node's own DC. Only a cell whose
-cathode is not on SNS is quiet, and the low-side clamp needs exactly that orientation. We take
-the figure as the kit gives it.
+With the first clamp, SNS carried 28 mV per root Hz at 1 Hz, and the row was missed by it alone.
+The low-side Schottky cell had its cathode on SNS, reverse-biased by about 0.31 V against the
+substrate, and the kit's model of that cell holds a parasitic PNP whose flicker exponent is
+0.53. At the femtoampere leakage of that junction it gives about 150 nA per root Hz at 1 Hz,
+far more than its own current, and SNS turns it into a voltage across about 190 kohm. In a copy
+of the noise deck with the kit's Schottky flicker factor set to zero, SNS fell to 0.58 mV per
+root Hz and VCM from 735 to 15 uV per root Hz. A lone cell with its cathode on a stiff node (the
+high-side cell, cathode on VDD) gave 2.2 pA per root Hz.
 
-SNS moves the frequency by 0.17 ppm per mV, through the drive's output devices, but the
+The low side is now a grounded-gate NMOS (SNS clamp note). In the model run at slow_cold with
+it (``signoff sim``, the clamp cell of 9fd0c29 on 086c33c, 476 s of wall time), SNS carried
+0.58 mV per root Hz, the agreement was 59.8 ppm and the Allan floor 6.87 Hz, led by the two
+stage tails (30% and 32%) and SNS (22%).
+
+At typ SNS moves the frequency by 0.17 ppm per mV, through the drive's output devices, but the
 amplitude loop gives most of it back, because SNS moves the gain in nearly the ratio of CTRL.
-The remaining 0.023 ppm per mV is a difference of two close figures and is known only roughly.
-The VCM noise of the first cut came from the same cell, through the 0.97 Mohm return.
-
-The fix has to lower SNS's DC resistance at 0.1 to 100 Hz without loading the tank at fp (a DC
-servo that holds SNS at VCM), or clamp the low side with a device whose noise does not land on
-SNS. Neither is built yet.
+The remaining 0.023 ppm per mV (run of 8c36c04) is a difference of two close figures and is
+known only roughly.
 
 What is not done
 ----------------
 
-- The Allan row is missed at typ (31.8 Hz against 10 Hz), by the SNS clamp's flicker.
 - The trim code is not picked by the model. The bench solves the chosen trim only.
-- No complete sign-off run with the model bench has been made yet; each corner was run alone.
 - Supply noise, the signal path's own flicker, the sensor's noise and the counter are not
   counted, and the sensitivities are those of the small-signal zero at the held operating point.
 - The amplitude change that a bias node's noise leaves behind (its share 1 / (1 + L)) moves the

@@ -40,7 +40,7 @@ came to this form and `doc/design_review.rst` for the cases that reviews raised 
 | drive | `cells/drive.spice` | 20 kohm low-pass into a capacitive attenuator (0.3), PMOS pair at a fixed 48 uA, each half steered by CTRL to SNS or to VSS, NMOS mirror returning the left share |
 | level | `cells/level.spice` | weak-inversion NMOS detector on OUT2 against a copy of itself at rest, its mean current less 1.6 uA developing CTRL across 150 kohm and 2 pF, 25 ns ripple filter |
 | buffer | `cells/buffer.spice` | PMOS source follower in its own well, AC-coupled with its own gate bias, into the 2 pF pad |
-| clamp | `cells/clamp.spice` | one schottky_nbl1 cell from SNS to each rail, against steps on the sensor bias (`doc/sns_clamp.rst`) |
+| clamp | `cells/clamp.spice` | a schottky_nbl1 cell from SNS to VDD and a grounded-gate NMOS to VSS, against steps on the sensor bias (`doc/sns_clamp.rst`) |
 | himsa | `cells/himsa.spice` | `himsa_core`, the loop with its opening points (IN1, each stage's feedback) as ports, and `himsa`, the core with the points joined |
 
 | pin | kind | function |
@@ -98,12 +98,10 @@ sources are:
 Every cell above is from the CI run of 860905b. No run of the present loop with the gain stage
 as a schematic was made, so the table has no schematic column.
 
-The Allan estimate is missed because of SNS: the kit's model of the low-side clamp cell, whose
-cathode sits on SNS, gives a flicker current that SNS turns into 28 mV per root Hz at 1 Hz
-(`doc/model.rst`, section "SNS and the clamp"). The other bias nodes give 2.4 to 5.0 Hz together
-over the corners. A DC servo on SNS, or a low-side clamp whose noise does not land on SNS, is the
-next attempt; a first cut of the servo and its review stand outside main and are not part of
-these figures.
+The Allan estimate was missed through SNS until the low-side clamp became an NMOS: the kit's
+model of the Schottky cell that stood there put a flicker current on SNS worth 28 mV per root Hz
+at 1 Hz (`doc/failures.rst`, "Allan floor missed through the SNS clamp"). The per-corner noise
+budget is in `doc/noise_budget.rst`.
 
 The chosen settings (`bench/trim_settings.spice`, from the `trim` sweep at typ) are DIVSEL 0 with
 codes 9, 10 and 11 for 631, 721 and 919 plates. The crossing runs (`doc/crossings.rst`) miss the
