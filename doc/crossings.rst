@@ -212,6 +212,11 @@ The loop is opened at IN1 and each sensor has its own figure.
      - 380
      - 470
 
+The loop bench was run again at fast_hot_low on 7f4d610, with the grounded-gate NMOS at SNS
+(``scripts/crossing.sh loop fast_hot_low``). The excess gain was 3.47, 3.66 and 3.67 for 631, 721
+and 919 plates, still short of 4, with the largest other-zero gain 0.277 and the pushing 417 to
+424 ppm/V. The other crossings were not repeated.
+
 Stage phase margin
 ------------------
 
