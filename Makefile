@@ -4,7 +4,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: run check test signoff pending tables trim datasheet budget crossings halving clean layout layout-png
+.PHONY: run check test signoff pending tables trim datasheet budget crossings halving schematic-view clean layout layout-png
 
 # Whole loop at typical on 721 plates: frequency, amplitude, power and a start-up plot
 run: layout
@@ -59,6 +59,18 @@ budget: layout
 		cp build/signoff/himsa_sweeps.sim.budget/spec/budget/$$corner/command.log build/budget/$$corner.log || exit 1; \
 	done
 	$(PYTHON) -m himsa.budget_doc build/budget doc/phase_budget.rst
+
+# The loop with the gain stage as its schematic, at typ, into doc/schematic_view.rst (about 35 minutes).
+# signoff sim exits 1 on a missed row (open_sns is one), so every bench is run and the table
+# script fails on any figure that is missing.
+SCHEMATIC_BENCHES := sensor loop tempco stage_pm startup bias dead_sensor open_sns clamp model
+schematic-view:
+	mkdir -p build/schematic_view
+	git describe --always --dirty > build/schematic_view/source.txt
+	@for bench in $(SCHEMATIC_BENCHES); do \
+		signoff sim signoff/sweeps/himsa_schematic.toml $$bench --corner typ --samples 0 --out build/schematic_view/$$bench; \
+	done
+	$(PYTHON) scripts/schematic_view.py build/schematic_view doc/schematic_view.rst $(SCHEMATIC_BENCHES)
 
 # Corner crossings on 721 plates, logs in build/crossings; never part of make check.
 # Each run is its own target, so make -j4 crossings keeps four single-threaded runs going,
