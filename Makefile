@@ -60,7 +60,7 @@ budget: layout
 	done
 	$(PYTHON) -m himsa.budget_doc build/budget doc/phase_budget.rst
 
-# The loop with the gain stage as its schematic, at typ, into doc/schematic_view.rst (about 35 minutes).
+# The loop with the gain stage as its schematic, at typ, into doc/schematic_view.rst (about 14 minutes).
 # signoff sim exits 1 on a missed row (open_sns is one), so every bench is run and the table
 # script fails on any figure that is missing.
 SCHEMATIC_BENCHES := sensor loop tempco stage_pm startup bias dead_sensor open_sns clamp model

@@ -58,7 +58,8 @@ start-up benches open it at IN1, and `stage_pm` opens each stage's own feedback.
 
 Every figure below is from transistors with the gain stage extracted from its layout (the other
 blocks are schematics with estimated wire loads), except the model's rows, which come from the
-model built on the same netlists. Each cell gives the worst of the three sensors unless it names
+model built on the same netlists, and the column "typ, schematic stage", where the gain stage is
+its schematic without wire loads. Each cell gives the worst of the three sensors unless it names
 one. The datasheet (`doc/datasheet.rst`) holds the full per-corner table and the curves. The
 sources are:
 
@@ -68,35 +69,44 @@ sources are:
   `allan_floor` and `open_sns`, which stand in `signoff/pending`. Both planted faults were caught
   (`startup_sink_too_weak` by `bias_release`, `level_load_short` by `model_agreement`). The
   specification rows took 32 minutes and the faults 15.
+- **Schematic view**: `make schematic-view` at commit 6b73a82 of branch view, at typ only
+  (`signoff/sweeps/himsa_schematic.toml`, the benches one after another, 13.8 minutes of wall
+  time). Its figures are in the generated table `doc/schematic_view.rst`. The circuits and benches
+  of 6b73a82 are those of 9fd0c29.
 
-| row | limit | typ | slow | slow_cold | fast | status |
-|---|---|---|---|---|---|---|
-| excess_gain | 4 or more | 5.18 | 5.03 | 6.32 | 4.61 | met |
-| excess_gain_mismatch (10 samples, typ) | 4 or more | 4.58 | | | | met |
-| spurious_gain (own) | 0.8 | 0.43 | 0.48 | 0.57 | 0.35 | met |
-| spurious_gain_typ (own) | 0.5 | 0.43 | | | | met |
-| tempco (ppm/C) | 3 | 1.64 | 1.92 | 1.92 | 1.83 | met |
-| stage_phase_margin (deg) | 55 | 61.7 | 60.9 | 58.6 | 60.8 | met |
-| stage_phase_margin_drawn (deg) | 55 | 69.3 over every corner and code | | | | met |
-| startup_time (us) | 20 | 3.40 | 4.06 | 3.56 | 3.34 | met |
-| amplitude_settle (own, us) | 8 | 5.20 | 5.81 | 6.03 | 4.31 | met |
-| output_swing (Vpp) | 0.3 | 0.497 | 0.574 | 0.446 | 0.443 | met |
-| oscillates_typ (ppm) | 1000 | 741 | | | | met |
-| oscillates (ppm) | 2500 | 741 | 1194 | 1295 | 206 | met |
-| zero_offset (own, ppm) | 300 | 165 | 87 | 66 | 293 | met, with little margin at fast |
-| power (mW) | 7.5 | 3.89 | | | | met |
-| bias_startup (us) | 3 | 0.85 | 1.00 | 0.92 | 0.74 | met |
-| dead_sensor (own, V) | 0.02 | 3e-8 | 4e-7 | 2e-6 | 1e-8 | met |
-| open_sns (own, V) | 0.02 | 0.80 | 0.70 | 0.63 | 0.84 | missed, pending (the counting window rejects it) |
-| sns_clamp (own, V) | 0.5 | 0.40 | 0.39 | 0.43 | 0.40 | met |
-| sns_clamp_cap (own, fF) | 10 | 3.95 | 4.04 | 3.95 | 3.88 | met |
-| supply_pushing (stretch, ppm/V) | 20 | 382 | 324 | 446 | 375 | missed, gates nothing |
-| model_agreement (model, ppm) | 300 | 46.5 | 79.5 | 59.7 | 31.9 | met |
-| model_product_phase, model_product_gain (own, model) | 1.5 deg, 10% | 0.66, 5.5 | 0.89, 7.2 | 0.75, 5.6 | 0.49, 4.3 | met |
-| allan_floor (model, estimate, Hz) | 10 | 31.8 | 51.1 | 80.0 | 7.6 | missed, pending |
+| row | limit | typ | typ, schematic stage | slow | slow_cold | fast | status |
+|---|---|---|---|---|---|---|---|
+| excess_gain | 4 or more | 5.18 | 4.95 | 5.03 | 6.32 | 4.61 | met |
+| excess_gain_mismatch (10 samples, typ) | 4 or more | 4.58 | not run | | | | met |
+| spurious_gain (own) | 0.8 | 0.43 | 0.42 | 0.48 | 0.57 | 0.35 | met |
+| spurious_gain_typ (own) | 0.5 | 0.43 | 0.42 | | | | met |
+| tempco (ppm/C) | 3 | 1.64 | 1.61 | 1.92 | 1.92 | 1.83 | met |
+| stage_phase_margin (deg) | 55 | 61.7 | 62.6 | 60.9 | 58.6 | 60.8 | met |
+| stage_phase_margin_drawn (deg) | 55 | 69.3 over every corner and code | not run | | | | met |
+| startup_time (us) | 20 | 3.40 | 3.47 | 4.06 | 3.56 | 3.34 | met |
+| amplitude_settle (own, us) | 8 | 5.20 | 5.27 | 5.81 | 6.03 | 4.31 | met |
+| output_swing (Vpp) | 0.3 | 0.497 | 0.493 | 0.574 | 0.446 | 0.443 | met |
+| oscillates_typ (ppm) | 1000 | 741 | 767 | | | | met |
+| oscillates (ppm) | 2500 | 741 | 767 | 1194 | 1295 | 206 | met |
+| zero_offset (own, ppm) | 300 | 165 | 153 | 87 | 66 | 293 | met, with little margin at fast |
+| power (mW) | 7.5 | 3.89 | 3.89 | | | | met |
+| bias_startup (us) | 3 | 0.85 | 0.85 | 1.00 | 0.92 | 0.74 | met |
+| dead_sensor (own, V) | 0.02 | 3e-8 | 3e-8 | 4e-7 | 2e-6 | 1e-8 | met |
+| open_sns (own, V) | 0.02 | 0.80 | 0.80 | 0.70 | 0.63 | 0.84 | missed, pending (the counting window rejects it) |
+| sns_clamp (own, V) | 0.5 | 0.40 | 0.40 | 0.39 | 0.43 | 0.40 | met |
+| sns_clamp_cap (own, fF) | 10 | 3.95 | 5.04 | 4.04 | 3.95 | 3.88 | met |
+| supply_pushing (stretch, ppm/V) | 20 | 382 | 371 | 324 | 446 | 375 | missed, gates nothing |
+| model_agreement (model, ppm) | 300 | 46.5 | 47.6 | 79.5 | 59.7 | 31.9 | met |
+| model_product_phase, model_product_gain (own, model) | 1.5 deg, 10% | 0.66, 5.5 | 0.72, 5.7 | 0.89, 7.2 | 0.75, 5.6 | 0.49, 4.3 | met |
+| allan_floor (model, estimate, Hz) | 10 | 31.8 | 3.71 | 51.1 | 80.0 | 7.6 | missed, pending |
 
-Every cell above is from the CI run of 860905b. No run of the present loop with the gain stage
-as a schematic was made, so the table has no schematic column.
+The column "typ, schematic stage" is from the schematic-view run of 6b73a82, and every other cell
+is from the CI run of 860905b. The status column is the CI run's. The two runs differ in more
+than the gain stage. Since 860905b the low-side SNS clamp is a grounded-gate NMOS in place of a
+Schottky cell (1.1 fF more at SNS), and the dead-sensor and open-SNS benches take 2 ns steps. The
+Allan estimate and the clamp capacitance therefore move with the clamp, not with the stage. No
+run of the extracted stage at 6b73a82 was made, so the table holds no pure comparison of the two
+views. Mismatch samples and the drawn stage alone have no schematic figure.
 
 The Allan estimate is missed because of SNS: the kit's model of the low-side clamp cell, whose
 cathode sits on SNS, gives a flicker current that SNS turns into 28 mV per root Hz at 1 Hz
@@ -136,6 +146,9 @@ Longer sweeps are make targets in `signoff/sweeps/`, which `make check` does not
   corners (`doc/crossings.rst`).
 - `make halving` runs the start-up transient at 50, 75, 150, 300 and 600 steps a period at typical
   and checks the step correction (`doc/halving.rst`).
+- `make schematic-view` runs the loop's benches at typical with the gain stage as its schematic
+  (`signoff/sweeps/himsa_schematic.toml`), one bench at a time (about 14 minutes), and rewrites the
+  generated table `doc/schematic_view.rst`.
 - `make datasheet RUN="..."` rewrites the datasheet's table (`doc/results.rst`) and curves from
   the sign-off run in `build/signoff/himsa`, naming it RUN.
 - `make tables` regenerates the gm/ID and switch tables in `tables/` from ngspice, and
