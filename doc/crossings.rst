@@ -335,6 +335,12 @@ What missed
   (-1265 ppm against the pin-loaded fp), and the AC zero of the same run is 44.6440 MHz
   (-1083 ppm). No row figure exists at this corner for t90, settling, output, frequency or
   power.
+- **Start-up at ff_wcs, run again on d8207f5** (NMOS low clamp, 11 us record,
+  ``scripts/crossing.sh startup ff_wcs``). The bench again printed no figure, with "envelope
+  not settled: moves 3.2%". The OUT envelope grows from about 3 us, peaks at 0.472 Vpp at
+  5.5 us, falls to 0.337 Vpp at 7 us and rings down to 0.363 Vpp, within 1% of that from
+  about 9 us. The ring decays, so the amplitude loop is stable here, but the late start leaves
+  too little of the record for the 2% test over 8 to 11 us.
 - **Supply pushing**, a stretch row that gates nothing, is 373 to 476 ppm/V at all three
   corners against its 20 ppm/V bar.
 
