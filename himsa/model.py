@@ -1,4 +1,4 @@
-"""Model bench: the loop as the product of its block transfers, its Barkhausen solve and the Allan floor of bias-node noise."""
+"""Model bench: the loop as the product of its block transfers, its Barkhausen solve, the Allan floor of bias-node noise and the trim pick."""
 import math
 import os
 import re
@@ -9,8 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from himsa import allan, measure, sensor, startup
+from himsa import allan, measure, post_trim, sensor, startup
 from himsa import phase_budget as budget
+from himsa.post_loop import FINELY_SCANNED
 
 ROOT = Path(__file__).resolve().parent.parent
 LOOPS = ROOT / "bench" / "open_loop_circuit.spice"
@@ -44,6 +45,19 @@ STEP_EDGE = 10e-9
 STOP_AT = 16e-6
 SETTLE_AFTER = 2e-6
 PROBE_CURRENT = 0.2e-6
+# The trim pick takes the trim bench's own scans. The code sweep reuses the wide one, and its
+# points near fp are interpolated, because the stages and the high-pass are smooth there.
+TRIM_SETTINGS = ROOT / "bench" / "trim_settings.spice"
+TRIM_SCANS = {"wide": ("dec", 50, 100e3, 2e9), "series": ("lin", 221, 42e6, 44.2e6),
+              "fine": ("lin", 401, 44.2e6, 45.2e6)}
+CODE_SCAN = TRIM_SCANS["wide"]
+CODES = range(16)
+TRIM_VECTORS = PROBES + ("injection",)
+CHECK_CODE_STEP = 4
+CHECK_TOLERANCE = 0.02
+# Nodes that the pins set. A nodeset taken at the chosen code would hold them against another
+# code, and every operating point would then need gmin stepping.
+PIN_SET = re.compile(r"^(t[0-3]|ds)_\d+$|^xpins|\.xtrim[._]")
 
 
 class ModelError(measure.MeasureError):
@@ -564,6 +578,254 @@ def noise_figures(folder, sensitivity, sums, carrier, kelvin):
     return lines
 
 
+# TRIM PICK
+
+def chosen_settings(path=TRIM_SETTINGS, sensors=SENSORS):
+    """DIVSEL and code of each sensor in the trim include."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        if line.lower().startswith(".param"):
+            values.update(re.findall(r"(\w+)\s*=\s*(\S+)", line))
+    settings = {}
+    for s in sensors:
+        try:
+            setting = (int(values[f"divsel_{s}"]), int(values[f"code_{s}"]))
+        except KeyError as missing:
+            raise ModelError(f"{path}: no {missing.args[0]}") from None
+        except ValueError:
+            raise ModelError(f"{path}: the setting of {s} plates is not a whole number") from None
+        if setting not in post_trim.SETTINGS:
+            raise ModelError(f"{path}: DIVSEL {setting[0]}, code {setting[1]} of {s} plates is no setting")
+        settings[s] = setting
+    return settings
+
+
+def check_setting(chosen):
+    """The other DIVSEL, CHECK_CODE_STEP codes from the chosen one: it needs every part of the block model."""
+    divsel, code = chosen
+    return 1 - divsel, code - CHECK_CODE_STEP if code >= CHECK_CODE_STEP else code + CHECK_CODE_STEP
+
+
+def scan_points(scan):
+    kind, points, start, stop = scan
+    if kind == "lin":
+        return np.linspace(start, stop, points)
+    # ngspice spreads whole steps over the decades so that the last point is the stop frequency
+    return np.geomspace(start, stop, math.floor(math.log10(stop / start) * points + 1e-9) + 1)
+
+
+def sweep_line(scan):
+    kind, points, start, stop = scan
+    return f"ac {kind} {points} {start:g} {stop:g}"
+
+
+def pin_lines(s, divsel, code):
+    lines = [f"alter @e.xpins{s}.et{bit}[gain] = {code >> bit & 1}" for bit in range(4)]
+    return lines + [f"alter @e.xpins{s}.ed[gain] = {divsel}"]
+
+
+def injection_lines(s, injection):
+    return [f"alter @vinj{s}[acmag] = {int(injection == 'v')}", f"alter @iinj{s}[acmag] = {int(injection == 'i')}"]
+
+
+def startup_deck(header, netlist, s):
+    """Operating point of one open loop in the start-up state, chosen trim."""
+    lines = deck_lines(f"Operating point of the open loop at {s} plates in the start-up state, chosen trim",
+                       header, netlist, [s])
+    return "\n".join(lines + ["", ".control", "op", "print all > operating.txt", ".endc", ".end"]) + "\n"
+
+
+def startup_nodeset(operating, s):
+    """.nodeset of one loop's start-up operating point, without the nodes that the pins set."""
+    return nodeset_text({name: value for name, value in operating.items() if not PIN_SET.search(name)}, [s])
+
+
+def trim_deck(header, netlist, s, chosen, nodeset):
+    """One open loop in the start-up state: both injections at each DIVSEL with the chosen code,
+    voltage injection at every code with the chosen DIVSEL, and both at the check setting.
+
+    A loop a deck, because the operating point of three loops after a pin change takes several
+    times as long as three of one loop.
+    """
+    divsel, code = chosen
+    lines = deck_lines(f"Trim settings of the open loop at {s} plates in the start-up state",
+                       header, netlist, [s], nodeset)
+    vectors = " ".join(f"v({budget.probe_node(p, s)})" for p in PROBES) + f" i(vinj{s})"
+    control = ["", ".control"]
+
+    # divider and drive at each DIVSEL
+    for d in (0, 1):
+        control += pin_lines(s, d, code)
+        for injection in "vi":
+            control += injection_lines(s, injection)
+            for band, scan in TRIM_SCANS.items():
+                control += [sweep_line(scan), f"wrdata divsel{d}_{band}_{injection}.txt {vectors}", "destroy all"]
+
+    # stages and high-pass at each code
+    control += injection_lines(s, "v")
+    for c in CODES:
+        control += pin_lines(s, divsel, c) + [sweep_line(CODE_SCAN), f"wrdata code{c}_v.txt {vectors}", "destroy all"]
+
+    # check setting
+    control += pin_lines(s, *check_setting(chosen))
+    for injection in "vi":
+        control += injection_lines(s, injection)
+        for band, scan in TRIM_SCANS.items():
+            control += [sweep_line(scan), f"wrdata check_{band}_{injection}.txt {vectors}", "destroy all"]
+    return "\n".join(lines + control + [".endc", ".end"]) + "\n"
+
+
+def read_trim_record(path, injection, scan):
+    """Probe voltages and the series source's current of one run; v(fwd) - v(ret) must be the injection."""
+    frequency, values = measure.read_complex_probes(path, len(TRIM_VECTORS))
+    expected = scan_points(scan)
+    if len(frequency) != len(expected) or np.abs(frequency / expected - 1).max() > 1e-6:
+        raise ModelError(f"{path}: not the scan {sweep_line(scan)}")
+    v = dict(zip(TRIM_VECTORS, values))
+    gap = v["fwd"] - v["ret"]
+    if injection == "v" and np.abs(gap - 1).max() > 1e-6:
+        raise ModelError(f"{path}: v(fwd) - v(ret) is not the 1 V injection")
+    if injection == "i" and np.abs(gap).max() > 1e-6 * np.abs(v["ret"]).max():
+        raise ModelError(f"{path}: v(fwd) and v(ret) differ in the current-injection run")
+    return frequency, v
+
+
+def divider_side(voltage, current):
+    """Voltage-injection gain Tv and the stage-1 input's loading eps of one DIVSEL.
+
+    Double injection gives T = (Tv + eps) / (1 + eps), where eps = i_c (Tv - 1) is the stage-1
+    input admittance over the admittance that the divider presents at RET, and i_c is the
+    series source's current with 1 A injected into RET.
+    """
+    tv = voltage["ret"] / voltage["fwd"]
+    return tv, current["injection"] * (tv - 1)
+
+
+def stage_side(voltage):
+    """Chain G = v(OUT2)/v(FWD) of stage 1, high-pass and stage 2, and the stage-1 input admittance."""
+    return voltage["out2"] / voltage["fwd"], voltage["injection"] / voltage["fwd"]
+
+
+def setting_loop(tv, epsilon, chain_ratio, admittance_ratio):
+    """Loop of a setting from its DIVSEL's divider side and its code's chain and input admittance,
+    each over that of the chosen code: T = (Tv + eps) G/G0 / (1 + eps Y/Y0)."""
+    return (tv + epsilon) * chain_ratio / (1 + epsilon * admittance_ratio)
+
+
+def interpolated(frequency, values, points):
+    if points[0] < frequency[0] * (1 - 1e-9) or points[-1] > frequency[-1] * (1 + 1e-9):
+        raise ModelError("the code sweep does not cover the trim scans")
+    return np.interp(points, frequency, values.real) + 1j * np.interp(points, frequency, values.imag)
+
+
+def loop_figures_of(loops):
+    """Excess gain at the oscillation zero and the largest gain at any other zero, as the trim bench takes them."""
+    f0, excess = barkhausen(*loops["fine"])
+    spurious = max(measure.spurious_gain(*loops["fine"], f0), measure.spurious_gain(*loops["series"], f0),
+                   measure.spurious_gain(*loops["wide"], f0, scanned=FINELY_SCANNED))
+    return excess, spurious, f0
+
+
+def sensor_settings(folder, chosen):
+    """Excess gain, spurious gain and f0 of one loop at every setting from its blocks, and the same
+    of the check setting from its own double injection: {(divsel, code): (excess, spurious, f0)}
+    and (excess, spurious, f0)."""
+    folder = Path(folder)
+    divsel, code = chosen
+    sides = {}
+    for d in (0, 1):
+        for band, scan in TRIM_SCANS.items():
+            frequency, voltage = read_trim_record(folder / f"divsel{d}_{band}_v.txt", "v", scan)
+            _, current = read_trim_record(folder / f"divsel{d}_{band}_i.txt", "i", scan)
+            sides[d, band] = (frequency, *divider_side(voltage, current))
+    stages = {}
+    for c in CODES:
+        code_frequency, voltage = read_trim_record(folder / f"code{c}_v.txt", "v", CODE_SCAN)
+        stages[c] = stage_side(voltage)
+    chain0, admittance0 = stages[code]
+
+    def loops_at(d, c):
+        loops = {}
+        for band in TRIM_SCANS:
+            points, tv, epsilon = sides[d, band]
+            chain = interpolated(code_frequency, stages[c][0] / chain0, points)
+            admittance = interpolated(code_frequency, stages[c][1] / admittance0, points)
+            loops[band] = (points, setting_loop(tv, epsilon, chain, admittance))
+        return loops
+
+    settings = {}
+    for d, c in post_trim.SETTINGS:
+        try:
+            settings[d, c] = loop_figures_of(loops_at(d, c))
+        except ModelError as error:
+            raise ModelError(f"DIVSEL {d}, code {c}: {error}") from None
+
+    # check setting by its own double injection
+    loops = {}
+    for band, scan in TRIM_SCANS.items():
+        points, voltage = read_trim_record(folder / f"check_{band}_v.txt", "v", scan)
+        _, current = read_trim_record(folder / f"check_{band}_i.txt", "i", scan)
+        loops[band] = (points, measure.loop_gain(voltage["fwd"], voltage["ret"], current["injection"]))
+    return settings, loop_figures_of(loops)
+
+
+def trim_lines(tables, chosen, sensors=SENSORS):
+    """The pick of each sensor by the trim bench's rule, from the model's table of every setting."""
+    table = {(s, d, c): entry[:2] for s in sensors for (d, c), entry in tables[s].items()}
+    lines = []
+    differs = 0
+    for s in sensors:
+        try:
+            divsel, code, reached = post_trim.choose(table, s)
+        except measure.MeasureError as error:
+            raise ModelError(f"trim pick: {error}") from None
+        excess, spurious, f0 = tables[s][divsel, code]
+        differs += (divsel, code) != chosen[s]
+        lines += [f"model_divsel_{s} = {divsel}", f"model_code_{s} = {code}", f"model_excess_{s} = {excess:.4f}",
+                  f"model_spurious_{s} = {spurious:.4f}", f"model_target_reached_{s} = {int(reached)}",
+                  f"model_zero_mhz_{s} = {f0 / 1e6:.6f}"]
+    return lines + [f"trim_pick_differs = {differs}"]
+
+
+def table_text(tables, sensors=SENSORS):
+    rows = ["sensor divsel code excess spurious f0_mhz"]
+    rows += [f"{s} {d} {c} {excess:.4f} {spurious:.4f} {f0 / 1e6:.6f}"
+             for s in sensors for (d, c), (excess, spurious, f0) in sorted(tables[s].items())]
+    return "\n".join(rows) + "\n"
+
+
+def check_lines(s, modelled, injected):
+    """The check setting's figures from the block model against its own double injection."""
+    # a loop without any other zero has no spurious gain in either
+    errors = [0.0 if modelled[k] == injected[k] else (modelled[k] / injected[k] - 1) * 100 if injected[k] else math.inf
+              for k in range(2)]
+    if max(map(abs, errors)) > CHECK_TOLERANCE * 100:
+        raise ModelError(f"{s} plates: the block model misses the check setting's excess gain by {errors[0]:.2f}% "
+                         f"and its spurious gain by {errors[1]:.2f}%")
+    return [f"trim_check_excess_{s} = {injected[0]:.4f}", f"trim_check_excess_error_pct_{s} = {errors[0]:.3f}",
+            f"trim_check_spurious_{s} = {injected[1]:.4f}", f"trim_check_spurious_error_pct_{s} = {errors[1]:.3f}"]
+
+
+def trim_pick(header, netlist, folder, sensors=SENSORS):
+    """Every setting of every loop from block transfers, picked by the trim bench's rule."""
+    folder = Path(folder)
+    chosen = chosen_settings(sensors=sensors)
+    tables, lines = {}, []
+    for s in sensors:
+        run = folder / s
+        budget.run_deck(startup_deck(header, netlist, s), run, "operating")
+        nodeset = run / "nodeset.spice"
+        nodeset.write_text(startup_nodeset(budget.read_printed(run / "operating.txt"), s))
+        budget.run_deck(trim_deck(header, netlist, s, chosen[s], nodeset), run, "trim")
+        tables[s], injected = sensor_settings(run, chosen[s])
+        lines += check_lines(s, tables[s][check_setting(chosen[s])], injected)
+    (folder / "trim_table.txt").write_text(table_text(tables, sensors))
+    return trim_lines(tables, chosen, sensors) + lines
+
+
 # BENCH
 
 def hold_currents(folder, sensors, level, paths):
@@ -636,6 +898,11 @@ def simulate(header, netlist, folder, kelvin):
     sums = frequency_sums(sensitivity, gain, suppression, ctrl_closed)
     budget.run_deck(noise_deck(header, netlist, currents, sums, levels, main), state, "noise")
     lines += noise_figures(state, sensitivity, sums, solved[MAIN_SENSOR], kelvin)
+
+    # trim pick
+    start = time.monotonic()
+    lines += trim_pick(header, netlist, folder / "trim")
+    print(f"model: trim pick {time.monotonic() - start:.0f} s wall", file=sys.stderr)
     return lines
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from himsa import allan, measure, model, sensor, startup
+from himsa import allan, measure, model, post_trim, sensor, startup
 
 CASES = Path(__file__).parent / "cases"
 FREQUENCY = np.linspace(44.3e6, 45.1e6, 401)
@@ -485,3 +485,197 @@ def test_settled_span_outside_the_record_fails(tmp_path):
     with pytest.raises(model.ModelError):
         model.settled_transient(tmp_path / "startup.txt", 298e-12, end=2e-6)
 
+
+
+# TRIM PICK
+
+def read_table_case(path, sensors=model.SENSORS):
+    """A table in the model's trim_table.txt form; settings it leaves out are far below target."""
+    tables = {s: {setting: (1.0, 0.1, 44.7e6) for setting in post_trim.SETTINGS} for s in sensors}
+    for line in Path(path).read_text().splitlines()[1:]:
+        s, divsel, code, excess, spurious, f0 = line.split()
+        tables[s][int(divsel), int(code)] = (float(excess), float(spurious), float(f0) * 1e6)
+    return tables
+
+
+def test_pick_from_a_table_is_the_trim_benchs_pick():
+    tables = read_table_case(CASES / "trim_table_small.txt")
+    chosen = model.chosen_settings(CASES / "trim_settings_model.spice")
+    figures = dict(line.split(" = ") for line in model.trim_lines(tables, chosen))
+    table = {(s, d, c): entry[:2] for s in model.SENSORS for (d, c), entry in tables[s].items()}
+    for s in model.SENSORS:
+        divsel, code, reached = post_trim.choose(table, s)
+        assert (int(figures[f"model_divsel_{s}"]), int(figures[f"model_code_{s}"])) == (divsel, code)
+        assert int(figures[f"model_target_reached_{s}"]) == reached
+        assert float(figures[f"model_excess_{s}"]) == pytest.approx(tables[s][divsel, code][0])
+    # 631 keeps its code, 721 passes over a code whose spurious gain is too high, 919 falls short
+    assert (figures["model_code_631"], figures["model_code_721"], figures["model_code_919"]) == ("9", "12", "15")
+    assert figures["model_divsel_919"] == "1" and figures["model_target_reached_919"] == "0"
+    assert figures["trim_pick_differs"] == "2"
+
+
+def test_no_setting_within_the_spurious_limit_fails():
+    tables = read_table_case(CASES / "trim_table_small.txt")
+    tables["721"] = {setting: (6.0, 0.9, 44.7e6) for setting in post_trim.SETTINGS}
+    with pytest.raises(model.ModelError, match="721 plates"):
+        model.trim_lines(tables, model.chosen_settings(CASES / "trim_settings_model.spice"))
+
+
+def test_chosen_settings_of_a_trim_include():
+    assert model.chosen_settings(CASES / "trim_settings_model.spice") == {"631": (0, 9), "721": (0, 10), "919": (0, 11)}
+
+
+@pytest.mark.parametrize("case, says", [
+    ("trim_settings_no_919.spice", "no divsel_919"),
+    ("trim_settings_code_16.spice", "code 16 of 721 plates is no setting"),
+    ("trim_settings_not_a_number.spice", "721 plates is not a whole number"),
+    ("trim_settings_absent.spice", "missing"),
+])
+def test_broken_trim_include_fails(case, says):
+    with pytest.raises(model.ModelError, match=says):
+        model.chosen_settings(CASES / case)
+
+
+def test_trim_scans_are_the_trim_benchs():
+    deck = (model.ROOT / "bench" / "trim.spice").read_text()
+    found = re.findall(r"(?m)^\s*ac (dec|lin) (\d+) (\S+) (\S+)\s*\n\s*wrdata trim_(\w+?)_", deck)
+    scans = {band: (kind, int(points), sensor._number(start), sensor._number(stop))
+             for kind, points, start, stop, band in found}
+    assert scans == model.TRIM_SCANS
+
+
+def test_decade_scan_points_are_ngspices():
+    # first two and last points of ngspice's ac dec 50 100k 2g
+    points = model.scan_points(model.TRIM_SCANS["wide"])
+    assert len(points) == 216
+    assert points[1] == pytest.approx(1.0471400989e5, rel=1e-9) and points[-1] == pytest.approx(2e9, rel=1e-12)
+
+
+def test_loading_form_is_double_injection():
+    rng = np.random.default_rng(1)
+    tv = rng.normal(size=20) + 1j * rng.normal(size=20)
+    current = rng.normal(size=20) + 1j * rng.normal(size=20)
+    fwd = 1 / (1 - tv)
+    _, epsilon = model.divider_side({"ret": tv * fwd, "fwd": fwd}, {"injection": current})
+    assert np.allclose((tv + epsilon) / (1 + epsilon), measure.loop_gain(fwd, tv * fwd, current), rtol=1e-12)
+
+
+# A unilateral loop: the divider and drive give RET = D v(OUT2) unloaded and present the admittance
+# y_out at RET, the stages give v(OUT2) = G v(FWD) and draw y_in v(FWD) at FWD.
+def synthetic_divider(divsel, frequency):
+    tank, _, _ = resonant_loop(0.2 * (1 + 0.4 * divsel), 3.0, frequency=frequency)
+    return tank, (1 + 0.2j) * (1 + 0.5 * divsel)
+
+
+def synthetic_stages(code):
+    return 16 * 1.0556 ** (2 * code) * np.exp(-1j * math.radians(0.3 * code)), (0.6 - 0.1j) * (1 + 0.03 * code)
+
+
+def synthetic_loop(divsel, code, frequency):
+    (drive, y_out), (chain, y_in) = synthetic_divider(divsel, frequency), synthetic_stages(code)
+    return drive * chain / (1 + y_in / y_out)
+
+
+def write_synthetic_run(path, divsel, code, injection, scan):
+    frequency = model.scan_points(scan)
+    (drive, y_out), (chain, y_in) = synthetic_divider(divsel, frequency), synthetic_stages(code)
+    tv = drive * chain - y_in / y_out
+    fwd = 1 / (1 - tv) if injection == "v" else 1 / (y_out * (1 - tv))
+    ret = tv * fwd if injection == "v" else fwd
+    out2 = chain * fwd
+    v = {"sns": out2 * 0.01, "ret": ret, "fwd": fwd, "out1": fwd * 4, "in2": fwd * 3.4, "out2": out2,
+         "injection": -y_in * fwd}
+    columns = [c for name in model.TRIM_VECTORS for c in (frequency, v[name].real, v[name].imag)]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def write_synthetic_sensor(folder, chosen):
+    divsel, code = chosen
+    for d in (0, 1):
+        for band, scan in model.TRIM_SCANS.items():
+            for injection in "vi":
+                write_synthetic_run(folder / f"divsel{d}_{band}_{injection}.txt", d, code, injection, scan)
+    for c in model.CODES:
+        write_synthetic_run(folder / f"code{c}_v.txt", divsel, c, "v", model.CODE_SCAN)
+    for band, scan in model.TRIM_SCANS.items():
+        for injection in "vi":
+            write_synthetic_run(folder / f"check_{band}_{injection}.txt", *model.check_setting(chosen), injection, scan)
+
+
+def test_block_model_of_every_setting(tmp_path):
+    write_synthetic_sensor(tmp_path, (0, 10))
+    settings, check = model.sensor_settings(tmp_path, (0, 10))
+    fine = model.scan_points(model.TRIM_SCANS["fine"])
+    for d, c in post_trim.SETTINGS:
+        f0, excess = model.barkhausen(fine, synthetic_loop(d, c, fine))
+        assert settings[d, c][0] == pytest.approx(excess, rel=1e-9)
+        assert settings[d, c][2] == pytest.approx(f0, rel=1e-12)
+    # the check setting's own double injection gives its loop too
+    assert check == pytest.approx(settings[model.check_setting((0, 10))], rel=1e-9)
+    assert model.check_setting((0, 10)) == (1, 6) and model.check_setting((1, 2)) == (0, 6)
+    # the voltage-injection product alone would read far high
+    assert settings[0, 10][0] > 4 and abs(synthetic_loop(0, 10, fine)).max() < 0.8 * abs(
+        synthetic_divider(0, fine)[0] * synthetic_stages(10)[0]).max()
+
+
+def test_missing_trim_record_fails(tmp_path):
+    write_synthetic_sensor(tmp_path, (0, 10))
+    (tmp_path / "code7_v.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="code7_v.txt: missing"):
+        model.sensor_settings(tmp_path, (0, 10))
+
+
+@pytest.mark.parametrize("garble, says", [
+    (lambda folder: (folder / "divsel1_series_i.txt").write_text((folder / "divsel1_series_v.txt").read_text()),
+     "differ in the current-injection run"),
+    (lambda folder: (folder / "check_fine_v.txt").write_text((folder / "check_fine_i.txt").read_text()),
+     "not the 1 V injection"),
+    (lambda folder: (folder / "code3_v.txt").write_text((folder / "divsel0_fine_v.txt").read_text()),
+     "not the scan ac dec 50"),
+    (lambda folder: (folder / "code3_v.txt").write_text(
+        "\n".join(line.rsplit(" ", 2)[0] for line in (folder / "code3_v.txt").read_text().splitlines())),
+     "fields, expected 21"),
+], ids=["voltage_run_as_current", "current_run_as_voltage", "other_scan", "short_rows"])
+def test_garbled_trim_record_fails(tmp_path, garble, says):
+    write_synthetic_sensor(tmp_path, (0, 10))
+    garble(tmp_path)
+    with pytest.raises(measure.MeasureError, match=says):
+        model.sensor_settings(tmp_path, (0, 10))
+
+
+def test_check_setting_missed_fails():
+    lines = model.check_lines("721", (5.20, 0.42, 44.66e6), (5.19, 0.42, 44.66e6))
+    assert "trim_check_excess_error_pct_721 = 0.193" in lines
+    with pytest.raises(model.ModelError, match="721 plates"):
+        model.check_lines("721", (5.40, 0.42, 44.66e6), (5.19, 0.42, 44.66e6))
+    with pytest.raises(model.ModelError, match="spurious gain by 5.00%"):
+        model.check_lines("721", (5.19, 0.42, 44.66e6), (5.19, 0.40, 44.66e6))
+    assert "trim_check_spurious_error_pct_721 = 0.000" in model.check_lines("721", (5.19, 0.0, 0.0), (5.19, 0.0, 0.0))
+    with pytest.raises(model.ModelError, match="spurious gain by inf%"):
+        model.check_lines("721", (5.19, 0.1, 44.66e6), (5.19, 0.0, 44.66e6))
+
+
+def test_trim_deck_runs_one_loop_at_every_setting_it_needs(tmp_path):
+    netlist = schematic_netlist(tmp_path)
+    deck = model.trim_deck("header.spice", netlist, "919", (0, 11), tmp_path / "nodeset.spice")
+    assert "Xdut919" in deck and "631" not in deck and "721" not in deck
+    assert f'.include "{tmp_path / "nodeset.spice"}"' in deck
+    assert "Vhold" not in deck and "Ihold" not in deck
+    for c in model.CODES:
+        assert deck.count(f"wrdata code{c}_v.txt") == 1
+    for name in ["divsel0", "divsel1", "check"]:
+        for band in model.TRIM_SCANS:
+            assert deck.count(f"wrdata {name}_{band}_v.txt") == 1 and deck.count(f"wrdata {name}_{band}_i.txt") == 1
+    # the check setting is DIVSEL 1 and code 7: bits 0, 1 and 2 high
+    check = deck.split("wrdata code15_v.txt")[1]
+    assert "alter @e.xpins919.ed[gain] = 1" in check and "alter @e.xpins919.et3[gain] = 0" in check
+    assert all(f"alter @e.xpins919.et{bit}[gain] = 1" in check for bit in range(3))
+
+
+def test_start_up_nodeset_leaves_out_what_the_pins_set():
+    operating = {"xdut919.pb": 0.67, "xdut919.xstage1.xtrim.select3": 1.2, "xdut919.xstage2.xtrim_high0_b": 0.0,
+                 "xdut919.xstage1.xota.tail_bias": 0.5, "t3_919": 1.2, "ds_919": 0.0, "xpins919.t0": 1.2,
+                 "sns_919": 0.41, "xdut721.pb": 0.66}
+    text = model.startup_nodeset(operating, "919")
+    assert text.count(".nodeset") == 3
+    assert "v(xdut919.pb)" in text and "v(xdut919.xstage1.xota.tail_bias)" in text and "v(sns_919)" in text
