@@ -55,9 +55,12 @@ CODES = range(16)
 TRIM_VECTORS = PROBES + ("injection",)
 CHECK_CODE_STEP = 4
 CHECK_TOLERANCE = 0.02
-# Nodes that the pins set. A nodeset taken at the chosen code would hold them against another
-# code, and every operating point would then need gmin stepping.
-PIN_SET = re.compile(r"^(t[0-3]|ds)_\d+$|^xpins|\.xtrim[._]")
+# Nodes of the regulated operating point that do not seed the trim decks: those that differ
+# from the start-up state (CTRL, SNS, the drive and the level block, which keep the loop
+# circuit's own nodesets), those that the pins set, and device-internal ones. Each nodeset
+# costs time at every operating point: the trim deck at 631 plates and typ took about 14 s with
+# these seeds and 18 s with every node but those the pins set.
+NOT_SEEDS = re.compile(r"\.xlevel\.|\.xdrive\.|\.ctrl$|^sns_|^(t[0-3]|ds)_\d+$|^xpins|\.xtrim[._]|\.(dt|\d+)$")
 
 
 class ModelError(measure.MeasureError):
@@ -631,24 +634,22 @@ def injection_lines(s, injection):
     return [f"alter @vinj{s}[acmag] = {int(injection == 'v')}", f"alter @iinj{s}[acmag] = {int(injection == 'i')}"]
 
 
-def startup_deck(header, netlist, s):
-    """Operating point of one open loop in the start-up state, chosen trim."""
-    lines = deck_lines(f"Operating point of the open loop at {s} plates in the start-up state, chosen trim",
-                       header, netlist, [s])
-    return "\n".join(lines + ["", ".control", "op", "print all > operating.txt", ".endc", ".end"]) + "\n"
+def trim_nodeset(operating, s):
+    """.nodeset of one loop's seeds from the regulated operating point.
+
+    CTRL is free in the trim decks, so the seeds only shorten Newton and each operating point is
+    still the start-up one.
+    """
+    return nodeset_text({name: value for name, value in operating.items() if not NOT_SEEDS.search(name)}, [s])
 
 
-def startup_nodeset(operating, s):
-    """.nodeset of one loop's start-up operating point, without the nodes that the pins set."""
-    return nodeset_text({name: value for name, value in operating.items() if not PIN_SET.search(name)}, [s])
-
-
-def trim_deck(header, netlist, s, chosen, nodeset):
+def trim_deck(header, netlist, s, chosen, nodeset, codes):
     """One open loop in the start-up state: both injections at each DIVSEL with the chosen code,
-    voltage injection at every code with the chosen DIVSEL, and both at the check setting.
+    both at the check setting and, with codes, voltage injection at every code with the chosen
+    DIVSEL.
 
-    A loop a deck, because the operating point of three loops after a pin change takes several
-    times as long as three of one loop.
+    A loop a deck, because each operating point of three loops takes several times as long as
+    three of one loop.
     """
     divsel, code = chosen
     lines = deck_lines(f"Trim settings of the open loop at {s} plates in the start-up state",
@@ -664,17 +665,19 @@ def trim_deck(header, netlist, s, chosen, nodeset):
             for band, scan in TRIM_SCANS.items():
                 control += [sweep_line(scan), f"wrdata divsel{d}_{band}_{injection}.txt {vectors}", "destroy all"]
 
-    # stages and high-pass at each code
-    control += injection_lines(s, "v")
-    for c in CODES:
-        control += pin_lines(s, divsel, c) + [sweep_line(CODE_SCAN), f"wrdata code{c}_v.txt {vectors}", "destroy all"]
-
     # check setting
     control += pin_lines(s, *check_setting(chosen))
     for injection in "vi":
         control += injection_lines(s, injection)
         for band, scan in TRIM_SCANS.items():
             control += [sweep_line(scan), f"wrdata check_{band}_{injection}.txt {vectors}", "destroy all"]
+
+    # stages and high-pass at each code
+    if codes:
+        control += injection_lines(s, "v")
+        for c in CODES:
+            control += pin_lines(s, divsel, c)
+            control += [sweep_line(CODE_SCAN), f"wrdata code{c}_v.txt {vectors}", "destroy all"]
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
 
@@ -729,30 +732,38 @@ def loop_figures_of(loops):
     return excess, spurious, f0
 
 
-def sensor_settings(folder, chosen):
+def read_stages(folder):
+    """Chain and stage-1 input admittance at every code, over the code sweep."""
+    stages = {}
+    for c in CODES:
+        frequency, voltage = read_trim_record(Path(folder) / f"code{c}_v.txt", "v", CODE_SCAN)
+        stages[c] = stage_side(voltage)
+    return frequency, stages
+
+
+def sensor_settings(folder, chosen, stages):
     """Excess gain, spurious gain and f0 of one loop at every setting from its blocks, and the same
-    of the check setting from its own double injection: {(divsel, code): (excess, spurious, f0)}
-    and (excess, spurious, f0)."""
+    of the check setting from the block model and from its own double injection.
+
+    stages is read_stages' sweep, which may come from another loop: the stages see no sensor.
+    Returns {(divsel, code): (excess, spurious, f0)} and the check's two (excess, spurious, f0).
+    """
     folder = Path(folder)
-    divsel, code = chosen
+    code_frequency, stage = stages
+    chain0, admittance0 = stage[chosen[1]]
     sides = {}
     for d in (0, 1):
         for band, scan in TRIM_SCANS.items():
             frequency, voltage = read_trim_record(folder / f"divsel{d}_{band}_v.txt", "v", scan)
             _, current = read_trim_record(folder / f"divsel{d}_{band}_i.txt", "i", scan)
             sides[d, band] = (frequency, *divider_side(voltage, current))
-    stages = {}
-    for c in CODES:
-        code_frequency, voltage = read_trim_record(folder / f"code{c}_v.txt", "v", CODE_SCAN)
-        stages[c] = stage_side(voltage)
-    chain0, admittance0 = stages[code]
 
     def loops_at(d, c):
         loops = {}
         for band in TRIM_SCANS:
             points, tv, epsilon = sides[d, band]
-            chain = interpolated(code_frequency, stages[c][0] / chain0, points)
-            admittance = interpolated(code_frequency, stages[c][1] / admittance0, points)
+            chain = interpolated(code_frequency, stage[c][0] / chain0, points)
+            admittance = interpolated(code_frequency, stage[c][1] / admittance0, points)
             loops[band] = (points, setting_loop(tv, epsilon, chain, admittance))
         return loops
 
@@ -769,7 +780,7 @@ def sensor_settings(folder, chosen):
         points, voltage = read_trim_record(folder / f"check_{band}_v.txt", "v", scan)
         _, current = read_trim_record(folder / f"check_{band}_i.txt", "i", scan)
         loops[band] = (points, measure.loop_gain(voltage["fwd"], voltage["ret"], current["injection"]))
-    return settings, loop_figures_of(loops)
+    return settings, settings[check_setting(chosen)], loop_figures_of(loops)
 
 
 def trim_lines(tables, chosen, sensors=SENSORS):
@@ -809,19 +820,24 @@ def check_lines(s, modelled, injected):
             f"trim_check_spurious_{s} = {injected[1]:.4f}", f"trim_check_spurious_error_pct_{s} = {errors[1]:.3f}"]
 
 
-def trim_pick(header, netlist, folder, sensors=SENSORS):
-    """Every setting of every loop from block transfers, picked by the trim bench's rule."""
+def trim_pick(header, netlist, folder, operating, sensors=SENSORS):
+    """Every setting of every loop from block transfers, picked by the trim bench's rule.
+
+    The main sensor's loop runs the code sweep, and every loop takes its stages from there.
+    """
     folder = Path(folder)
     chosen = chosen_settings(sensors=sensors)
-    tables, lines = {}, []
     for s in sensors:
         run = folder / s
-        budget.run_deck(startup_deck(header, netlist, s), run, "operating")
-        nodeset = run / "nodeset.spice"
-        nodeset.write_text(startup_nodeset(budget.read_printed(run / "operating.txt"), s))
-        budget.run_deck(trim_deck(header, netlist, s, chosen[s], nodeset), run, "trim")
-        tables[s], injected = sensor_settings(run, chosen[s])
-        lines += check_lines(s, tables[s][check_setting(chosen[s])], injected)
+        run.mkdir(parents=True, exist_ok=True)
+        nodeset = (run / "nodeset.spice").resolve()
+        nodeset.write_text(trim_nodeset(operating, s))
+        budget.run_deck(trim_deck(header, netlist, s, chosen[s], nodeset, s == MAIN_SENSOR), run, "trim")
+    stages = read_stages(folder / MAIN_SENSOR)
+    tables, lines = {}, []
+    for s in sensors:
+        tables[s], modelled, injected = sensor_settings(folder / s, chosen[s], stages)
+        lines += check_lines(s, modelled, injected)
     (folder / "trim_table.txt").write_text(table_text(tables, sensors))
     return trim_lines(tables, chosen, sensors) + lines
 
@@ -901,7 +917,7 @@ def simulate(header, netlist, folder, kelvin):
 
     # trim pick
     start = time.monotonic()
-    lines += trim_pick(header, netlist, folder / "trim")
+    lines += trim_pick(header, netlist, folder / "trim", operating)
     print(f"model: trim pick {time.monotonic() - start:.0f} s wall", file=sys.stderr)
     return lines
 

@@ -602,16 +602,21 @@ def write_synthetic_sensor(folder, chosen):
             write_synthetic_run(folder / f"check_{band}_{injection}.txt", *model.check_setting(chosen), injection, scan)
 
 
+def settings_of(folder, chosen):
+    return model.sensor_settings(folder, chosen, model.read_stages(folder))
+
+
 def test_block_model_of_every_setting(tmp_path):
     write_synthetic_sensor(tmp_path, (0, 10))
-    settings, check = model.sensor_settings(tmp_path, (0, 10))
+    settings, modelled, check = settings_of(tmp_path, (0, 10))
     fine = model.scan_points(model.TRIM_SCANS["fine"])
     for d, c in post_trim.SETTINGS:
         f0, excess = model.barkhausen(fine, synthetic_loop(d, c, fine))
         assert settings[d, c][0] == pytest.approx(excess, rel=1e-9)
         assert settings[d, c][2] == pytest.approx(f0, rel=1e-12)
     # the check setting's own double injection gives its loop too
-    assert check == pytest.approx(settings[model.check_setting((0, 10))], rel=1e-9)
+    assert modelled == settings[1, 6]
+    assert check == pytest.approx(modelled, rel=1e-9)
     assert model.check_setting((0, 10)) == (1, 6) and model.check_setting((1, 2)) == (0, 6)
     # the voltage-injection product alone would read far high
     assert settings[0, 10][0] > 4 and abs(synthetic_loop(0, 10, fine)).max() < 0.8 * abs(
@@ -622,7 +627,7 @@ def test_missing_trim_record_fails(tmp_path):
     write_synthetic_sensor(tmp_path, (0, 10))
     (tmp_path / "code7_v.txt").unlink()
     with pytest.raises(measure.MeasureError, match="code7_v.txt: missing"):
-        model.sensor_settings(tmp_path, (0, 10))
+        settings_of(tmp_path, (0, 10))
 
 
 @pytest.mark.parametrize("garble, says", [
@@ -640,7 +645,7 @@ def test_garbled_trim_record_fails(tmp_path, garble, says):
     write_synthetic_sensor(tmp_path, (0, 10))
     garble(tmp_path)
     with pytest.raises(measure.MeasureError, match=says):
-        model.sensor_settings(tmp_path, (0, 10))
+        settings_of(tmp_path, (0, 10))
 
 
 def test_check_setting_missed_fails():
@@ -657,7 +662,7 @@ def test_check_setting_missed_fails():
 
 def test_trim_deck_runs_one_loop_at_every_setting_it_needs(tmp_path):
     netlist = schematic_netlist(tmp_path)
-    deck = model.trim_deck("header.spice", netlist, "919", (0, 11), tmp_path / "nodeset.spice")
+    deck = model.trim_deck("header.spice", netlist, "919", (0, 11), tmp_path / "nodeset.spice", True)
     assert "Xdut919" in deck and "631" not in deck and "721" not in deck
     assert f'.include "{tmp_path / "nodeset.spice"}"' in deck
     assert "Vhold" not in deck and "Ihold" not in deck
@@ -667,15 +672,23 @@ def test_trim_deck_runs_one_loop_at_every_setting_it_needs(tmp_path):
         for band in model.TRIM_SCANS:
             assert deck.count(f"wrdata {name}_{band}_v.txt") == 1 and deck.count(f"wrdata {name}_{band}_i.txt") == 1
     # the check setting is DIVSEL 1 and code 7: bits 0, 1 and 2 high
-    check = deck.split("wrdata code15_v.txt")[1]
+    check = deck.split("wrdata divsel1_fine_i.txt")[1].split("wrdata check_wide_v.txt")[0]
     assert "alter @e.xpins919.ed[gain] = 1" in check and "alter @e.xpins919.et3[gain] = 0" in check
     assert all(f"alter @e.xpins919.et{bit}[gain] = 1" in check for bit in range(3))
+    # the code sweep runs at the chosen DIVSEL, on the main sensor's loop alone
+    sweep = deck.split("wrdata check_fine_i.txt")[1]
+    assert "alter @e.xpins919.ed[gain] = 0" in sweep and "ed[gain] = 1" not in sweep
+    other = model.trim_deck("header.spice", netlist, "919", (0, 11), tmp_path / "nodeset.spice", False)
+    assert "wrdata code" not in other and other.count("wrdata check_") == 6
 
 
-def test_start_up_nodeset_leaves_out_what_the_pins_set():
+def test_trim_seeds_leave_out_what_differs_at_start_up_and_what_the_pins_set():
     operating = {"xdut919.pb": 0.67, "xdut919.xstage1.xtrim.select3": 1.2, "xdut919.xstage2.xtrim_high0_b": 0.0,
-                 "xdut919.xstage1.xota.tail_bias": 0.5, "t3_919": 1.2, "ds_919": 0.0, "xpins919.t0": 1.2,
-                 "sns_919": 0.41, "xdut721.pb": 0.66}
-    text = model.startup_nodeset(operating, "919")
-    assert text.count(".nodeset") == 3
-    assert "v(xdut919.pb)" in text and "v(xdut919.xstage1.xota.tail_bias)" in text and "v(sns_919)" in text
+                 "xdut919.xstage1.xota.tail_bias": 0.5, "xdut919.xstage1.xota_tail": 0.9, "t3_919": 1.2,
+                 "ds_919": 0.0, "xpins919.t0": 1.2, "sns_919": 0.31, "xdut919.ctrl": 0.34,
+                 "xdut919.xlevel.developed": 0.34, "xdut919.xdrive.left": 0.29, "xdut919.xbias.xr1.dt": 0.0,
+                 "xdut919.xbias.xc1.1": 0.4, "fwd_919": 0.4, "xdut721.pb": 0.66}
+    text = model.trim_nodeset(operating, "919")
+    assert text.count(".nodeset") == 4
+    for name in ["xdut919.pb", "xdut919.xstage1.xota.tail_bias", "xdut919.xstage1.xota_tail", "fwd_919"]:
+        assert f"v({name})" in text
