@@ -4,7 +4,9 @@ Model
 The model takes the loop apart into its blocks, multiplies their transfers back together and
 solves the product for the frequency and gain at which the loop oscillates. The same solve at a
 stepped bias gives each bias node's frequency sensitivity, and the bias nodes' own noise through
-those sensitivities gives the Allan deviation. It is the ``model`` bench of
+those sensitivities gives the Allan deviation. From the blocks that a trim setting changes it
+also forms the loop of every setting and picks the setting by the trim bench's rule. It is the
+``model`` bench of
 ``signoff/himsa.toml`` (``python3 -m himsa.model``), run by signoff at each corner with the gain
 stage extracted from its layout and every other block as its schematic. It writes no cache and
 reads nothing that another bench made.
@@ -102,6 +104,9 @@ Every run makes these simulations, one after the other:
    * - noise
      - 721 plates
      - ``.noise`` at every bias node and at four sums, 0.1 Hz to 1 kHz, and the 4kTR checks
+   * - trim, a deck a loop
+     - each alone
+     - the settings that the trim pick needs, in the start-up state (see "Trim pick")
 
 The transient gives the settled frequency (zero crossings over the 3 us before the probe step,
 corrected for the trapezoidal step) and the mean of CTRL over the same span, and again over the
@@ -383,11 +388,175 @@ The fix has to lower SNS's DC resistance at 0.1 to 100 Hz without loading the ta
 servo that holds SNS at VCM), or clamp the low side with a device whose noise does not land on
 SNS. Neither is built yet.
 
+Trim pick
+---------
+
+The trim bench (``make trim``) simulates the whole loop at all 32 settings (DIVSEL 0 and 1,
+codes 0 to 15). The model simulates only what a setting changes and forms each setting's loop
+from those blocks. It then picks with the trim bench's own rule (``post_trim.choose``): among the
+settings whose spurious gain is at most 0.8, the one of least excess gain that reaches 5.5, with
+DIVSEL 0 first, or else the one of most excess gain, flagged as short of the target. Like the
+trim and loop benches, the loops are in the start-up state. Nothing is held and the level block
+is at rest, so these excess gains are the open-loop figures near 5, not the regulated ones above.
+
+With voltage injection at IN1, the loop of a setting is
+
+    T = (Tv + eps) (G / G0) / (1 + eps Y / Y0)
+
+.. list-table:: Terms of a setting's loop
+   :header-rows: 1
+
+   * - term
+     - meaning
+     - simulated at
+   * - Tv
+     - v(RET)/v(FWD), voltage injection
+     - the setting's DIVSEL, chosen code
+   * - eps
+     - i_c (Tv - 1), where i_c is the series source's current with 1 A injected into RET. It is
+       stage 1's input admittance over the admittance that the divider presents at RET.
+     - the setting's DIVSEL, chosen code
+   * - G
+     - v(OUT2)/v(FWD), stage 1, the high-pass and stage 2
+     - the setting's code, chosen DIVSEL
+   * - Y
+     - i(Vinj)/v(FWD), stage 1's input admittance
+     - the setting's code, chosen DIVSEL
+   * - G0, Y0
+     - G and Y at the chosen code
+     - the chosen setting
+
+At the chosen code this is the double-injection formula rewritten, so (Tv + eps)/G0 is the
+transfer from OUT2 to an unloaded RET through the drive, the sensor and the divider. A DIVSEL
+changes that transfer and eps, and a code changes the stages and the load that stage 1's input
+puts on the divider. The voltage-injection product alone would not do here. At the chosen
+settings eps is 0.54 to 0.57 at 16 deg near fp, and Tv reads 42 to 45% above double injection
+(7.84 against 5.45 at 721 plates). The stages see no sensor, so the code sweep runs on the
+721-plate loop alone and the other two loops take their G and Y ratios from it.
+
+The excess gain is \|T\| at the falling zero of loop phase nearest 44.7 MHz over the fine scan.
+The spurious gain is the largest \|T\| at any other zero over the fine, series and wide scans,
+the wide one leaving 42 to 45.2 MHz to the other two, as the trim bench takes it. The scans are
+the trim bench's own: fine 44.2 to 45.2 MHz (401 points), series 42 to 44.2 MHz (221 points)
+and wide 100 kHz to 2 GHz (50 a decade). G and Y are simulated over the wide scan only and
+interpolated onto the other two, where they are smooth. At typ the spurious gain comes from a
+zero near 8.5 MHz in the wide scan.
+
+Each loop also runs one check setting by its own double injection: the other DIVSEL, four codes
+below the chosen one (four above, below code 4). It needs every term of the formula, and for
+631 and 919 plates the code sweep of another loop as well. The bench fails if the formula misses
+the check setting's excess or spurious gain by more than 2%. The bench also fails if no setting
+keeps the spurious gain within 0.8.
+
+.. list-table:: Trim decks, one after the other after the noise deck
+   :header-rows: 1
+
+   * - loop
+     - AC runs
+   * - 721 plates
+     - both injections at DIVSEL 0 and 1 with the chosen code over the three scans (12), both at
+       the check setting (6), voltage injection at each code with the chosen DIVSEL over the
+       wide scan (16)
+   * - 631 and 919 plates
+     - the same without the code sweep (18 each)
+
+There is a deck a loop because an operating point of the three loops took several times as long
+as three of one loop. Each AC run solves its own operating point, and that operating point
+(about half a second of Newton iterations and device setup) is most of the run's cost. The
+decks are seeded with ``.nodeset`` from the regulated operating point, less the nodes that differ at start-up (CTRL, SNS, the drive and the
+level block, which keep the loop circuit's own nodesets), the nodes that the pins set and the
+device-internal ones. CTRL is free in these decks, so every operating point is the start-up one.
+The first cut (commit daf7eed) seeded each loop from its own start-up operating point in an extra
+deck and ran the code sweep on every loop. It took 138 s and gave the same excess gains to four
+digits, and spurious gains within 0.06% (the G and Y of the 721-plate loop at 631 and 919
+plates).
+
+Trim pick at typ
+~~~~~~~~~~~~~~~~
+
+Run: ``signoff sim signoff/himsa.toml model --corner typ --samples 0`` at commit d355a2f (tt,
+1.2 V, 27 C), with the gain stage extracted. The trim pick took 54 s of the run's 460 s of wall
+time, on one core. The whole table is in ``trim/trim_table.txt`` of the run's folder.
+
+.. list-table:: Stored trim and the model's pick, start-up state
+   :header-rows: 1
+
+   * - plates
+     - stored (DIVSEL, code)
+     - excess gain there
+     - model's pick (DIVSEL, code)
+     - excess gain
+     - spurious gain
+     - zero (MHz)
+   * - 631
+     - 0, 9
+     - 5.177
+     - 0, 10
+     - 5.723
+     - 0.469
+     - 44.65266
+   * - 721
+     - 0, 10
+     - 5.446
+     - 0, 11
+     - 6.014
+     - 0.466
+     - 44.66490
+   * - 919
+     - 0, 11
+     - 5.412
+     - 0, 12
+     - 5.971
+     - 0.422
+     - 44.68787
+
+.. list-table:: Check settings, formula against their own double injection
+   :header-rows: 1
+
+   * - plates
+     - setting (DIVSEL, code)
+     - excess gain
+     - error (%)
+     - spurious gain
+     - error (%)
+   * - 631
+     - 1, 5
+     - 5.095
+     - -0.028
+     - 0.404
+     - -0.099
+   * - 721
+     - 1, 6
+     - 5.385
+     - -0.027
+     - 0.403
+     - -0.063
+   * - 919
+     - 1, 7
+     - 5.377
+     - -0.025
+     - 0.366
+     - 0.010
+
+Each pick reaches 5.5 with DIVSEL 0, and ``trim_pick_differs`` is 3. The stored trim was
+written by ``make trim`` at commit ac33bc4 and no longer reaches 5.5 at typ. Its excess gains of
+5.18 to 5.45 match the worst-sensor excess_gain of 5.18 that the loop bench gave in the CI run of
+860905b, so the rule now takes one code more for every sensor (about 11% more loop gain a code). We have not
+rerun the trim bench or changed the stored include, and every other bench still runs at the
+stored codes.
+
 What is not done
 ----------------
 
 - The Allan row is missed at typ (31.8 Hz against 10 Hz), by the SNS clamp's flicker.
-- The trim code is not picked by the model. The bench solves the chosen trim only.
+- The trim pick has been run at typ only (commits daf7eed and d355a2f). The sign-off runs it at
+  every corner, where each corner's pick is its own and ``trim_pick_differs`` still counts
+  against the stored typ include.
+- The stored trim has not been brought to the model's pick, and ``make trim`` was not rerun.
+- The check covers one setting a loop. The other settings rest on the formula, which assumes
+  that the stages do not see the divider and that a code reaches the divider only through
+  stage 1's input admittance.
+- The pick takes no mismatch samples.
 - No complete sign-off run with the model bench has been made yet; each corner was run alone.
 - Supply noise, the signal path's own flicker, the sensor's noise and the counter are not
   counted, and the sensitivities are those of the small-signal zero at the held operating point.
