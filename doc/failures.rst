@@ -345,3 +345,25 @@ ran at, the same record gives 44.683860 MHz, the figure of the start-up deck at 
 
 Fix: the model takes the step from the tran line of the deck that it ran (``startup.step_of``), with a
 test.
+
+Stored trim one code short
+--------------------------
+
+Once the model picked the trim setting itself, it took one code more than the stored include for
+every sensor at typ (``model`` bench, commit d355a2f). The stored codes 9, 10 and 11 gave 5.18 to
+5.45 of open-loop gain against the trim target of 5.5.
+
+Cause: ``make trim`` last ran at ac33bc4. The drawn gain stage and the changes to the loop since
+then lowered the loop gain at each code, and nothing compared the stored include with the rule.
+
+``make trim`` was run again at 440d153 and wrote codes 10, 11 and 12 (DIVSEL 0), the model's
+pick. The trim sweep gave 5.722, 6.014 and 5.970 there, and the model 5.723, 6.014 and 5.971.
+With those codes the ``loop`` bench met every row at typ, slow_cold and fast (excess gain 5.13 at
+fast against 4.61 with the stored codes), but the ``startup`` bench at fast put the 631-plate
+transient 302.2 ppm below its AC zero, over the 300 ppm of ``zero_offset`` (293.0 ppm with the
+stored codes; ``signoff sim`` at 440d153 with the new include). The higher code moved the AC
+zero down by 37 ppm and the settled transient by 45 ppm.
+
+Not mended: the include is back at codes 9, 10 and 11, and the conflict between the trim target
+and the zero offset at fast stands in ``signoff/pending``. The model bench prints
+``trim_pick_differs`` at every corner, so the stale trim shows in every sign-off run.

@@ -486,9 +486,15 @@ time, on one core. The whole table is in ``trim/trim_table.txt`` of the run's fo
 Each pick reaches 5.5 with DIVSEL 0, and ``trim_pick_differs`` is 3. The stored trim was
 written by ``make trim`` at commit ac33bc4 and no longer reaches 5.5 at typ. Its excess gains of
 5.18 to 5.45 match the worst-sensor excess_gain of 5.18 that the loop bench gave in the CI run of
-860905b, so the rule now takes one code more for every sensor (about 11% more loop gain a code). We have not
-rerun the trim bench or changed the stored include, and every other bench still runs at the
-stored codes.
+860905b, so the rule now takes one code more for every sensor (about 11% more loop gain a code).
+``make trim`` was then run again (at 440d153) and gave the model's pick, DIVSEL 0 with codes 10,
+11 and 12, with excess gains of 5.722, 6.014 and 5.970. With those codes the zero offset at fast
+rose to 302.2 ppm, over its 300 ppm row, so the include stays at codes 9, 10 and 11 (see "Stored
+trim one code short" in the Design failures note).
+
+At slow_cold the same rule would take codes 8, 9 and 10 (``signoff sim`` at 440d153 with the
+stored codes 9, 10 and 11, 5.74 to 6.00 of excess gain). The code is never chosen by
+temperature or supply, so this pick only shows how far the corner is from typ.
 
 What is not done
 ----------------
@@ -496,7 +502,6 @@ What is not done
 - The trim pick has been run at typ only (commits daf7eed and d355a2f). The sign-off runs it at
   every corner, where each corner's pick is its own and ``trim_pick_differs`` still counts
   against the stored typ include.
-- The stored trim has not been brought to the model's pick, and ``make trim`` was not rerun.
 - The check covers one setting a loop. The other settings rest on the formula, which assumes
   that the stages do not see the divider and that a code reaches the divider only through
   stage 1's input admittance.

@@ -114,7 +114,9 @@ at 1 Hz (`doc/failures.rst`, "Allan floor missed through the SNS clamp"). The pe
 budget is in `doc/noise_budget.rst`.
 
 The chosen settings (`bench/trim_settings.spice`, from the `trim` sweep at typ) are DIVSEL 0 with
-codes 9, 10 and 11 for 631, 721 and 919 plates. The crossing runs (`doc/crossings.rst`) miss the
+codes 9, 10 and 11 for 631, 721 and 919 plates. The trim sweep and the model bench now both pick one
+code more, which puts the zero offset at fast over its row (`doc/failures.rst`, "Stored trim one code
+short"), so the include was kept and the item is in `signoff/pending`. The crossing runs (`doc/crossings.rst`) miss the
 excess gain at fast, hot and low supply, and the amplitude loop still rings at 10 us with ff
 transistors and wcs passives; both stand in `signoff/pending`.
 
