@@ -496,12 +496,15 @@ At slow_cold the same rule would take codes 8, 9 and 10 (``signoff sim`` at 440d
 stored codes 9, 10 and 11, 5.74 to 6.00 of excess gain). The code is never chosen by
 temperature or supply, so this pick only shows how far the corner is from typ.
 
+In the CI run of 3dac41f the pick took DIVSEL 0 at every corner, with codes 10, 11 and 12 at typ
+and slow, 8, 9 and 10 at slow_cold and 11, 12 and 13 at fast. Each corner's pick is its own and
+``trim_pick_differs`` (3 at every corner) counts against the stored typ include. The formula
+missed the check settings' excess gain by 0.019 to 0.038%. The pick took 62 to 126 s of each
+run's 777 to 917 s, with the whole sign-off sharing the cores.
+
 What is not done
 ----------------
 
-- The trim pick has been run at typ only (commits daf7eed and d355a2f). The sign-off runs it at
-  every corner, where each corner's pick is its own and ``trim_pick_differs`` still counts
-  against the stored typ include.
 - The check covers one setting a loop. The other settings rest on the formula, which assumes
   that the stages do not see the divider and that a code reaches the divider only through
   stage 1's input admittance.

@@ -63,12 +63,13 @@ its schematic without wire loads. Each cell gives the worst of the three sensors
 one. The datasheet (`doc/datasheet.rst`) holds the full per-corner table and the curves. The
 sources are:
 
-- **CI**: the `.ci/run` on a clean clone of commit 860905b (8 cores, empty HOME, 49.8 minutes
-  of wall time, two cores of which were busy with other simulations for about the first 35
-  minutes). `gain_stage`: SIGNOFF PASS. `himsa`: SIGNOFF OPEN, 22 of 24 rows met, failing only
-  `allan_floor` and `open_sns`, which stand in `signoff/pending`. Both planted faults were caught
-  (`startup_sink_too_weak` by `bias_release`, `level_load_short` by `model_agreement`). The
-  specification rows took 32 minutes and the faults 15.
+- **CI**: the `.ci/run` on a clean clone of commit 3dac41f (8 cores, empty HOME, 51.5 minutes
+  of wall time, nothing else running). 203 tests passed. `gain_stage`: SIGNOFF PASS. `himsa`:
+  SIGNOFF OPEN, 23 of 24 rows met, failing only `open_sns`, which stands in `signoff/pending`.
+  Both planted faults were caught (`startup_sink_too_weak` by `bias_release`, 13.2% at worst, and
+  `level_load_short` by `model_agreement`, 547 ppm at worst). The specification rows took 27
+  minutes and the faults 20, most of it four model runs of the faulty circuit, whose transient
+  takes two to three times as long as that of the sound one. CI does not yet meet its 30-minute aim.
 - **Schematic view**: `make schematic-view` at commit 6b73a82 of branch view, at typ only
   (`signoff/sweeps/himsa_schematic.toml`, the benches one after another, 13.8 minutes of wall
   time). Its figures are in the generated table `doc/schematic_view.rst`. The circuits and benches
@@ -77,36 +78,35 @@ sources are:
 | row | limit | typ | typ, schematic stage | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|---|
 | excess_gain | 4 or more | 5.18 | 4.95 | 5.03 | 6.32 | 4.61 | met |
-| excess_gain_mismatch (10 samples, typ) | 4 or more | 4.58 | not run | | | | met |
+| excess_gain_mismatch (10 samples, typ) | 4 or more | 4.83 | not run | | | | met |
 | spurious_gain (own) | 0.8 | 0.43 | 0.42 | 0.48 | 0.57 | 0.35 | met |
 | spurious_gain_typ (own) | 0.5 | 0.43 | 0.42 | | | | met |
-| tempco (ppm/C) | 3 | 1.64 | 1.61 | 1.92 | 1.92 | 1.83 | met |
+| tempco (ppm/C) | 3 | 1.65 | 1.61 | 1.92 | 1.92 | 1.84 | met |
 | stage_phase_margin (deg) | 55 | 61.7 | 62.6 | 60.9 | 58.6 | 60.8 | met |
 | stage_phase_margin_drawn (deg) | 55 | 69.3 over every corner and code | not run | | | | met |
 | startup_time (us) | 20 | 3.40 | 3.47 | 4.06 | 3.56 | 3.34 | met |
 | amplitude_settle (own, us) | 8 | 5.20 | 5.27 | 5.81 | 6.03 | 4.31 | met |
 | output_swing (Vpp) | 0.3 | 0.497 | 0.493 | 0.574 | 0.446 | 0.443 | met |
-| oscillates_typ (ppm) | 1000 | 741 | 767 | | | | met |
-| oscillates (ppm) | 2500 | 741 | 767 | 1194 | 1295 | 206 | met |
+| oscillates_typ (ppm) | 1000 | 748 | 767 | | | | met |
+| oscillates (ppm) | 2500 | 748 | 767 | 1200 | 1302 | 212 | met |
 | zero_offset (own, ppm) | 300 | 165 | 153 | 87 | 66 | 293 | met, with little margin at fast |
 | power (mW) | 7.5 | 3.89 | 3.89 | | | | met |
 | bias_startup (us) | 3 | 0.85 | 0.85 | 1.00 | 0.92 | 0.74 | met |
-| dead_sensor (own, V) | 0.02 | 3e-8 | 3e-8 | 4e-7 | 2e-6 | 1e-8 | met |
-| open_sns (own, V) | 0.02 | 0.80 | 0.80 | 0.70 | 0.63 | 0.84 | missed, pending (the counting window rejects it) |
+| dead_sensor (own, V) | 0.02 | 4e-8 | 3e-8 | 4e-7 | 2e-6 | 2e-8 | met |
+| open_sns (own, V) | 0.02 | 0.80 | 0.80 | 0.70 | 0.64 | 0.84 | missed, pending (the counting window rejects it) |
 | sns_clamp (own, V) | 0.5 | 0.40 | 0.40 | 0.39 | 0.43 | 0.40 | met |
-| sns_clamp_cap (own, fF) | 10 | 3.95 | 5.04 | 4.04 | 3.95 | 3.88 | met |
+| sns_clamp_cap (own, fF) | 10 | 5.04 | 5.04 | 5.10 | 5.08 | 4.99 | met |
 | supply_pushing (stretch, ppm/V) | 20 | 382 | 371 | 324 | 446 | 375 | missed, gates nothing |
-| model_agreement (model, ppm) | 300 | 46.5 | 47.6 | 79.5 | 59.7 | 31.9 | met |
+| model_agreement (model, ppm) | 300 | 46.5 | 47.6 | 79.5 | 59.8 | 31.9 | met |
 | model_product_phase, model_product_gain (own, model) | 1.5 deg, 10% | 0.66, 5.5 | 0.72, 5.7 | 0.89, 7.2 | 0.75, 5.6 | 0.49, 4.3 | met |
-| allan_floor (model, estimate, Hz) | 10 | 31.8 | 3.71 | 51.1 | 80.0 | 7.6 | missed, pending |
+| allan_floor (model, estimate, Hz) | 10 | 3.80 | 3.71 | 4.89 | 6.87 | 3.22 | met |
+| allan_floor_stretch (stretch, Hz) | 3 | 3.80 | 3.71 | 4.89 | 6.87 | 3.22 | missed, gates nothing |
 
 The column "typ, schematic stage" is from the schematic-view run of 6b73a82, and every other cell
-is from the CI run of 860905b. The status column is the CI run's. The two runs differ in more
-than the gain stage. Since 860905b the low-side SNS clamp is a grounded-gate NMOS in place of a
-Schottky cell (1.1 fF more at SNS), and the dead-sensor and open-SNS benches take 2 ns steps. The
-Allan estimate and the clamp capacitance therefore move with the clamp, not with the stage. No
-run of the extracted stage at 6b73a82 was made, so the table holds no pure comparison of the two
-views. Mismatch samples and the drawn stage alone have no schematic figure.
+is from the CI run of 3dac41f, as is the status column. Both runs have the same circuits, trim
+and bench decks (the model bench of 3dac41f also picks the trim), so the two typ columns differ
+only in the view of the gain stage. Mismatch samples
+and the drawn stage alone have no schematic figure.
 
 The Allan estimate was missed through SNS until the low-side clamp became an NMOS: the kit's
 model of the Schottky cell that stood there put a flicker current on SNS worth 28 mV per root Hz
@@ -138,7 +138,7 @@ Two commands cover normal work:
 
 Longer sweeps are make targets in `signoff/sweeps/`, which `make check` does not run:
 
-- `make trim` repeats the trim sweep at typical (about 25 minutes) and rewrites
+- `make trim` repeats the trim sweep at typical (about 20 minutes) and rewrites
   `bench/trim_settings.spice`.
 - `make budget` runs the phase-budget bench at the four corners and rewrites the generated
   table `doc/phase_budget.rst`; `doc/flicker.rst` takes its estimate from the same runs.
