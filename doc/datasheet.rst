@@ -174,11 +174,12 @@ run they name.
 
 .. include:: noise_budget.rst
 
-The stage tails lead at slow_cold, where a model run with this clamp (``signoff sim`` at
-slow_cold, the clamp cell of 9fd0c29 on 086c33c) gave 6.87 Hz. Before the low-side clamp became an NMOS, SNS carried
-28 mV per root Hz at 1 Hz and gave 99% of a 31.8 Hz floor at typ (see "Allan floor missed
-through the SNS clamp" in the Design failures note). The model has not been run at other codes.
-By its equations a code step (about 11% more loop gain) changes no node's noise, and the
+The two stage tails lead at every corner, stage 2's with a share of 29 to 36%. Before
+the low-side clamp became an NMOS, SNS carried 28 mV per root Hz at 1 Hz and gave 99% of a
+31.8 Hz floor at typ (see "Allan floor missed through the SNS clamp" in the Design failures
+note). At one code more for every sensor (codes 10, 11 and 12, ``signoff sim`` at typ on 440d153
+with the include that ``make trim`` wrote) the model gave 3.91 Hz against 3.80 Hz at the stored
+codes. By its equations a code step (about 11% more loop gain) changes no node's noise, and the
 amplitude loop takes the extra gain back through CTRL, so the weights move only as far as the
 regulated operating point does. The code is therefore chosen for gain margin (see the trim
 procedure), and the budget is not a reason to change it.

@@ -151,7 +151,10 @@ Results at typ
 
 Run: ``signoff sim signoff/himsa.toml model --corner typ --samples 0`` at commit 8c36c04 (tt,
 1.2 V, 27 C, 721 plates for noise and agreement), 565 s of wall time. Every figure is from the
-model, on the extracted gain stage and schematic blocks.
+model, on the extracted gain stage and schematic blocks. That run had the first clamp, with a
+Schottky cell on the low side, so its SNS noise and Allan floor below are those of that clamp
+(see "SNS and the clamp"); the per-corner tables of the present circuit are under "The other
+corners".
 
 .. list-table:: Loop in the regulated state (CTRL at 0.3435 V)
    :header-rows: 1
