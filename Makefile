@@ -69,7 +69,7 @@ schematic-view:
 	mkdir -p build/schematic_view
 	git describe --always --dirty > build/schematic_view/source.txt
 	@for bench in $(SCHEMATIC_BENCHES); do \
-		signoff sim signoff/sweeps/himsa_schematic.toml $$bench --corner typ --samples 0 --out build/schematic_view/$$bench; \
+		signoff sim signoff/himsa.toml $$bench --corner typ --schematic --samples 0 --out build/schematic_view/$$bench; \
 	done
 	$(PYTHON) scripts/schematic_view.py build/schematic_view doc/schematic_view.rst $(SCHEMATIC_BENCHES)
 

@@ -9,7 +9,7 @@ Cpin sns 0 0.5p
 Xdut vdd 0 sns out t0 t1 t2 t3 ds himsa
 Cload out 0 2p
 
-* 2 ns steps, as the dead-sensor bench: at typ OUT and its frequency came within 0.1% of 447 ps steps
+* 2 ns steps, as the dead-sensor bench: at typ OUT and its frequency came within 0.2% of 447 ps steps
 * KLU, as in the start-up bench, where it gave the same record a third faster (Step halving note)
 .options klu
 .save v(out) v(sns)

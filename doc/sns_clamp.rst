@@ -34,8 +34,8 @@ clamp then carries at most 44 uA (44 V over R_B) right after the edge, falling w
 corner. Below VSS, SNS becomes the NMOS's source and its channel carries the current. From DC
 runs of the device alone it drops 0.42 V at 44 uA at ss and 0 C and 0.31 V at ff and 70 C, and
 leaks 30 nA at ff and 70 C with SNS at 0.4 V. At 0.5 um the halo implant leaves the threshold
-lower than at 0.13 um (0.42 V against 0.48 V at the same current), and the length does not add
-capacitance at SNS, which is overlap and drain junction.
+lower than at 0.13 um (a 10 um device drops 0.38 V against 0.48 V at the same current), and the
+length does not add capacitance at SNS, which is overlap and drain junction.
 
 The low side was a second Schottky cell at first, anode on VSS. The kit models that cell with a
 parasitic PNP whose base is the cell's well, and its flicker coefficient has an exponent of 0.53

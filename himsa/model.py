@@ -657,20 +657,20 @@ def trim_deck(header, netlist, s, chosen, nodeset, codes):
     vectors = " ".join(f"v({budget.probe_node(p, s)})" for p in PROBES) + f" i(vinj{s})"
     control = ["", ".control"]
 
+    def both_injections(prefix):
+        lines = []
+        for injection in "vi":
+            lines += injection_lines(s, injection)
+            for band, scan in TRIM_SCANS.items():
+                lines += [sweep_line(scan), f"wrdata {prefix}_{band}_{injection}.txt {vectors}", "destroy all"]
+        return lines
+
     # divider and drive at each DIVSEL
     for d in (0, 1):
-        control += pin_lines(s, d, code)
-        for injection in "vi":
-            control += injection_lines(s, injection)
-            for band, scan in TRIM_SCANS.items():
-                control += [sweep_line(scan), f"wrdata divsel{d}_{band}_{injection}.txt {vectors}", "destroy all"]
+        control += pin_lines(s, d, code) + both_injections(f"divsel{d}")
 
     # check setting
-    control += pin_lines(s, *check_setting(chosen))
-    for injection in "vi":
-        control += injection_lines(s, injection)
-        for band, scan in TRIM_SCANS.items():
-            control += [sweep_line(scan), f"wrdata check_{band}_{injection}.txt {vectors}", "destroy all"]
+    control += pin_lines(s, *check_setting(chosen)) + both_injections("check")
 
     # stages and high-pass at each code
     if codes:
@@ -694,6 +694,13 @@ def read_trim_record(path, injection, scan):
     if injection == "i" and np.abs(gap).max() > 1e-6 * np.abs(v["ret"]).max():
         raise ModelError(f"{path}: v(fwd) and v(ret) differ in the current-injection run")
     return frequency, v
+
+
+def read_injections(folder, prefix, band, scan):
+    """Both injection runs of one setting over one scan."""
+    frequency, voltage = read_trim_record(Path(folder) / f"{prefix}_{band}_v.txt", "v", scan)
+    _, current = read_trim_record(Path(folder) / f"{prefix}_{band}_i.txt", "i", scan)
+    return frequency, voltage, current
 
 
 def divider_side(voltage, current):
@@ -754,8 +761,7 @@ def sensor_settings(folder, chosen, stages):
     sides = {}
     for d in (0, 1):
         for band, scan in TRIM_SCANS.items():
-            frequency, voltage = read_trim_record(folder / f"divsel{d}_{band}_v.txt", "v", scan)
-            _, current = read_trim_record(folder / f"divsel{d}_{band}_i.txt", "i", scan)
+            frequency, voltage, current = read_injections(folder, f"divsel{d}", band, scan)
             sides[d, band] = (frequency, *divider_side(voltage, current))
 
     def loops_at(d, c):
@@ -777,8 +783,7 @@ def sensor_settings(folder, chosen, stages):
     # check setting by its own double injection
     loops = {}
     for band, scan in TRIM_SCANS.items():
-        points, voltage = read_trim_record(folder / f"check_{band}_v.txt", "v", scan)
-        _, current = read_trim_record(folder / f"check_{band}_i.txt", "i", scan)
+        points, voltage, current = read_injections(folder, "check", band, scan)
         loops[band] = (points, measure.loop_gain(voltage["fwd"], voltage["ret"], current["injection"]))
     return settings, settings[check_setting(chosen)], loop_figures_of(loops)
 

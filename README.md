@@ -147,7 +147,7 @@ Longer sweeps are make targets in `signoff/sweeps/`, which `make check` does not
 - `make halving` runs the start-up transient at 50, 75, 150, 300 and 600 steps a period at typical
   and checks the step correction (`doc/halving.rst`).
 - `make schematic-view` runs the loop's benches at typical with the gain stage as its schematic
-  (`signoff/sweeps/himsa_schematic.toml`), one bench at a time (about 14 minutes), and rewrites the
+  (`signoff sim signoff/himsa.toml BENCH --schematic`), one bench at a time (about 14 minutes), and rewrites the
   generated table `doc/schematic_view.rst`.
 - `make datasheet RUN="..."` rewrites the datasheet's table (`doc/results.rst`) and curves from
   the sign-off run in `build/signoff/himsa`, naming it RUN.
