@@ -70,10 +70,11 @@ sources are:
   `level_load_short` by `model_agreement`, 547 ppm at worst). The specification rows took 27
   minutes and the faults 20, most of it four model runs of the faulty circuit, whose transient
   takes two to three times as long as that of the sound one. CI does not yet meet its 30-minute aim.
-- **Schematic view**: `make schematic-view` at commit 6b73a82 of branch view, at typ only
-  (`signoff/sweeps/himsa_schematic.toml`, the benches one after another, 13.8 minutes of wall
-  time). Its figures are in the generated table `doc/schematic_view.rst`. The circuits and benches
-  of 6b73a82 are those of 9fd0c29.
+- **Schematic view**: `make schematic-view` at commit 0e38cc4, at typ only (`signoff sim
+  signoff/himsa.toml BENCH --schematic`, the benches one after another, about 16 minutes of wall
+  time). Its figures are in the generated table `doc/schematic_view.rst`. They are the same to
+  four digits as those of an earlier run of the same circuits through a copied configuration
+  (6b73a82).
 
 | row | limit | typ | typ, schematic stage | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|---|
@@ -102,7 +103,7 @@ sources are:
 | allan_floor (model, estimate, Hz) | 10 | 3.80 | 3.71 | 4.89 | 6.87 | 3.22 | met |
 | allan_floor_stretch (stretch, Hz) | 3 | 3.80 | 3.71 | 4.89 | 6.87 | 3.22 | missed, gates nothing |
 
-The column "typ, schematic stage" is from the schematic-view run of 6b73a82, and every other cell
+The column "typ, schematic stage" is from the schematic-view run of 0e38cc4, and every other cell
 is from the CI run of 3dac41f, as is the status column. Both runs have the same circuits, trim
 and bench decks (the model bench of 3dac41f also picks the trim), so the two typ columns differ
 only in the view of the gain stage. Mismatch samples
