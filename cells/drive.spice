@@ -25,9 +25,12 @@ xm_out SNS CTRL right_split right_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p 
 xm_dump VSS steer right_split right_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_copy left CTRL left_split left_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_copy_dump VSS steer left_split left_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* STEER about 0.19 V, low enough to leave the pair 0.15 V of drain headroom at slow_cold
-xm_steer_feed steer PB VDD VDD sg13_lv_pmos w=0.2u l=0.5u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xm_steer steer steer VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* STEER is a PB copy across rppd, about 0.27 V at typ. A bias current times an rppd follows the
+* steering devices' overdrive over process and temperature, so the share sent to SNS at rest
+* stays between 0.78 and 0.86 at every corner. The NMOS diode that stood here fell with
+* temperature and gave 0.57 at fast, 1.08 V and 70 C.
+xm_steer_feed steer PB VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA, so that the resistor stays short
+xr_steer steer VSS VSS rppd w=0.5e-6 l=100e-6 $ 52 kohm for 0.27 V at typ
 
 * MIRROR
 * The left share returns through a plain mirror, so the signal doubles and any ripple on CTRL
