@@ -30,7 +30,7 @@ xm_copy_dump VSS steer left_split left_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0
 * stays between 0.78 and 0.86 at every corner. The NMOS diode that stood here fell with
 * temperature and gave 0.57 at fast, 1.08 V and 70 C.
 xm_steer_feed steer PB VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA, so that the resistor stays short
-xr_steer steer VSS VSS rppd w=0.5e-6 l=100e-6 $ 52 kohm for 0.27 V at typ
+xr_steer steer VSS VSS rppd w=0.5e-6 l=60e-6 $ 31 kohm for 0.17 V at typ
 
 * MIRROR
 * The left share returns through a plain mirror, so the signal doubles and any ripple on CTRL
