@@ -25,10 +25,11 @@ xm_out SNS CTRL right_split right_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p 
 xm_dump VSS steer right_split right_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_copy left CTRL left_split left_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_copy_dump VSS steer left_split left_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* STEER is a PB copy across rppd, about 0.27 V at typ. A bias current times an rppd follows the
-* steering devices' overdrive over process and temperature, so the share sent to SNS at rest
-* stays between 0.78 and 0.86 at every corner. The NMOS diode that stood here fell with
-* temperature and gave 0.57 at fast, 1.08 V and 70 C.
+* STEER is a PB copy across rppd, about 0.17 V at typ. The bias current times an rppd rises with
+* temperature as the steering devices' overdrive does, so the share sent to SNS at rest stays
+* between 0.59 and 0.71 over the corners. The NMOS diode that stood here fell with temperature
+* and left 0.57 at fast, 1.08 V and 70 C. A larger resistor gives more share but takes the pair's
+* drain headroom once the current is dumped, most of all when hot.
 xm_steer_feed steer PB VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA, so that the resistor stays short
 xr_steer steer VSS VSS rppd w=0.5e-6 l=60e-6 $ 31 kohm for 0.17 V at typ
 

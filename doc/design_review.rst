@@ -270,8 +270,10 @@ deck (no project cells).
        drop of STEER with temperature (a diode voltage, -1.5 to -2 mV/K) costs up to 17% of the
        start-up gain at the fast, hot, low-supply crossing.
      - serious at the crossing
-     - Open; the crossing runs are not done yet.
-     - ``excess_gain`` at every corner; the crossing runs.
+     - STEER is 5 uA from PB across rppd, which rises with temperature as the steering
+       devices' overdrive does. The share at rest is 0.59 to 0.71 over the corners, against
+       0.57 to 0.84 with the diode.
+     - ``excess_gain`` at every corner and ``excess_gain_fast_hot_low``.
    * - 27
      - The AC zero is taken in the start-up state, while the circuit runs at a share of 0.1 to
        0.2, and the mirror's pole follows its current, so the running zero can lie 150 to 250

@@ -367,3 +367,68 @@ zero down by 37 ppm and the settled transient by 45 ppm.
 Not mended: the include is back at codes 9, 10 and 11, and the conflict between the trim target
 and the zero offset at fast stands in ``signoff/pending``. The model bench prints
 ``trim_pick_differs`` at every corner, so the stale trim shows in every sign-off run.
+
+Start-up share lost at hot and low supply
+-----------------------------------------
+
+The loop bench gave an excess gain of 3.47 to 3.67 at fast moved to 1.08 V and 70 C, and 6.32 at
+slow_cold, a factor of 1.9 over the box with codes 9, 10 and 11. Scratch AC runs of the drive
+and bias alone (schematics, CTRL held at 0.04 V as at rest, SNS held for AC by 1 F) showed where
+most of it came from. The share of the pair's signal current that reaches SNS was 0.68 at typ,
+0.84 at slow_cold and 0.57 at fast, 1.08 V and 70 C.
+
+Cause: the steering devices carry 24 uA in 2 um, so their overdrive is of the same size as STEER
+less CTRL at rest. STEER was a diode-connected NMOS at 0.5 uA, about 0.19 V, which falls with
+temperature and with fast transistors, while the PMOS overdrive rises with temperature (review
+case 26).
+
+Fix: STEER is now 5 uA from PB across rppd. The bias current rises with temperature as the
+steering devices' overdrive does, and the share at rest stays between 0.59 and 0.71 over the
+seven corners of the loop bench (same scratch runs).
+
+STEER resistor too large (attempt 1)
+------------------------------------
+
+With 52 kohm (0.27 V at typ, commit 4207f79) the share at rest was 0.78 to 0.86 and the loop bench
+gave 5.20 to 6.69 at codes 9, 10 and 11 over typ, slow, slow_cold, fast, fast at 1.08 V and 70 C,
+ss_bcs and ff_wcs (``--samples 0``). The hot end then lost the pair's drain headroom. With the
+current dumped (CTRL at 0.7 V in the scratch runs) the pair kept only 30 mV at fast, 1.08 V and
+70 C and 43 mV at slow, against 140 and 100 mV with the diode, because the resistor's voltage
+rises with the bias current. The higher share also lifted typ as much as the weak corners, so fast
+at 1.08 V and 70 C stayed at 0.82 of typ. 41 kohm gave 0.84 of typ (4.75 against 5.63 for 631
+plates, not committed).
+
+Fix: 31 kohm, 0.17 V at typ against 0.19 V for the diode, which keeps the headroom of the old
+bias at typ and gives 0.86 of typ at the hot, low corner. The lower start-up gain is taken back
+by the trim code.
+
+Stage phase with the passives (not done)
+----------------------------------------
+
+Over the seven corners the loop's phase at fp still moves by about 15 deg from bcs to wcs
+passives. Read from the loop bench records of attempt 1 with a phase added to the whole loop, the
+excess gain is highest with no added phase at typ, with 15 deg of added lag at the bcs corners and
+with 10 to 15 deg of added lead at the wcs corners, and those corners lose 3 to 7% against their
+best. The high-pass (32 deg of lead), the drive's low-pass (17 deg of lag) and the two stages
+(about -3.7 deg each) all scale with an absolute RC product.
+
+Scratch AC runs of one schematic stage at code 10, loaded by the high-pass and a second stage,
+gave a stage phase at 44.7 MHz of -3.7 deg at typ, -1.2 deg with bcs passives and -6.2 deg with
+wcs passives, and under 0.2 deg between ss and ff transistors. With the four upper tap capacitors
+1.5 times larger in area the spread fell from 5.0 to 2.1 deg, but the stage gain at fp fell from
+6.66 to 5.05. The gain at the other zero of loop phase near 8 MHz is set by the resistive string,
+so two such stages would raise it against the excess gain by about 1.7, past ``spurious_gain_typ``.
+Larger lower capacitors did the opposite (gain 7.76, spread 6.9 deg). The high-pass cannot move to
+a lower corner for the same reason, so the tap dividers keep the string's ratio.
+
+Drive output conductance at the hot, low corner
+-----------------------------------------------
+
+The lowest excess gain over the box is at fast, 1.08 V and 70 C, at 0.86 of typ with the same code.
+The same scratch runs gave the drive's output conductance at SNS at 44.8 MHz as 25 uS at typ,
+18.5 uS at slow_cold and 34.5 uS at fast, 1.08 V and 70 C, where xm_out works in triode at
+start-up. The tank is about 9 kohm at the zero (the budget bench's drive and sensor term at typ
+over the drive's transconductance), so we estimate that the extra 9.5 uS costs the hot, low corner
+about 8% of gain against typ. STEER does not change it. The output conductance belongs to the drive's
+steering and mirror section, whose change between start-up and regulation is being reworked with
+the DC servo of SNS.
