@@ -217,6 +217,12 @@ The loop bench was run again at fast_hot_low on 7f4d610, with the grounded-gate 
 and 919 plates, still short of 4, with the largest other-zero gain 0.277 and the pushing 417 to
 424 ppm/V. The other crossings were not repeated.
 
+After STEER became a PB copy across rppd and ``make trim`` picked codes 11, 11 and 12, the loop
+bench was run at all three crossings on 0277c9f (``signoff sim`` with ``--samples 0 -j 1``, all
+three sensors). The excess gain was 5.12, 4.89 and 4.90 at fast_hot_low, 5.70, 5.42 and 5.42 at
+ss_bcs, and 5.68, 5.40 and 5.32 at ff_wcs for 631, 721 and 919 plates. The largest other-zero gain
+was 0.416, 0.416 and 0.553. The other benches were not run again at the crossings.
+
 Stage phase margin
 ------------------
 

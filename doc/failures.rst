@@ -368,6 +368,10 @@ Not mended: the include is back at codes 9, 10 and 11, and the conflict between 
 and the zero offset at fast stands in ``signoff/pending``. The model bench prints
 ``trim_pick_differs`` at every corner, so the stale trim shows in every sign-off run.
 
+Since the STEER change the include holds the rule's own pick again (``make trim`` at 0277c9f,
+codes 11, 11 and 12). The zero offset at fast is then 325.6 ppm on 631 plates, and that row stands
+in ``signoff/pending``.
+
 Start-up share lost at hot and low supply
 -----------------------------------------
 
@@ -400,7 +404,8 @@ plates, not committed).
 
 Fix: 31 kohm, 0.17 V at typ against 0.19 V for the diode, which keeps the headroom of the old
 bias at typ and gives 0.86 of typ at the hot, low corner. The lower start-up gain is taken back
-by the trim code.
+by the trim code: with the codes that ``make trim`` then picked (11, 11 and 12) the loop bench
+gives 4.89 to 6.00 over the seven corners, a factor of 1.23 (commit 0277c9f, ``--samples 0``).
 
 Stage phase with the passives (not done)
 ----------------------------------------

@@ -114,12 +114,32 @@ model of the Schottky cell that stood there put a flicker current on SNS worth 2
 at 1 Hz (`doc/failures.rst`, "Allan floor missed through the SNS clamp"). The per-corner noise
 budget is in `doc/noise_budget.rst`.
 
-The chosen settings (`bench/trim_settings.spice`, from the `trim` sweep at typ) are DIVSEL 0 with
-codes 9, 10 and 11 for 631, 721 and 919 plates. The trim sweep and the model bench now both pick one
-code more, which puts the zero offset at fast over its row (`doc/failures.rst`, "Stored trim one code
-short"), so the include was kept and the item is in `signoff/pending`. The crossing runs (`doc/crossings.rst`) miss the
-excess gain at fast, hot and low supply, and the amplitude loop still rings at 10 us with ff
-transistors and wcs passives; both stand in `signoff/pending`.
+The table above predates the change of the drive's STEER bias from an NMOS diode to a PB copy
+across rppd (`doc/failures.rst`, "Start-up share lost at hot and low supply"). `make trim` was run
+on the new circuit, and its pick is stored in `bench/trim_settings.spice`: DIVSEL 0 with codes 11,
+11 and 12 for 631, 721 and 919 plates (5.94, 5.66 and 5.62 of excess gain in the sweep). The loop
+bench was then run at each corner on commit 0277c9f, one corner a run, without mismatch samples
+(`signoff sim CONFIG loop --corner CORNER --samples 0 -j 1`, the crossings from
+`signoff/sweeps/himsa_crossings.toml`). Over the box the excess gain now spans 4.89 to 6.00, a
+factor of 1.23, where it spanned 3.47 to 6.58 with the diode.
+
+| corner | excess gain, 631 / 721 / 919 plates | other-zero gain, worst |
+|---|---|---|
+| typ | 5.94 / 5.66 / 5.62 | 0.486 |
+| slow | 6.00 / 5.71 / 5.62 | 0.583 |
+| slow_cold | 5.40 / 5.13 / 5.01 | 0.501 |
+| fast | 5.42 / 5.16 / 5.16 | 0.401 |
+| fast at 1.08 V and 70 C | 5.12 / 4.89 / 4.90 | 0.416 |
+| ss_bcs | 5.70 / 5.42 / 5.42 | 0.416 |
+| ff_wcs | 5.68 / 5.40 / 5.32 | 0.553 |
+
+With the new codes the `startup` bench at fast puts the 631-plate transient 325.6 ppm below its
+AC zero, over the 300 ppm of `zero_offset` (HIMSA_PLATES=631 on 0277c9f), so that row stands in
+`signoff/pending`. The lowest gain is at the hot, low corner, where the drive's output conductance
+loads the tank (`doc/failures.rst`, "Drive output conductance at the hot, low corner"), and the
+loop's RC phase still costs the bcs and wcs corners a few percent ("Stage phase with the
+passives (not done)"). The amplitude loop still rings at 10 us with ff transistors and wcs
+passives, which stands in `signoff/pending`.
 
 ![Start-up at typical, 721 plates](doc/startup_721.png)
 
