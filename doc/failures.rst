@@ -413,7 +413,7 @@ Stage phase with the passives (not done)
 Over the seven corners the loop's phase at fp still moves by about 15 deg from bcs to wcs
 passives. Read from the loop bench records of attempt 1 with a phase added to the whole loop, the
 excess gain is highest with no added phase at typ, with 15 deg of added lag at the bcs corners and
-with 10 to 15 deg of added lead at the wcs corners, and those corners lose 3 to 7% against their
+with 10 to 15 deg of added lead at the wcs corners, and those corners lose 2 to 4% against their
 best. The high-pass (32 deg of lead), the drive's low-pass (17 deg of lag) and the two stages
 (about -3.7 deg each) all scale with an absolute RC product.
 

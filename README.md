@@ -133,6 +133,12 @@ factor of 1.23, where it spanned 3.47 to 6.58 with the diode.
 | ss_bcs | 5.70 / 5.42 / 5.42 | 0.416 |
 | ff_wcs | 5.68 / 5.40 / 5.32 | 0.553 |
 
+On the same commit the `tempco` bench at typ gave 1.77 to 1.85 ppm/C. The `startup` bench at typ,
+one run each on 631 and 721 plates, gave 0.491 and 0.488 Vpp, 3.90 and 3.89 mW, 876 and 807 ppm
+from the pin-loaded fp (the higher codes take the oscillation lower) and zero offsets of 202 and
+187 ppm. The `stage_pm` bench and the start-up at slow and slow_cold were not run again, and
+`doc/phase_budget.rst` is still that of 306e4b8.
+
 With the new codes the `startup` bench at fast puts the 631-plate transient 325.6 ppm below its
 AC zero, over the 300 ppm of `zero_offset` (HIMSA_PLATES=631 on 0277c9f), so that row stands in
 `signoff/pending`. The lowest gain is at the hot, low corner, where the drive's output conductance
