@@ -136,9 +136,9 @@ factor of 1.23, where it spanned 3.47 to 6.58 with the diode.
 On the same commit the loop bench at typ with its 10 mismatch samples gave 5.11 to 6.07 of excess
 gain (`excess_gain_mismatch`) and 400 to 410 ppm/V of supply pushing, and the `tempco` bench at typ
 gave 1.77 to 1.85 ppm/C. The `startup` bench at typ,
-one run each on 631 and 721 plates, gave 0.491 and 0.488 Vpp, 3.90 and 3.89 mW, 876 and 807 ppm
-from the pin-loaded fp (the higher codes take the oscillation lower) and zero offsets of 202 and
-187 ppm. The `stage_pm` bench and the start-up at slow and slow_cold were not run again, and
+one run for each sensor (631, 721 and 919 plates), gave 0.491, 0.488 and 0.486 Vpp, 3.90, 3.89 and
+3.89 mW, 876, 807 and 736 ppm from the pin-loaded fp (the higher codes take the oscillation lower)
+and zero offsets of 202, 187 and 166 ppm. The `stage_pm` bench and the start-up at slow and slow_cold were not run again, nor the start-up at fast on 919 plates, and
 `doc/phase_budget.rst` is still that of 306e4b8.
 
 With the new codes the `startup` bench at fast puts the 631-plate transient 325.6 ppm below its
