@@ -135,8 +135,8 @@ factor of 1.23, where it spanned 3.47 to 6.58 with the diode.
 
 On the same commit the loop bench at typ with its 10 mismatch samples gave 5.11 to 6.07 of excess
 gain (`excess_gain_mismatch`) and 400 to 410 ppm/V of supply pushing, and the `tempco` bench at typ
-gave 1.77 to 1.85 ppm/C. The `startup` bench at typ,
-one run for each sensor (631, 721 and 919 plates), gave 0.491, 0.488 and 0.486 Vpp, 3.90, 3.89 and
+gave 1.77 to 1.85 ppm/C. The `startup` bench at typ, one run for each sensor (631, 721 and 919
+plates), gave 0.491, 0.488 and 0.486 Vpp, 3.90, 3.89 and
 3.89 mW, 876, 807 and 736 ppm from the pin-loaded fp (the higher codes take the oscillation lower)
 and zero offsets of 202, 187 and 166 ppm. The `stage_pm` bench, the start-up at slow and
 slow_cold, and the start-up at fast on 721 and 919 plates with the new codes were not run, and
