@@ -4,7 +4,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: run check test signoff pending tables trim datasheet budget crossings halving schematic-view clean layout layout-png
+.PHONY: run check test signoff pending tables trim datasheet budget crossings halving schematic-view mismatch clean layout layout-png
 
 # Whole loop at typical on 721 plates: frequency, amplitude, power and a start-up plot
 run: layout
@@ -72,6 +72,25 @@ schematic-view:
 		signoff sim signoff/himsa.toml $$bench --corner typ --schematic --samples 0 --out build/schematic_view/$$bench; \
 	done
 	$(PYTHON) scripts/schematic_view.py build/schematic_view doc/schematic_view.rst $(SCHEMATIC_BENCHES)
+
+# Mismatch samples into doc/mismatch.rst: the loop bench at three corners and the start-up
+# bench on 721 plates at two, two runs at a time. signoff sim exits 1 when a sample fails, so
+# every run is made and the table lists what is missing.
+MISMATCH_LOOP_CORNERS := typ slow_cold fast
+MISMATCH_STARTUP_CORNERS := slow ff_wcs
+MISMATCH_LOOP_SAMPLES := 30
+MISMATCH_STARTUP_SAMPLES := 5
+mismatch: layout
+	mkdir -p build/mismatch
+	git describe --always --dirty > build/mismatch/source.txt
+	@for corner in $(MISMATCH_LOOP_CORNERS); do \
+		signoff sim signoff/sweeps/himsa_mismatch.toml loop_samples --corner $$corner --samples $(MISMATCH_LOOP_SAMPLES) --seed 0 -j 2 --out build/mismatch/loop_$$corner; \
+	done
+	@for corner in $(MISMATCH_STARTUP_CORNERS); do \
+		HIMSA_PLATES=721 signoff sim signoff/sweeps/himsa_mismatch.toml startup_samples --corner $$corner --samples $(MISMATCH_STARTUP_SAMPLES) --seed 0 -j 2 --out build/mismatch/startup_$$corner; \
+	done
+	$(PYTHON) scripts/mismatch_table.py build/mismatch doc/mismatch.rst \
+		$(foreach corner,$(MISMATCH_LOOP_CORNERS),loop:$(corner)) $(foreach corner,$(MISMATCH_STARTUP_CORNERS),startup:$(corner))
 
 # Corner crossings on 721 plates, logs in build/crossings; never part of make check.
 # Each run is its own target, so make -j4 crossings keeps four single-threaded runs going,

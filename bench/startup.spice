@@ -16,10 +16,12 @@ Cload out 0 2p
 * No .ic and no uic: the unpowered state is the start. 50 steps a period of 44.7 MHz, a fixed
 * step that the frequency measurement corrects for (see the Step halving note). KLU takes a
 * third off each step against the default solver, with the same record to 1e-8 V.
+* OUT2 goes to its own record, because the model appends CTRL to the first.
 .options klu
-.save v(out) v(sns) v(vdd_chip) i(vsense)
+.save v(out) v(sns) v(vdd_chip) i(vsense) v(xdut.xcore.out2)
 .control
 tran 447p 11u 0 447p
 wrdata startup.txt v(out) v(sns) v(vdd_chip) i(vsense)
+wrdata startup_out2.txt v(xdut.xcore.out2)
 .endc
 .end

@@ -210,6 +210,23 @@ def settle_time(centres, amplitudes, final, tolerance=0.02):
     return centres[last + 1]
 
 
+def grown_overshoot(centres, amplitudes, final, fraction=0.5):
+    """Peak of the envelope over final, less one, after its last rise through fraction of final.
+
+    The rise through half the final amplitude marks the oscillation's growth. A blip at OUT while
+    the supply ramps comes before it and decays, so it is not counted.
+    """
+    if final <= 0:
+        raise MeasureError("no final amplitude")
+    below = np.nonzero(amplitudes < fraction * final)[0]
+    if len(below) == 0:
+        raise MeasureError("the envelope never grows through the fraction: no start-up in the record")
+    last = below[-1]
+    if last >= len(amplitudes) - 2:
+        raise MeasureError("envelope ends below the fraction")
+    return amplitudes[last + 1:].max() / final - 1
+
+
 def trapezoid_corrected(frequency, step):
     """Frequency of a sinusoid whose trapezoidal-rule simulation at a fixed step reads `frequency`.
 

@@ -17,6 +17,7 @@ TRANSIENT = ROOT / "bench" / "startup.spice"
 ZERO = ROOT / "bench" / "zero.spice"
 SETTLED_SPAN = 3e-6
 SETTLE_TOLERANCE = 0.02
+OUT2_RECORD = "startup_out2.txt"
 RUN_LIMIT_S = 5400
 
 
@@ -73,23 +74,42 @@ def loop_zero(folder, plates):
     return measure.oscillation_zero(frequency, gain, sensor.loaded_resonance(plates))[0]
 
 
+def envelope_figures(time, out, period):
+    """Settled amplitude, t90, settling time and the overshoot once the oscillation has grown."""
+    centres, amplitudes = measure.envelope(time, out, period)
+    final = measure.settled_amplitude(centres, amplitudes, SETTLED_SPAN)
+    t90 = measure.time_to_fraction(centres, amplitudes, final)
+    settle = measure.settle_time(centres, amplitudes, final, SETTLE_TOLERANCE)
+    overshoot = measure.grown_overshoot(centres, amplitudes, final)
+    return final, t90, settle, overshoot
+
+
+def out2_figures(record, period):
+    """Settled swing of OUT2 and its lowest point over the settled span."""
+    time, (out2,) = measure.read_real_probes(record, 1)
+    centres, amplitudes = measure.envelope(time, out2, period)
+    swing = measure.settled_amplitude(centres, amplitudes, SETTLED_SPAN)
+    _, settled = measure.window(time, out2, time[-1] - SETTLED_SPAN, time[-1])
+    return swing, settled.min()
+
+
 def figures(plates, record, zero, step):
     time, (out, _, supply, current) = measure.read_real_probes(record, 4)
     target = sensor.loaded_resonance(plates)
     period = 1 / target
     end = time[-1]
-    centres, amplitudes = measure.envelope(time, out, period)
-    final = measure.settled_amplitude(centres, amplitudes, SETTLED_SPAN)
-    t90 = measure.time_to_fraction(centres, amplitudes, final)
-    settle = measure.settle_time(centres, amplitudes, final, SETTLE_TOLERANCE)
+    final, t90, settle, overshoot = envelope_figures(time, out, period)
+    out2_vpp, out2_trough = out2_figures(Path(record).parent / OUT2_RECORD, period)
     simulated = measure.zero_crossing_frequency(time, out, end - SETTLED_SPAN, end)
     frequency = measure.trapezoid_corrected(simulated, step)
     power = measure.average_power(time, supply * current, end - SETTLED_SPAN, end, 1 / frequency)
     return [
         f"t90_us = {t90 * 1e6:.4f}",
         f"settle_us = {settle * 1e6:.4f}",
-        f"overshoot_pct = {(amplitudes.max() / final - 1) * 100:.2f}",
+        f"envelope_overshoot_pct = {overshoot * 100:.2f}",
         f"out_vpp = {final:.4f}",
+        f"out2_vpp = {out2_vpp:.4f}",
+        f"out2_trough_v = {out2_trough:.4f}",
         f"f_error_ppm = {abs(frequency / target - 1) * 1e6:.1f}",
         f"f_mhz_{plates} = {frequency / 1e6:.6f}",
         f"f_simulated_mhz_{plates} = {simulated / 1e6:.6f}",

@@ -257,3 +257,43 @@ def test_trapezoid_correction_inverts_the_rule():
 def test_trapezoid_correction_refuses_a_step_too_long():
     with pytest.raises(measure.MeasureError):
         measure.trapezoid_corrected(44.7e6, 1 / (2 * 44.7e6))
+
+
+# ENVELOPE OVERSHOOT
+
+def regulated_start(overshoot=0.2, final=0.5, frequency=44.7e6, span=11e-6, blip=0.83):
+    """OUT of a start-up: a blip during the supply ramp, growth from 2.5 us, then a second-order ring."""
+    time = np.arange(0, span, 1 / frequency / 40)
+    ratio = -math.log(overshoot) / math.pi
+    damping = ratio / math.sqrt(1 + ratio ** 2)
+    natural = 2 * math.pi * 600e3
+    decay = damping * natural
+    ringing = natural * math.sqrt(1 - damping ** 2)
+    after = np.clip(time - 2.5e-6, 0, None)
+    amplitude = final * (1 - np.exp(-decay * after) * (np.cos(ringing * after) + decay / ringing * np.sin(ringing * after)))
+    amplitude += blip * np.exp(-((time - 0.8e-6) / 0.15e-6) ** 2)
+    return time, 0.6 + amplitude / 2 * np.sin(2 * math.pi * frequency * time)
+
+
+@pytest.mark.parametrize("overshoot", [0.1, 0.2, 0.4])
+def test_grown_overshoot_of_a_known_ring(overshoot):
+    time, value = regulated_start(overshoot)
+    centres, amplitudes = measure.envelope(time, value, 1 / 44.7e6)
+    final = measure.settled_amplitude(centres, amplitudes, 3e-6)
+    assert measure.grown_overshoot(centres, amplitudes, final) == pytest.approx(overshoot, rel=0.05)
+
+
+def test_grown_overshoot_leaves_out_the_ramp_blip():
+    time, value = regulated_start(0.2)
+    centres, amplitudes = measure.envelope(time, value, 1 / 44.7e6)
+    final = measure.settled_amplitude(centres, amplitudes, 3e-6)
+    assert amplitudes.max() / final - 1 > 0.5
+    assert measure.grown_overshoot(centres, amplitudes, final) < 0.25
+
+
+def test_grown_overshoot_needs_a_growth():
+    centres = np.arange(10.0)
+    with pytest.raises(measure.MeasureError):
+        measure.grown_overshoot(centres, np.ones_like(centres), 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.grown_overshoot(centres, np.linspace(0, 0.45, 10), 1.0)
