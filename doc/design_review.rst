@@ -247,7 +247,7 @@ deck (no project cells).
      - The start-up bench prints the envelope's overshoot and its settling time at every
        corner and sensor, and the settling time is an own row (``amplitude_settle``, 8 us).
        The detector is not degenerated yet.
-     - ``startup.settle_us`` and ``startup.overshoot_pct`` at every corner.
+     - ``amplitude_settle`` and ``envelope_overshoot`` (20%) at every corner.
    * - 24
      - OUT2 regulated at 0.54 Vpp around VCM = VDD/3 leaves a trough of 0.09 V at 1.08 V, and
        the weak-inversion detector raises the setpoint with temperature, so stage 2 clips at

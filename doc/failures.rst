@@ -367,3 +367,65 @@ zero down by 37 ppm and the settled transient by 45 ppm.
 Not mended: the include is back at codes 9, 10 and 11, and the conflict between the trim target
 and the zero offset at fast stands in ``signoff/pending``. The model bench prints
 ``trim_pick_differs`` at every corner, so the stale trim shows in every sign-off run.
+
+Amplitude setpoint spread by mismatch
+-------------------------------------
+
+The amplitude loop settles where the detector's mean current, mirrored, equals the 1.6 uA sink
+plus CTRL over 150 kohm. In the first level block every device of that balance was small: the
+feed at 0.2 by 0.5 um, the detector pair and the PMOS mirror at 1 by 1 um. With the kit's
+mismatch figures (3.9 mV um for the NMOS threshold, 2.2 mV um for the PMOS) the detector pair
+alone spreads its current by about 15% (1 sigma), because a weak-inversion device turns each
+millivolt into nearly 3% of current. At slow, OUT2 already leaves a trough of about 0.05 V at
+0.62 Vpp, so a 3-sigma die clips stage 2 again, and at ff_wcs a 3-sigma die reaches the 0.3 Vpp
+output row.
+
+We measured the setpoint with the level block and the bias alone, OUT2 replaced by a sine whose
+amplitude ramps from 0.2 to 0.9 Vpp over 40 us, and read the amplitude at which the mean of CTRL
+passes 0.30 V (scratch decks at typ, 12 seeds of the kit's mismatch models each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - level block
+     - mean (Vpp)
+     - sigma
+   * - first cut
+     - 0.537
+     - 4.6%
+   * - sized for matching
+     - 0.531
+     - 1.1%
+
+Fix: the detector pair is 4 by 4 um (W/L still 1, so it stays in weak inversion at 0.6 uA),
+the PMOS mirror 3 by 3 um in strong inversion, the sink 2.6 by 4 um and the feed 1.2 by 2.5 um.
+The larger detector gate (about 85 fF) took a fifth of the signal off its gate and raised the
+setpoint by 15%, so the coupling capacitor went from 294 to 433 fF and the feed from 0.5 to
+0.6 uA, which brings the setpoint back within 2% of the first cut's.
+
+Overshoot read from a blip during the supply ramp
+-------------------------------------------------
+
+The start-up bench printed the largest envelope over the settled one as ``overshoot_pct``, 65.6%
+at typ. That peak was a 0.83 Vpp blip at OUT about 0.8 us into the supply ramp, before the
+oscillation grows, while the envelope itself overshot by about 20% near 3.6 us. The figure said
+nothing of the amplitude loop.
+
+Fix: ``envelope_overshoot_pct`` takes the peak after the envelope's last rise through half of its
+settled value, and has its own row (``envelope_overshoot``, 20%). The old figure was dropped.
+
+Amplitude loop ringing at ff_wcs
+--------------------------------
+
+At ff transistors with wcs passives the envelope grows only from about 3 us, overshoots by
+about 30% and rings down until 9 us, so the start-up bench gave no figure (see the Corner
+crossings note). At typ it overshot by 19.6% and settled in 5.07 us (``startup`` on 721 plates,
+commit 3656158).
+
+Cause: the loop is proportional, with the envelope of the tank as its integrator, and its one
+pole (150 kohm and 2 pF, 0.3 us) sat near the crossover, which left about 40 deg of phase
+margin. The wcs passives lengthen that pole further.
+
+Fix: the load capacitor went from 2 pF to 0.5 pF, a 75 ns pole, with the 25 ns ripple filter
+unchanged. On 721 plates (``startup``, commit 08f8ec9) the envelope now overshoots by 7.8% and
+settles in 4.15 us at typ, and by 13.0% in 5.81 us at ff_wcs.

@@ -38,7 +38,7 @@ came to this form and `doc/design_review.rst` for the cases that reviews raised 
 | gain_stage | `cells/gain_stage.spice` | Miller two-stage OTA with a PMOS input pair, a 16-tap rppd string whose taps are selected onto the inverting input (the switches carry no signal current), C_G to VSS; drawn by `scripts/draw_gain_stage.py` (`doc/layout.rst`) |
 | highpass | `cells/highpass.spice` | C_HP (1.0 pF) in series, R_HP (4.8 kohm) to a local 10 pF return that reaches VCM through 20 kohm |
 | drive | `cells/drive.spice` | 20 kohm low-pass into a capacitive attenuator (0.3), PMOS pair at a fixed 48 uA, each half steered by CTRL to SNS or to VSS, NMOS mirror returning the left share |
-| level | `cells/level.spice` | weak-inversion NMOS detector on OUT2 against a copy of itself at rest, its mean current less 1.6 uA developing CTRL across 150 kohm and 2 pF, 25 ns ripple filter |
+| level | `cells/level.spice` | weak-inversion NMOS detector on OUT2 against a copy of itself at rest, its mean current less 1.6 uA developing CTRL across 150 kohm and 0.5 pF, 25 ns ripple filter, sized for matching |
 | buffer | `cells/buffer.spice` | PMOS source follower in its own well, AC-coupled with its own gate bias, into the 2 pF pad |
 | clamp | `cells/clamp.spice` | a schottky_nbl1 cell from SNS to VDD and a grounded-gate NMOS to VSS, against steps on the sensor bias (`doc/sns_clamp.rst`) |
 | himsa | `cells/himsa.spice` | `himsa_core`, the loop with its opening points (IN1, each stage's feedback) as ports, and `himsa`, the core with the points joined |
