@@ -348,6 +348,41 @@ Every other figure above meets its limit. The closest is the stage-2 phase margi
 57.9 deg against 55. The power row and the typical-only frequency row apply at typ alone, so
 the power here is given without a verdict.
 
+Start-up at ff_wcs with the faster amplitude loop
+-------------------------------------------------
+
+Once the level block's load capacitor went from 2 pF to 0.5 pF, we ran the start-up bench at
+ff_wcs again with the command above (721 plates, commit 08f8ec9). The envelope now overshoots by
+13.0% and settles within 2% in 5.81 us, so the bench printed every figure:
+
+.. list-table:: Start-up at ff_wcs, 721 plates, commit 08f8ec9
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ff_wcs
+   * - t90 (us)
+     - at most 20
+     - 4.95
+   * - amplitude settling (us)
+     - at most 8
+     - 5.81
+   * - envelope overshoot after growth (%)
+     - at most 20
+     - 13.0
+   * - output (Vpp)
+     - at least 0.3
+     - 0.402
+   * - OUT2 (Vpp), its trough (V)
+     -
+     - 0.442, 0.179
+   * - frequency against the pin-loaded fp (ppm)
+     - at most 2500
+     - 1189
+   * - transient against its own AC zero (ppm)
+     - at most 300
+     - 74.3
+
 What was not run
 ----------------
 

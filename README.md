@@ -118,8 +118,9 @@ The chosen settings (`bench/trim_settings.spice`, from the `trim` sweep at typ) 
 codes 9, 10 and 11 for 631, 721 and 919 plates. The trim sweep and the model bench now both pick one
 code more, which puts the zero offset at fast over its row (`doc/failures.rst`, "Stored trim one code
 short"), so the include was kept and the item is in `signoff/pending`. The crossing runs (`doc/crossings.rst`) miss the
-excess gain at fast, hot and low supply, and the amplitude loop still rings at 10 us with ff
-transistors and wcs passives; both stand in `signoff/pending`.
+excess gain at fast, hot and low supply, which stands in `signoff/pending`. With ff transistors
+and wcs passives the amplitude loop rang past 10 us until its pole moved from 0.3 us to 75 ns
+(`doc/failures.rst`, "Amplitude loop ringing at ff_wcs").
 
 ![Start-up at typical, 721 plates](doc/startup_721.png)
 
@@ -150,6 +151,10 @@ Longer sweeps are make targets in `signoff/sweeps/`, which `make check` does not
 - `make schematic-view` runs the loop's benches at typical with the gain stage as its schematic
   (`signoff sim signoff/himsa.toml BENCH --schematic`), one bench at a time (about 14 minutes), and rewrites the
   generated table `doc/schematic_view.rst`.
+- `make mismatch` runs fixed-seed mismatch samples, 30 of the loop bench at typ, slow_cold and
+  fast and 5 of the start-up bench on 721 plates at slow and ff_wcs, two runs at a time, and
+  rewrites the generated table `doc/mismatch.rst` (least, mean and sigma of the excess gain, SNS DC
+  and OUT2 amplitude, and mean less three sigma of the excess gain against 4).
 - `make datasheet RUN="..."` rewrites the datasheet's table (`doc/results.rst`) and curves from
   the sign-off run in `build/signoff/himsa`, naming it RUN.
 - `make tables` regenerates the gm/ID and switch tables in `tables/` from ngspice, and
