@@ -427,5 +427,55 @@ pole (150 kohm and 2 pF, 0.3 us) sat near the crossover, which left about 40 deg
 margin. The wcs passives lengthen that pole further.
 
 Fix: the load capacitor went from 2 pF to 0.5 pF, a 75 ns pole, with the 25 ns ripple filter
-unchanged. On 721 plates (``startup``, commit 08f8ec9) the envelope now overshoots by 7.8% and
-settles in 4.15 us at typ, and by 13.0% in 5.81 us at ff_wcs.
+unchanged. The start-up bench on 721 plates (``signoff sim`` with ``HIMSA_PLATES=721``, commit
+08f8ec9, slow_cold at 81e292e with the same cells) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settling (us)
+     - envelope overshoot (%)
+     - OUT (Vpp)
+     - OUT2 (Vpp)
+     - OUT2 trough (V)
+     - zero offset (ppm)
+   * - typ
+     - 4.15
+     - 7.8
+     - 0.503
+     - 0.554
+     - 0.127
+     - 165.3
+   * - slow
+     - 4.91
+     - 7.1
+     - 0.549
+     - 0.604
+     - 0.075
+     - 88.4
+   * - slow_cold
+     - 5.16
+     - 17.3
+     - 0.416
+     - 0.457
+     - 0.137
+     - 73.6
+   * - fast
+     - 3.68
+     - 2.3
+     - 0.489
+     - 0.541
+     - 0.169
+     - 287.7
+   * - ff_wcs
+     - 5.81
+     - 13.0
+     - 0.402
+     - 0.442
+     - 0.179
+     - 74.3
+
+The 631 and 919 plate sensors were not run with this change. The stage_pm bench at slow_cold,
+where the larger detector adds an estimated 60 fF to OUT2, gave 58.2 deg against 55 (58.6 deg in the CI
+run of 3dac41f).

@@ -109,6 +109,12 @@ and bench decks (the model bench of 3dac41f also picks the trim), so the two typ
 only in the view of the gain stage. Mismatch samples
 and the drawn stage alone have no schematic figure.
 
+The level block was sized for matching and its pole moved from 0.3 us to 75 ns after the CI run of
+3dac41f, so the start-up rows in the table (amplitude_settle, output_swing) are from the earlier
+block. The start-up bench on 721 plates at every corner and at ff_wcs after the change, with the new
+`envelope_overshoot` row (20%), is tabulated in `doc/failures.rst` ("Amplitude loop ringing at
+ff_wcs"), and the spread over mismatch samples in `doc/mismatch.rst`.
+
 The Allan estimate was missed through SNS until the low-side clamp became an NMOS: the kit's
 model of the Schottky cell that stood there put a flicker current on SNS worth 28 mV per root Hz
 at 1 Hz (`doc/failures.rst`, "Allan floor missed through the SNS clamp"). The per-corner noise
