@@ -14,7 +14,7 @@ FIGURES = {
     "loop": [("excess_gain", "excess gain", "V/V"), ("sns_dc_v", "SNS DC", "V")],
     "startup": [("out2_vpp", "OUT2 amplitude", "Vpp"), ("out2_trough_v", "OUT2 trough", "V"), ("out_vpp", "OUT amplitude", "Vpp")],
 }
-LOGS = {"loop": "run.log", "startup": "command.log"}
+LOGS = {"loop": ["run.log", "post.log"], "startup": ["command.log"]}
 BENCHES = {"loop": "loop_samples", "startup": "startup_samples"}
 LINE = re.compile(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$")
 
@@ -44,9 +44,12 @@ def printed(log):
     return values
 
 
-def sample_values(log, bench):
+def sample_values(logs, bench):
     """Figures of one sample: key -> numbers, one a sensor that was run."""
-    values = printed(log)
+    values = {}
+    for log in logs:
+        for name, numbers in printed(log).items():
+            values.setdefault(name, []).extend(numbers)
     found = {}
     for key, _, _ in FIGURES[bench]:
         if key in values:
@@ -66,8 +69,8 @@ def read_runs(folder, bench, corner):
         match = re.fullmatch(rf"{re.escape(corner)}_sample_(\d+)", path.name)
         if not match:
             continue
-        log = path / LOGS[bench]
-        figures = sample_values(log, bench) if log.is_file() else {}
+        logs = [path / name for name in LOGS[bench]]
+        figures = sample_values(logs, bench) if all(log.is_file() for log in logs) else {}
         complete = figures and all(figures.values())
         samples.append((int(match[1]), figures if complete else None))
     if not samples:

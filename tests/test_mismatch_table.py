@@ -53,7 +53,7 @@ def test_corner_not_run_fails(tmp_path):
 
 def test_garbled_figure_fails(tmp_path):
     folder = copy_record(tmp_path)
-    log = folder / "loop_typ/spec/loop_samples/typ_sample_1/run.log"
+    log = folder / "loop_typ/spec/loop_samples/typ_sample_1/post.log"
     log.write_text(log.read_text().replace("excess_gain = 5.0", "excess_gain = nan"))
     code, output = run(folder, tmp_path / "mismatch.rst")
     assert code != 0
