@@ -407,7 +407,7 @@ In the whole loop (start-up bench, 721 plates, 5 samples at commit 503a5f4, ``do
 OUT2 settles at 0.591 to 0.607 Vpp at slow (sigma 1.1%), with its trough at 0.066 V or more, and
 at 0.428 to 0.455 Vpp at ff_wcs, where OUT stays at 0.389 Vpp or more. The loop bench's samples
 for that table were 20 at typ and fast and 10 at slow_cold, fewer than the 30 of ``make
-mismatch``, because of the time they take (about a minute a sample on one core).
+mismatch``, because of the time they take (about two minutes a sample on one core).
 
 Overshoot read from a blip during the supply ramp
 -------------------------------------------------
