@@ -484,4 +484,6 @@ unchanged. The start-up bench on 721 plates (``signoff sim`` with ``HIMSA_PLATES
 
 The 631 and 919 plate sensors were not run with this change. The stage_pm bench at slow_cold,
 where the larger detector adds an estimated 60 fF to OUT2, gave 58.2 deg against 55 (58.6 deg in the CI
-run of 3dac41f).
+run of 3dac41f). The model bench at typ (``signoff sim``, commit 4297cd2) gave a model agreement
+of 54.2 ppm and an Allan estimate of 4.56 Hz, against 46.5 ppm and 3.80 Hz in that CI run. It was
+not run at the other corners.
