@@ -437,3 +437,123 @@ over the drive's transconductance), so we estimate that the extra 9.5 uS costs t
 about 8% of gain against typ. STEER does not change it. The output conductance belongs to the drive's
 steering and mirror section, whose change between start-up and regulation is being reworked with
 the DC servo of SNS.
+
+Amplitude setpoint spread by mismatch
+-------------------------------------
+
+The amplitude loop settles where the detector's mean current, mirrored, equals the 1.6 uA sink
+plus CTRL over 150 kohm. In the first level block every device of that balance was small: the
+feed at 0.2 by 0.5 um, the detector pair and the PMOS mirror at 1 by 1 um. With the kit's
+mismatch figures (3.9 mV um for the NMOS threshold, 2.2 mV um for the PMOS) the detector pair
+alone spreads its current by about 15% (1 sigma), because a weak-inversion device turns each
+millivolt into nearly 3% of current. At slow, OUT2 already leaves a trough of about 0.05 V at
+0.62 Vpp, so a 3-sigma die clips stage 2 again, and at ff_wcs a 3-sigma die reaches the 0.3 Vpp
+output row.
+
+We measured the setpoint with the level block and the bias alone, OUT2 replaced by a sine whose
+amplitude ramps from 0.2 to 0.9 Vpp over 40 us, and read the amplitude at which the mean of CTRL
+passes 0.30 V (scratch decks at typ, 12 seeds of the kit's mismatch models each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - level block
+     - mean (Vpp)
+     - sigma
+   * - first cut
+     - 0.537
+     - 4.6%
+   * - sized for matching
+     - 0.531
+     - 1.1%
+
+Fix: the detector pair is 4 by 4 um (W/L still 1, so it stays in weak inversion at 0.6 uA),
+the PMOS mirror 3 by 3 um in strong inversion, the sink 2.6 by 4 um and the feed 1.2 by 2.5 um.
+The larger detector gate (about 85 fF) took a fifth of the signal off its gate and raised the
+setpoint by 15%, so the coupling capacitor went from 294 to 433 fF and the feed from 0.5 to
+0.6 uA, which brings the setpoint back within 2% of the first cut's.
+
+In the whole loop (start-up bench, 721 plates, 5 samples at commit 503a5f4, ``doc/mismatch.rst``)
+OUT2 settles at 0.591 to 0.607 Vpp at slow (sigma 1.1%), with its trough at 0.066 V or more, and
+at 0.428 to 0.455 Vpp at ff_wcs, where OUT stays at 0.389 Vpp or more. The loop bench's samples
+for that table were 20 at typ and fast and 10 at slow_cold, fewer than the 30 of ``make
+mismatch``, because of the time they take (about two minutes a sample on one core).
+
+Overshoot read from a blip during the supply ramp
+-------------------------------------------------
+
+The start-up bench printed the largest envelope over the settled one as ``overshoot_pct``, 65.6%
+at typ. That peak was a 0.83 Vpp blip at OUT about 0.8 us into the supply ramp, before the
+oscillation grows, while the envelope itself overshot by about 20% near 3.6 us. The figure said
+nothing of the amplitude loop.
+
+Fix: ``envelope_overshoot_pct`` takes the peak after the envelope's last rise through half of its
+settled value, and has its own row (``envelope_overshoot``, 20%). The old figure was dropped.
+
+Amplitude loop ringing at ff_wcs
+--------------------------------
+
+At ff transistors with wcs passives the envelope grows only from about 3 us, overshoots by
+about 30% and rings down until 9 us, so the start-up bench gave no figure (see the Corner
+crossings note). At typ it overshot by 19.6% and settled in 5.07 us (``startup`` on 721 plates,
+commit 3656158).
+
+Cause: the loop is proportional, with the envelope of the tank as its integrator, and its one
+pole (150 kohm and 2 pF, 0.3 us) sat near the crossover, which left about 40 deg of phase
+margin. The wcs passives lengthen that pole further.
+
+Fix: the load capacitor went from 2 pF to 0.5 pF, a 75 ns pole, with the 25 ns ripple filter
+unchanged. The start-up bench on 721 plates (``signoff sim`` with ``HIMSA_PLATES=721``, commit
+08f8ec9, slow_cold at 81e292e with the same cells) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settling (us)
+     - envelope overshoot (%)
+     - OUT (Vpp)
+     - OUT2 (Vpp)
+     - OUT2 trough (V)
+     - zero offset (ppm)
+   * - typ
+     - 4.15
+     - 7.8
+     - 0.503
+     - 0.554
+     - 0.127
+     - 165.3
+   * - slow
+     - 4.91
+     - 7.1
+     - 0.549
+     - 0.604
+     - 0.075
+     - 88.4
+   * - slow_cold
+     - 5.16
+     - 17.3
+     - 0.416
+     - 0.457
+     - 0.137
+     - 73.6
+   * - fast
+     - 3.68
+     - 2.3
+     - 0.489
+     - 0.541
+     - 0.169
+     - 287.7
+   * - ff_wcs
+     - 5.81
+     - 13.0
+     - 0.402
+     - 0.442
+     - 0.179
+     - 74.3
+
+The 631 and 919 plate sensors were not run with this change. The stage_pm bench at slow_cold,
+where the larger detector adds an estimated 60 fF to OUT2, gave 58.2 deg against 55 (58.6 deg in the CI
+run of 3dac41f). The model bench at typ (``signoff sim``, commit 4297cd2) gave a model agreement
+of 54.2 ppm and an Allan estimate of 4.56 Hz, against 46.5 ppm and 3.80 Hz in that CI run. It was
+not run at the other corners.

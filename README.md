@@ -38,7 +38,7 @@ came to this form and `doc/design_review.rst` for the cases that reviews raised 
 | gain_stage | `cells/gain_stage.spice` | Miller two-stage OTA with a PMOS input pair, a 16-tap rppd string whose taps are selected onto the inverting input (the switches carry no signal current), C_G to VSS; drawn by `scripts/draw_gain_stage.py` (`doc/layout.rst`) |
 | highpass | `cells/highpass.spice` | C_HP (1.0 pF) in series, R_HP (4.8 kohm) to a local 10 pF return that reaches VCM through 20 kohm |
 | drive | `cells/drive.spice` | 20 kohm low-pass into a capacitive attenuator (0.3), PMOS pair at a fixed 48 uA, each half steered by CTRL to SNS or to VSS against STEER (5 uA from PB across 31 kohm rppd), NMOS mirror returning the left share |
-| level | `cells/level.spice` | weak-inversion NMOS detector on OUT2 against a copy of itself at rest, its mean current less 1.6 uA developing CTRL across 150 kohm and 2 pF, 25 ns ripple filter |
+| level | `cells/level.spice` | weak-inversion NMOS detector on OUT2 against a copy of itself at rest, its mean current less 1.6 uA developing CTRL across 150 kohm and 0.5 pF, 25 ns ripple filter, sized for matching |
 | buffer | `cells/buffer.spice` | PMOS source follower in its own well, AC-coupled with its own gate bias, into the 2 pF pad |
 | clamp | `cells/clamp.spice` | a schottky_nbl1 cell from SNS to VDD and a grounded-gate NMOS to VSS, against steps on the sensor bias (`doc/sns_clamp.rst`) |
 | himsa | `cells/himsa.spice` | `himsa_core`, the loop with its opening points (IN1, each stage's feedback) as ports, and `himsa`, the core with the points joined |
@@ -109,6 +109,12 @@ and bench decks (the model bench of 3dac41f also picks the trim), so the two typ
 only in the view of the gain stage. Mismatch samples
 and the drawn stage alone have no schematic figure.
 
+The level block was sized for matching and its pole moved from 0.3 us to 75 ns after the CI run of
+3dac41f, so the start-up rows in the table (amplitude_settle, output_swing) are from the earlier
+block. The start-up bench on 721 plates at every corner and at ff_wcs after the change, with the new
+`envelope_overshoot` row (20%), is tabulated in `doc/failures.rst` ("Amplitude loop ringing at
+ff_wcs"), and the spread over mismatch samples in `doc/mismatch.rst`.
+
 The Allan estimate was missed through SNS until the low-side clamp became an NMOS: the kit's
 model of the Schottky cell that stood there put a flicker current on SNS worth 28 mV per root Hz
 at 1 Hz (`doc/failures.rst`, "Allan floor missed through the SNS clamp"). The per-corner noise
@@ -147,8 +153,8 @@ AC zero, over the 300 ppm of `zero_offset` (HIMSA_PLATES=631 on 0277c9f), so tha
 `signoff/pending`. The lowest gain is at the hot, low corner, where the drive's output conductance
 loads the tank (`doc/failures.rst`, "Drive output conductance at the hot, low corner"), and the
 loop's RC phase still costs the bcs and wcs corners a few percent ("Stage phase with the
-passives (not done)"). The amplitude loop still rings at 10 us with ff transistors and wcs
-passives, which stands in `signoff/pending`.
+passives (not done)"). With ff transistors and wcs passives the amplitude loop rang past 10 us until the level block's
+pole moved from 0.3 us to 75 ns (`doc/failures.rst`, "Amplitude loop ringing at ff_wcs").
 
 ![Start-up at typical, 721 plates](doc/startup_721.png)
 
@@ -179,6 +185,10 @@ Longer sweeps are make targets in `signoff/sweeps/`, which `make check` does not
 - `make schematic-view` runs the loop's benches at typical with the gain stage as its schematic
   (`signoff sim signoff/himsa.toml BENCH --schematic`), one bench at a time (about 14 minutes), and rewrites the
   generated table `doc/schematic_view.rst`.
+- `make mismatch` runs fixed-seed mismatch samples, 30 of the loop bench at typ, slow_cold and
+  fast and 5 of the start-up bench on 721 plates at slow and ff_wcs, two runs at a time, and
+  rewrites the generated table `doc/mismatch.rst` (least, mean and sigma of the excess gain, SNS DC
+  and OUT2 amplitude, and mean less three sigma of the excess gain against 4).
 - `make datasheet RUN="..."` rewrites the datasheet's table (`doc/results.rst`) and curves from
   the sign-off run in `build/signoff/himsa`, naming it RUN.
 - `make tables` regenerates the gm/ID and switch tables in `tables/` from ngspice, and
