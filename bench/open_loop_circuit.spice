@@ -23,7 +23,8 @@ Iinj631 0 ret_631 dc 0 ac 0
 .nodeset v(xdut631.xbias.pref)={vdd-0.47} v(xdut631.xbias.nref)=0.38 v(xdut631.xbias.cascode)=0.61 v(xdut631.xbias.kick)=0
 .nodeset v(xdut631.pb)={vdd-0.53} v(xdut631.nb)=0.38 v(xdut631.vcm)={vdd/3} v(ret_631)={vdd/3} v(fwd_631)={vdd/3}
 .nodeset v(xdut631.out1)={vdd/3} v(xdut631.in2)={vdd/3} v(xdut631.out2)={vdd/3}
-.nodeset v(sns_631)=0.41 v(xdut631.xdrive.left)=0.41 v(xdut631.xdrive.right_split)=0.64 v(xdut631.xdrive.left_split)=0.64
+.nodeset v(sns_631)={vdd/4} v(xdut631.corr)=0.42 v(xdut631.xdrive.right_split)=0.64 v(xdut631.xdrive.left_split)=0.64
+.nodeset v(xdut631.sense)={vdd/4} v(xdut631.xservo.tune)={vdd/4} v(xdut631.xdrive.cascode)=0.7
 .nodeset v(xdut631.xdrive.tail)=0.9 v(xdut631.xdrive.steer)=0.2 v(xdut631.xdrive.input)={vdd/3} v(xdut631.ctrl)=0.04
 .nodeset v(xdut631.xlevel.developed)=0.04 v(xdut631.xlevel.detected)={vdd-0.47} v(xdut631.xlevel.gate)=0.29 v(xdut631.xlevel.reference)=0.29
 
@@ -40,7 +41,8 @@ Iinj721 0 ret_721 dc 0 ac 0
 .nodeset v(xdut721.xbias.pref)={vdd-0.47} v(xdut721.xbias.nref)=0.38 v(xdut721.xbias.cascode)=0.61 v(xdut721.xbias.kick)=0
 .nodeset v(xdut721.pb)={vdd-0.53} v(xdut721.nb)=0.38 v(xdut721.vcm)={vdd/3} v(ret_721)={vdd/3} v(fwd_721)={vdd/3}
 .nodeset v(xdut721.out1)={vdd/3} v(xdut721.in2)={vdd/3} v(xdut721.out2)={vdd/3}
-.nodeset v(sns_721)=0.41 v(xdut721.xdrive.left)=0.41 v(xdut721.xdrive.right_split)=0.64 v(xdut721.xdrive.left_split)=0.64
+.nodeset v(sns_721)={vdd/4} v(xdut721.corr)=0.42 v(xdut721.xdrive.right_split)=0.64 v(xdut721.xdrive.left_split)=0.64
+.nodeset v(xdut721.sense)={vdd/4} v(xdut721.xservo.tune)={vdd/4} v(xdut721.xdrive.cascode)=0.7
 .nodeset v(xdut721.xdrive.tail)=0.9 v(xdut721.xdrive.steer)=0.2 v(xdut721.xdrive.input)={vdd/3} v(xdut721.ctrl)=0.04
 .nodeset v(xdut721.xlevel.developed)=0.04 v(xdut721.xlevel.detected)={vdd-0.47} v(xdut721.xlevel.gate)=0.29 v(xdut721.xlevel.reference)=0.29
 
@@ -57,6 +59,7 @@ Iinj919 0 ret_919 dc 0 ac 0
 .nodeset v(xdut919.xbias.pref)={vdd-0.47} v(xdut919.xbias.nref)=0.38 v(xdut919.xbias.cascode)=0.61 v(xdut919.xbias.kick)=0
 .nodeset v(xdut919.pb)={vdd-0.53} v(xdut919.nb)=0.38 v(xdut919.vcm)={vdd/3} v(ret_919)={vdd/3} v(fwd_919)={vdd/3}
 .nodeset v(xdut919.out1)={vdd/3} v(xdut919.in2)={vdd/3} v(xdut919.out2)={vdd/3}
-.nodeset v(sns_919)=0.41 v(xdut919.xdrive.left)=0.41 v(xdut919.xdrive.right_split)=0.64 v(xdut919.xdrive.left_split)=0.64
+.nodeset v(sns_919)={vdd/4} v(xdut919.corr)=0.42 v(xdut919.xdrive.right_split)=0.64 v(xdut919.xdrive.left_split)=0.64
+.nodeset v(xdut919.sense)={vdd/4} v(xdut919.xservo.tune)={vdd/4} v(xdut919.xdrive.cascode)=0.7
 .nodeset v(xdut919.xdrive.tail)=0.9 v(xdut919.xdrive.steer)=0.2 v(xdut919.xdrive.input)={vdd/3} v(xdut919.ctrl)=0.04
 .nodeset v(xdut919.xlevel.developed)=0.04 v(xdut919.xlevel.detected)={vdd-0.47} v(xdut919.xlevel.gate)=0.29 v(xdut919.xlevel.reference)=0.29

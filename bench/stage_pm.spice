@@ -42,7 +42,8 @@ Vinj1 inn1 fb1 dc 0 ac 0
 Iinj1 0 fb1 dc 0 ac 0
 .nodeset v(xdut1.xbias.pref)={vdd-0.47} v(xdut1.xbias.nref)=0.38 v(xdut1.xbias.cascode)=0.61 v(xdut1.xbias.kick)=0
 .nodeset v(xdut1.pb)={vdd-0.53} v(xdut1.nb)=0.38 v(xdut1.vcm)={vdd/3} v(xdut1.out1)={vdd/3} v(xdut1.in2)={vdd/3} v(xdut1.out2)={vdd/3}
-.nodeset v(sns1)=0.41 v(xdut1.xdrive.left)=0.41 v(xdut1.xdrive.right_split)=0.64 v(xdut1.xdrive.left_split)=0.64
+.nodeset v(sns1)={vdd/4} v(xdut1.corr)=0.42 v(xdut1.xdrive.right_split)=0.64 v(xdut1.xdrive.left_split)=0.64
+.nodeset v(xdut1.sense)={vdd/4} v(xdut1.xservo.tune)={vdd/4} v(xdut1.xdrive.cascode)=0.7
 .nodeset v(xdut1.xdrive.tail)=0.9 v(xdut1.xdrive.steer)=0.2 v(xdut1.xdrive.input)={vdd/3} v(xdut1.ctrl)=0.04
 .nodeset v(xdut1.xlevel.developed)=0.04 v(xdut1.xlevel.detected)={vdd-0.47} v(xdut1.xlevel.gate)=0.29 v(xdut1.xlevel.reference)=0.29
 .nodeset v(xsource1.xsource_bias.pref)={vdd-0.47} v(xsource1.xsource_bias.nref)=0.38 v(xsource1.xsource_bias.cascode)=0.61 v(xsource1.xsource_bias.kick)=0
@@ -72,7 +73,8 @@ Vinj2 inn2 fb2 dc 0 ac 0
 Iinj2 0 fb2 dc 0 ac 0
 .nodeset v(xdut2.xbias.pref)={vdd-0.47} v(xdut2.xbias.nref)=0.38 v(xdut2.xbias.cascode)=0.61 v(xdut2.xbias.kick)=0
 .nodeset v(xdut2.pb)={vdd-0.53} v(xdut2.nb)=0.38 v(xdut2.vcm)={vdd/3} v(xdut2.out1)={vdd/3} v(xdut2.in2)={vdd/3} v(xdut2.out2)={vdd/3}
-.nodeset v(sns2)=0.41 v(xdut2.xdrive.left)=0.41 v(xdut2.xdrive.right_split)=0.64 v(xdut2.xdrive.left_split)=0.64
+.nodeset v(sns2)={vdd/4} v(xdut2.corr)=0.42 v(xdut2.xdrive.right_split)=0.64 v(xdut2.xdrive.left_split)=0.64
+.nodeset v(xdut2.sense)={vdd/4} v(xdut2.xservo.tune)={vdd/4} v(xdut2.xdrive.cascode)=0.7
 .nodeset v(xdut2.xdrive.tail)=0.9 v(xdut2.xdrive.steer)=0.2 v(xdut2.xdrive.input)={vdd/3} v(xdut2.ctrl)=0.04
 .nodeset v(xdut2.xlevel.developed)=0.04 v(xdut2.xlevel.detected)={vdd-0.47} v(xdut2.xlevel.gate)=0.29 v(xdut2.xlevel.reference)=0.29
 .nodeset v(xsource2.xsource_bias.pref)={vdd-0.47} v(xsource2.xsource_bias.nref)=0.38 v(xsource2.xsource_bias.cascode)=0.61 v(xsource2.xsource_bias.kick)=0

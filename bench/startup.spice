@@ -13,13 +13,19 @@ Xsensor top sensor_721
 Xdut vdd_chip 0 sns out t0 t1 t2 t3 ds himsa
 Cload out 0 2p
 
-* No .ic and no uic: the unpowered state is the start. 50 steps a period of 44.7 MHz, a fixed
+* C_B starts with its running charge, TOP at 44 V less SNS's DC (the servo's VDD/4), so that
+* SNS need not pull 0.3 nC through R_B during the start-up. The chip itself starts unpowered (no
+* uic).
+.ic v(top)={44 - vdd/4}
+
+* The unpowered state is the start. 50 steps a period of 44.7 MHz, a fixed
 * step that the frequency measurement corrects for (see the Step halving note). KLU takes a
 * third off each step against the default solver, with the same record to 1e-8 V.
 .options klu
-.save v(out) v(sns) v(vdd_chip) i(vsense)
+.save v(out) v(sns) v(vdd_chip) i(vsense) v(xdut.xcore.ctrl) v(xdut.xcore.xservo.tune) v(xdut.xcore.xservo.vsns)
 .control
 tran 447p 11u 0 447p
 wrdata startup.txt v(out) v(sns) v(vdd_chip) i(vsense)
+wrdata servo.txt v(sns) v(xdut.xcore.ctrl) v(xdut.xcore.xservo.tune) v(xdut.xcore.xservo.vsns)
 .endc
 .end

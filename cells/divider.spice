@@ -1,4 +1,4 @@
-.subckt divider SNS IN VCM DIVSEL VSS
+.subckt divider SNS IN VCM SENSE DIVSEL VSS
 
 * CAPACITIVE DIVIDER
 * C_D1 and C_D2 of 73.5 fF, the least cmim, load SNS by about 42 fF with the stage input, a pull
@@ -11,8 +11,10 @@ XCd1x select SNS cap_cmim w=7e-6 l=7e-6
 Xsw IN DIVSEL select VSS sg13_lv_nmos w=4e-6 l=0.13e-6 ng=2 as=1.36e-12 ad=0.76e-12 ps=9.36e-6 pd=4.76e-6
 
 * DC RETURNS
-* 0.97 Mohm rhigh holds SNS at VCM against the drive's offset current; 1.3% of the sensor peak conductance
-XRsns SNS VCM VSS rhigh w=0.5e-6 l=300e-6
+* 0.97 Mohm rhigh carries SNS's DC to the servo at SENSE; 1.3% of the sensor peak conductance
+XRsns SNS SENSE VSS rhigh w=0.5e-6 l=300e-6
+* 2 pF holds SENSE at AC ground from 82 kHz, so the tank sees the same 0.97 Mohm as before
+XCsense SENSE VSS cap_cmim w=36.5e-6 l=36.5e-6
 * 1 Mohm rhigh: 1 MHz corner with the divider, so its lead at fp is about 1 deg and drifts little
 XRin IN VCM VSS rhigh w=0.5e-6 l=309e-6
 * 500 kohm keeps the open switch's node at VCM, so its junction never forward-biases

@@ -1,4 +1,4 @@
-.subckt drive IN SNS CTRL PB VCM VDD VSS
+.subckt drive IN SNS CTRL CORR PB VCM VDD VSS
 
 * INPUT ATTENUATOR
 * 73.5 fF over 0.15 pF: OUT2 at 0.22 V peak gives about 65 mV at the pair
@@ -23,7 +23,7 @@ xm_inn right_split VCM tail tail sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52
 * conductance, which loads the tank, changes less between start-up and regulation.
 xm_out SNS CTRL right_split right_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_dump VSS steer right_split right_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm_copy left CTRL left_split left_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_copy CORR CTRL left_split left_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_copy_dump VSS steer left_split left_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * STEER about 0.19 V, low enough to leave the pair 0.15 V of drain headroom at slow_cold
 xm_steer_feed steer PB VDD VDD sg13_lv_pmos w=0.2u l=0.5u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
@@ -31,14 +31,24 @@ xm_steer steer steer VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=2
 
 * MIRROR
 * The left share returns through a plain mirror, so the signal doubles and any ripple on CTRL
-* moves both shares together and cancels on SNS. 4 um at L 0.25 sets SNS about 60 mV lower than
-* 2 um would, for the same reason as above, and keeps the pole near 1 GHz at the smallest share.
-xm_mirror left left VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm_mirror_out SNS left VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* moves both shares together and cancels on SNS. 4 um at L 0.25 keeps the pole near 1 GHz at the
+* smallest share. Both sides are cascoded from one gate, so the diode's drain sits where the
+* output's does and the mirror copies the left share exactly at every share. The servo then
+* corrects only offset and mismatch, and the drive's output conductance at SNS no longer follows
+* the regulation.
+xm_mirror left_drain CORR VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_mirror_out sns_drain CORR VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm_cascode CORR cascode left_drain VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xm_cascode_out SNS cascode sns_drain VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xm_cascode_feed cascode PB VDD VDD sg13_lv_pmos w=0.2u l=0.5u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xm_cascode_bias cascode cascode VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * WIRE ESTIMATES
 c_input input VSS 5f
 c_tail tail VSS 5f
 c_split right_split VSS 3f
-c_left left VSS 3f
+c_left CORR VSS 3f
+c_drains left_drain VSS 2f
+c_sns_drain sns_drain VSS 2f
+c_cascode cascode VSS 2f
 .ends drive

@@ -4,8 +4,9 @@
 * loop here, and himsa joins the points.
 .subckt himsa_core VDD VSS SNS OUT TRIM0 TRIM1 TRIM2 TRIM3 DIVSEL RET FWD FB1 INN1 FB2 INN2
 Xbias VDD VSS PB NB VCM bias
-Xdivider SNS RET VCM DIVSEL VSS divider
-Xdrive OUT2 SNS CTRL PB VCM VDD VSS drive
+Xdivider SNS RET VCM SENSE DIVSEL VSS divider
+Xdrive OUT2 SNS CTRL CORR PB VCM VDD VSS drive
+Xservo SENSE CORR PB NB VDD VSS servo
 Xlevel OUT2 CTRL PB NB VDD VSS level
 Xstage1 FWD INN1 OUT1 FB1 TRIM0 TRIM1 TRIM2 TRIM3 PB NB VDD VSS gain_stage
 Xhighpass OUT1 IN2 VCM VSS highpass

@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from himsa import bench, measure, sensor
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,6 +19,8 @@ TRANSIENT = ROOT / "bench" / "startup.spice"
 ZERO = ROOT / "bench" / "zero.spice"
 SETTLED_SPAN = 3e-6
 SETTLE_TOLERANCE = 0.02
+# the servo's figures are taken once the supply ramp (1 us) is over
+RAMP_END = 1.5e-6
 RUN_LIMIT_S = 5400
 
 
@@ -99,6 +103,28 @@ def figures(plates, record, zero, step):
     ]
 
 
+def servo_figures(plates, record):
+    """SNS's DC (one-period mean) and TUNE after the supply ramp, and CTRL where it settles."""
+    time, (sns, ctrl, tune, target) = measure.read_real_probes(record, 4)
+    period = 1 / sensor.loaded_resonance(plates)
+    grid = np.arange(RAMP_END, time[-1], period / 50)
+    samples = np.interp(grid, time, sns)
+    mean_sns = np.convolve(samples, np.ones(50) / 50, mode="valid")
+    _, settled_sns = measure.window(grid[:len(mean_sns)], mean_sns, time[-1] - SETTLED_SPAN - period, time[-1])
+    _, settled_ctrl = measure.window(time, ctrl, time[-1] - SETTLED_SPAN, time[-1])
+    _, offset = measure.window(time, tune - target, RAMP_END, time[-1])
+    _, settled_target = measure.window(time, target, time[-1] - SETTLED_SPAN, time[-1])
+    return [
+        f"ctrl_settled_v_{plates} = {settled_ctrl.mean():.4f}",
+        f"sns_dc_min_v_{plates} = {mean_sns.min():.4f}",
+        f"sns_dc_settled_v_{plates} = {settled_sns.mean():.4f}",
+        f"sns_dc_error_mv_{plates} = {(settled_sns.mean() - settled_target.mean()) * 1e3:.2f}",
+        f"tune_offset_min_mv_{plates} = {offset.min() * 1e3:.2f}",
+        f"tune_offset_max_mv_{plates} = {offset.max() * 1e3:.2f}",
+        f"tune_excursion_mv_{plates} = {(offset.max() - offset.min()) * 1e3:.2f}",
+    ]
+
+
 def main():
     header, netlist, folder = bench.environment("startup")
     # make run sets HIMSA_PLATES to one sensor; sign-off runs all three
@@ -117,6 +143,7 @@ def main():
             try:
                 record, zero_folder = run.result()
                 print("\n".join(figures(plates, record, loop_zero(zero_folder, plates), step)))
+                print("\n".join(servo_figures(plates, record.parent / "servo.txt")))
             except (measure.MeasureError, subprocess.TimeoutExpired) as error:
                 failures.append(f"{plates} plates: {error}")
     if failures:
