@@ -4,7 +4,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: run check test signoff pending tables trim datasheet budget crossings halving schematic-view clean layout layout-png
+.PHONY: run check test signoff pending tables trim datasheet budget crossings halving schematic-view clean layout layout-png bias-step
 
 # Whole loop at typical on 721 plates: frequency, amplitude, power and a start-up plot
 run: layout
@@ -45,6 +45,11 @@ tables:
 trim: layout
 	signoff sim signoff/sweeps/himsa_sweeps.toml trim --corner typ
 	cp build/signoff/himsa_sweeps.sim.trim/spec/trim/typ/trim_settings.spice bench/trim_settings.spice
+
+# Sensor bias steps on the running loop and the bias switched on after VDD, at typ (many hours);
+# doc/sns_servo.rst records its result
+bias-step: layout
+	signoff sim signoff/sweeps/himsa_sweeps.toml bias_step_running --corner typ
 
 # Step-halving check of the start-up frequency at typ on 721 plates; doc/halving.rst records its result
 halving: layout

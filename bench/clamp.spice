@@ -38,7 +38,7 @@ Cload_off out_off 0 2p
 
 * KLU, as in the start-up bench, where it gave the same record a third faster (Step halving note)
 .options klu
-.save v(sns) v(vdd) v(xdut.xcore.vcm) v(sns_off) v(vdd_off) v(xoff.xcore.vcm) v(hv) v(top)
+.save v(sns) v(vdd) v(xdut.xcore.xservo.vsns) v(sns_off) v(vdd_off) v(xoff.xcore.vcm) v(hv) v(top)
 .save i(vsns_ac) i(vhigh_ac) i(vlow_ac)
 .control
 
@@ -77,24 +77,24 @@ let r_bias = 1e6
 let i_bias_peak_ua = 1e6 * vecmax(abs(v(hv) - v(top))) / r_bias
 echo "i_bias_peak_ua = $&i_bias_peak_ua"
 
-* Settling within 10 mV of VCM after each edge
+* Settling within 10 mV of the servo's target (VSNS) after each edge
 * The last sample outside the band ends the window, and the next one is the first back inside.
 let index = vector(length(time))
 let last = length(time) - 1
-let away_on = abs(v(sns) - v(xdut.xcore.vcm)) gt 0.01
+let away_on = abs(v(sns) - v(xdut.xcore.xservo.vsns)) gt 0.01
 let away_off = abs(v(sns_off) - v(xoff.xcore.vcm)) gt 0.01
 let rise_on = vecmax(away_on * (time lt 20m) * index)
 let fall_on = vecmax(away_on * (time ge 20m) * index)
 let rise_off = vecmax(away_off * (time lt 20m) * index)
 let fall_off = vecmax(away_off * (time ge 20m) * index)
 if time[rise_on + 1] ge 20m
-  echo "settle_rise_ms: SNS is not back within 10 mV of VCM before the falling edge"
+  echo "settle_rise_ms: SNS is not back within 10 mV of VSNS before the falling edge"
 else
   let settle_rise_ms = (time[rise_on + 1] - 5u) * 1e3
   echo "settle_rise_ms = $&settle_rise_ms"
 end
 if fall_on ge last
-  echo "settle_fall_ms: SNS is not back within 10 mV of VCM by the end of the run"
+  echo "settle_fall_ms: SNS is not back within 10 mV of VSNS by the end of the run"
 else
   let settle_fall_ms = (time[fall_on + 1] - 20m) * 1e3
   echo "settle_fall_ms = $&settle_fall_ms"

@@ -13,8 +13,9 @@ Xsw IN DIVSEL select VSS sg13_lv_nmos w=4e-6 l=0.13e-6 ng=2 as=1.36e-12 ad=0.76e
 * DC RETURNS
 * 0.97 Mohm rhigh carries SNS's DC to the servo at SENSE; 1.3% of the sensor peak conductance
 XRsns SNS SENSE VSS rhigh w=0.5e-6 l=300e-6
-* 2 pF holds SENSE at AC ground from 82 kHz, so the tank sees the same 0.97 Mohm as before
-XCsense SENSE VSS cap_cmim w=36.5e-6 l=36.5e-6
+* 0.2 pF holds SENSE at AC ground at fp (18 kohm against 0.97 Mohm), and its pole at 0.8 MHz
+* stays well above the servo's crossover
+XCsense SENSE VSS cap_cmim w=11.5e-6 l=11.5e-6
 * 1 Mohm rhigh: 1 MHz corner with the divider, so its lead at fp is about 1 deg and drifts little
 XRin IN VCM VSS rhigh w=0.5e-6 l=309e-6
 * 500 kohm keeps the open switch's node at VCM, so its junction never forward-biases

@@ -25,6 +25,12 @@ xm_out SNS CTRL right_split right_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p 
 xm_dump VSS steer right_split right_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_copy CORR CTRL left_split left_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_copy_dump VSS steer left_split left_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* SHARE COPY
+* A third branch at the steering's own current density carries the share into the mirror's diode,
+* where it cancels the left half's lower share (its drain sits at the diode's voltage, above SNS)
+xm_share_tail share_split PB VDD VDD sg13_lv_pmos w=0.48u l=0.5u ng=1 as=0.163p ad=0.163p ps=1.64u pd=1.64u
+xm_share CORR CTRL share_split share_split sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_share_dump VSS steer share_split share_split sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * STEER about 0.19 V, low enough to leave the pair 0.15 V of drain headroom at slow_cold
 xm_steer_feed steer PB VDD VDD sg13_lv_pmos w=0.2u l=0.5u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xm_steer steer steer VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
@@ -40,6 +46,8 @@ xm_mirror left_drain CORR VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.3
 xm_mirror_out sns_drain CORR VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm_cascode CORR cascode left_drain VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xm_cascode_out SNS cascode sns_drain VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xm_bleed left_drain PB VDD VDD sg13_lv_pmos w=4.8u l=0.5u ng=2 as=1.2p ad=0.816p ps=8.48u pd=5.48u
+xm_bleed_out sns_drain PB VDD VDD sg13_lv_pmos w=4.8u l=0.5u ng=2 as=1.2p ad=0.816p ps=8.48u pd=5.48u
 xm_cascode_feed cascode PB VDD VDD sg13_lv_pmos w=0.2u l=0.5u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xm_cascode_bias cascode cascode VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 

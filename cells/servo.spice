@@ -10,19 +10,19 @@ xc_target VSNS VSS cap_cmim w=36.5e-6 l=36.5e-6
 
 * ERROR AMPLIFIER
 * A few nA in weak inversion, so the integrator needs only tens of pF
-xm_tail tail PB VDD VDD sg13_lv_pmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xm_tail tail PB VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xm_sense TUNE SENSE tail tail sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm_target mirror VSNS tail tail sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm_mirror mirror mirror VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm_mirror_out TUNE mirror VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * INTEGRATOR
-* A quarter of C_INT to VDD, so TUNE comes up with the supply at VSNS, where the correction is
-* near zero. Started from VSS it would sink the whole range from SNS during the start-up.
-xc_int_top TUNE VDD cap_cmim w=75e-6 l=75e-6
-xc_int1 TUNE VSS cap_cmim w=75e-6 l=75e-6
-xc_int2 TUNE VSS cap_cmim w=75e-6 l=75e-6
-xc_int3 TUNE VSS cap_cmim w=75e-6 l=75e-6
+* 1.5 Mohm puts a zero at 21 kHz, near the pole of SNS against C0 and R_B at regulation. A quarter
+* of C_INT goes to VDD, so TUNE comes up with the supply at VSNS, where the correction is near
+* zero. Started from VSS it would sink the whole range from SNS during the start-up.
+xr_zero TUNE zero VSS rhigh w=0.5e-6 l=550e-6
+xc_int_top zero VDD cap_cmim w=29e-6 l=29e-6
+xc_int_bottom zero VSS cap_cmim w=50e-6 l=50e-6
 
 * CORRECTION
 * TUNE against VSNS steers 6 uA between CORR and VSS, and the sink takes 3 uA back from CORR,

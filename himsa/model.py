@@ -26,11 +26,13 @@ FIT_TOLERANCE = 0.25
 HOLD_TOLERANCE = 0.5e-3
 STEP_MV = 1.0
 PROBES = budget.PROBES
-# SNS joins the bias nodes: its DC sets the drive's output devices and the clamp, and it sits on
-# the highest DC resistance of the chip. It has no reference current, so its step is a fixed
-# bench current drawn from it.
+# SNS joins the bias nodes: its DC sets the drive's output devices and the clamp. The servo holds
+# it at its target VSNS, so below the servo's crossover its noise is the servo's own (the error
+# amplifier's input and the VSNS tap), and a current into SNS would be cancelled. Its step is
+# therefore a fixed bench current drawn from the VSNS tap (about 1 mV), which SNS follows.
 SNS = "sns"
 SNS_STEP_CURRENT = 5e-9
+SNS_STEP_NODE = "xservo.vsns"
 BIAS_NODES = list(budget.BIAS_NODES) + [SNS]
 LEAF_NODES = budget.LEAF_NODES + [SNS]
 LEVEL_FILTER = "xlevel.developed"
@@ -271,6 +273,11 @@ def node(name, s, paths):
     return f"sns_{s}" if name == SNS else budget.bias_node(name, s, paths)
 
 
+def step_node(name, s, paths):
+    """Where a bias node's step current is drawn: SNS is stepped through the servo's target."""
+    return f"xdut{s}.{SNS_STEP_NODE}" if name == SNS else node(name, s, paths)
+
+
 def deck_lines(title, header, netlist, sensors, nodeset=None):
     lines = [title, f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "cells/himsa.spice"}"']
     lines += [f'.include "{ROOT / name}"' for name in INCLUDES]
@@ -334,7 +341,7 @@ def loops_deck(header, netlist, currents, nodeset, sensors=SENSORS, scan=SCAN):
 def steps_deck(header, netlist, currents, ctrl_step, nodeset, s=MAIN_SENSOR, scan=SCAN):
     """One loop's voltage injection at nominal and with each bias node stepped.
 
-    A node with a reference current loses 1% of it to VSS, SNS loses SNS_STEP_CURRENT, and
+    A node with a reference current loses 1% of it to VSS, the servo's target loses SNS_STEP_CURRENT, and
     CTRL is raised by about 1 mV through the current on its filter node.
     """
     subckts, paths = netlist_paths(netlist)
@@ -342,7 +349,7 @@ def steps_deck(header, netlist, currents, ctrl_step, nodeset, s=MAIN_SENSOR, sca
     lines = deck_lines(f"Bias steps of the open loop at {s} plates in the regulated state, chosen trim",
                        header, netlist, [s], nodeset)
     lines += hold_lines(paths, [s], currents=currents)
-    lines += ["", "* BIAS STEPS"] + [f"Istep_{name} {node(name, s, paths)} 0 dc 0" for name in stepped]
+    lines += ["", "* BIAS STEPS"] + [f"Istep_{name} {step_node(name, s, paths)} 0 dc 0" for name in stepped]
     sweep = f"ac lin {scan[2]} {scan[0]:g} {scan[1]:g}"
     probes = " ".join(f"v({budget.probe_node(p, s)})" for p in PROBES)
     levels = " ".join(f"v({node(name, s, paths)})" for name in BIAS_NODES)
