@@ -26,30 +26,33 @@ xm_dump VSS steer right_split right_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68
 xm_copy CORR CTRL left_split left_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_copy_dump VSS steer left_split left_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * SHARE COPY
-* A third branch at the steering's own current density carries the share into the mirror's diode,
-* where it cancels the left half's lower share (its drain sits at the diode's voltage, above SNS)
-xm_share_tail share_split PB VDD VDD sg13_lv_pmos w=0.48u l=0.5u ng=1 as=0.163p ad=0.163p ps=1.64u pd=1.64u
-xm_share CORR CTRL share_split share_split sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xm_share_dump VSS steer share_split share_split sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The left half drains into the mirror's diode, above SNS, so at a large share it keeps a little
+* less of its current than the right half does. A third branch at the steering's own current
+* density carries the same share of 1.2 uA into the diode and cancels most of that difference.
+xm_share_tail share_split PB VDD VDD sg13_lv_pmos w=0.48u l=0.5u ng=1 as=0.163p ad=0.163p ps=1.64u pd=1.64u $ 1.2 uA from PB at 2.5 uA/um
+xm_share CORR CTRL share_split share_split sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ least width, L 0.2 brings its density down to the steering's
+xm_share_dump VSS steer share_split share_split sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xm_share
 * STEER about 0.19 V, low enough to leave the pair 0.15 V of drain headroom at slow_cold
 xm_steer_feed steer PB VDD VDD sg13_lv_pmos w=0.2u l=0.5u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xm_steer steer steer VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * MIRROR
-* The left share returns through a plain mirror, so the signal doubles and any ripple on CTRL
-* moves both shares together and cancels on SNS. 4 um at L 0.25 keeps the pole near 1 GHz at the
-* smallest share. Both sides are cascoded from one gate, so the diode's drain sits where the
-* output's does and the mirror copies the left share exactly at every share. The servo then
-* corrects only offset and mismatch, and the drive's output conductance at SNS no longer follows
-* the regulation.
-xm_mirror left_drain CORR VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm_mirror_out sns_drain CORR VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm_cascode CORR cascode left_drain VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xm_cascode_out SNS cascode sns_drain VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xm_bleed left_drain PB VDD VDD sg13_lv_pmos w=4.8u l=0.5u ng=2 as=1.2p ad=0.816p ps=8.48u pd=5.48u
-xm_bleed_out sns_drain PB VDD VDD sg13_lv_pmos w=4.8u l=0.5u ng=2 as=1.2p ad=0.816p ps=8.48u pd=5.48u
-xm_cascode_feed cascode PB VDD VDD sg13_lv_pmos w=0.2u l=0.5u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xm_cascode_bias cascode cascode VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The left share returns through a mirror, so the signal doubles and any ripple on CTRL moves both
+* shares together and cancels on SNS. Both sides are cascoded from one gate, so the diode's drain
+* sits where the output's does and the mirror copies the left share at every share. The servo
+* then corrects only offset and mismatch.
+* The mirror's pole follows its current and moved the zero of loop phase by -250 ppm at fast
+* between start-up and regulation. 12 uA more through both mirror devices, added below the
+* cascodes on both sides, holds the pole up at the smallest share (-74 ppm at fast), and the
+* cascodes keep the bleed sources off SNS.
+xm_mirror left_drain CORR VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pole near 1 GHz at the smallest share
+xm_mirror_out sns_drain CORR VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xm_mirror
+xm_cascode CORR cascode left_drain VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ L 0.13 for the least Vgs at 22 uA, so SNS may sit at VDD/4
+xm_cascode_out SNS cascode sns_drain VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as xm_cascode, shared drain on SNS
+xm_bleed left_drain PB VDD VDD sg13_lv_pmos w=4.8u l=0.5u ng=2 as=1.2p ad=0.816p ps=8.48u pd=5.48u $ 12 uA from PB at 2.5 uA/um
+xm_bleed_out sns_drain PB VDD VDD sg13_lv_pmos w=4.8u l=0.5u ng=2 as=1.2p ad=0.816p ps=8.48u pd=5.48u $ as xm_bleed
+xm_cascode_feed cascode PB VDD VDD sg13_lv_pmos w=0.2u l=0.5u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ 0.5 uA from PB
+xm_cascode_bias cascode cascode VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ L 12 puts the cascode gate near 0.7 V, leaving the mirror 0.15 V at start-up
 
 * WIRE ESTIMATES
 c_input input VSS 5f

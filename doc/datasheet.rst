@@ -23,8 +23,8 @@ Pins
      - function
    * - SNS
      - analog
-     - sensor node, driven by a current and sensed; DC near VDD/3 through 0.97 Mohm; clamped
-       to VDD by a Schottky cell and to VSS by a grounded-gate NMOS (5 fF)
+     - sensor node, driven by a current and sensed; DC held at VDD/4 by an on-chip servo;
+       clamped to VDD by a Schottky cell and to VSS by a grounded-gate NMOS (5 fF)
    * - OUT
      - analog
      - buffered oscillation into 2 pF
@@ -133,10 +133,18 @@ outside the sign-off corners) has about 3.5 of loop gain, and would need two cod
 Sensor bias ramp
 ----------------
 
-The sensor bias must reach the coupling capacitor through at least 1 Mohm, or else change no
-faster than 50 V/ms. The clamps hold SNS within 0.5 V of the rails only while their current
-stays under 50 uA. A 10 us edge straight into the coupling capacitor drives about
-4.4 mA, which would take SNS about 6 V beyond the rail.
+The sensor bias should be brought up before VDD. While the chip runs, it must change no faster
+than 1.5 V/ms at the coupling capacitor (1 nF), which is 44 V in 30 ms or more, and a step of
+the bias through 1 Mohm must stay within 1.5 V. The servo that holds SNS's DC can take up
+1.5 uA in either direction at every corner and share, and a faster change pushes SNS off its
+DC until the current has decayed (the SNS servo note gives the servo's range).
+
+Whatever the sequence, the sensor bias must reach the coupling capacitor through at least
+1 Mohm, or else change no faster than 50 V/ms. The clamps hold SNS within 0.5 V of the rails
+only while their current stays under 50 uA. A 10 us edge straight into the coupling capacitor
+drives about 4.4 mA, which would take SNS about 6 V beyond the rail. The bias switched on after
+VDD (44 uA through 1 Mohm, decaying over 1 ms) stays within the clamps but far beyond the
+servo. Its effect on the running loop has not been simulated.
 
 Counting window
 ---------------

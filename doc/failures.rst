@@ -367,3 +367,77 @@ zero down by 37 ppm and the settled transient by 45 ppm.
 Not mended: the include is back at codes 9, 10 and 11, and the conflict between the trim target
 and the zero offset at fast stands in ``signoff/pending``. The model bench prints
 ``trim_pick_differs`` at every corner, so the stale trim shows in every sign-off run.
+
+Mirror in triode behind its first cascode bias
+-----------------------------------------------
+
+The first cascode gate of the drive's mirror came from an NMOS diode of 0.3 um by 3 um fed with
+0.5 uA from PB. It sat at 0.40 V, and DC runs of the drive alone with SNS held at 0.30 V
+(scratch deck, every corner) put both mirror drains at 0 to 15 mV, deep in triode.
+
+Cause: a long, narrow diode in weak inversion sits near its threshold, not at the threshold plus
+the cascode's and the mirror's saturation voltages.
+
+Fix: 0.15 um by 12 um, which puts the gate at 0.70 V at typ, 0.65 V at slow_cold and 0.68 V at
+fast, and leaves the mirror 0.15 V at start-up. It still tracks poorly: 0.84 V at ff, 1.08 V and
+70 C. Shorter diodes fed with 2.5 uA tracked worse (0.15 um by 0.13 um left the mirror 30 to
+55 mV at start-up).
+
+Correction that followed the share
+----------------------------------
+
+With the mirror cascoded on both sides, the ``servo`` bench's deck (scratch copy with the
+correction currents printed, typ, 721 plates) still needed 1.12 uA of correction at start-up and
+0.10 uA at regulation, a move of about 1 uA that the servo had to make while the amplitude loop
+took over.
+
+Cause: the left half's steering device drains into the mirror's diode (0.42 V at start-up) and
+the right half's into SNS (0.30 V). At L 0.13 the drain voltage moves each half's share, so at a
+large share the left half keeps less of its current.
+
+Fix: a third steering branch of 1.2 uA at the steering's current density carries the same share
+into the diode. The move fell to 0.04 uA at typ, 0.36 uA at slow and 0.22 uA at fast with the
+bleed below, but stays 1.4 uA at slow_cold (SNS servo note).
+
+Servo phase margin at fast
+--------------------------
+
+The first integrating servo (34 pF, error amplifier tail of 0.15 um by 12 um from PB) gave a
+phase margin of 41 to 45 deg with CTRL held at 0.40 V at fast (``servo`` bench's deck, scratch
+run), at a crossover of 20 kHz, against 66 deg at typ. The tail's current rises about threefold
+from slow to fast. A tail of L 30 um brought it to 61 deg at fast. This servo was replaced by the
+one below.
+
+SNS's DC lost during the start-up
+---------------------------------
+
+With that integrating servo the ``startup`` bench at fast (``signoff sim``, 721 and 919 plates,
+5595f18) ended with SNS's DC at 0.13 V against a target of 0.33 V. TUNE had moved 32 mV, and
+the zero offset (130 to 146 ppm) described a loop whose output cascode sat in triode.
+
+Cause: SNS has no DC path but the servo, and at regulation about 1 MΩ (R_B through C_B, and the
+drive). The correction needed at regulation differs from the start-up's by about 1 uA, which
+pulled SNS down until the output cascode left saturation, while the error amplifier slewed at
+0.5 mV/us (17 nA into 34 pF).
+
+Fix: a PI servo. C_SENSE went from 2 pF to 0.2 pF (its pole from 82 kHz to 0.8 MHz), C_INT to
+5 pF with 1.5 Mohm in series (a zero at 21 kHz) and the tail to L 10 um. The crossover now lies
+between 10 and 200 kHz, and the same start-up bench (721 plates, working tree before 251e186,
+without the bleed below) ended with SNS's DC 30 mV under its target at fast and 24 mV under it
+at slow_cold.
+
+Zero still moving with the regulation at fast
+---------------------------------------------
+
+The PI servo's start-up run at fast gave a zero offset of 256 ppm. AC runs of the open loop with
+CTRL held (scratch decks, fast, 721 plates, schematic stage) moved the zero by -250 ppm between
+CTRL at rest and 0.338 V, as much as before the servo.
+
+Cause: the output conductance was not what moved the zero. The mirror's pole follows the left
+share, and at a share of 0.1 (2.4 uA) it lies near 250 MHz, about 10 deg at fp on half of the
+drive's signal. The cascode and the servo's devices added capacitance at the diode node.
+
+Fix: 12 uA from PB through both mirror devices, fed below the cascodes, so the bleed sources
+stay off SNS. The same runs moved the zero by -104 ppm with 6 uA into the diode node, -83 ppm
+with 12 uA and -74 ppm with 12 uA below the cascodes, which was kept. At typ the move is -43
+ppm.

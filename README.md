@@ -10,7 +10,8 @@ Colpitts loop on IHP SG13G2 sg13_lv devices, for a supply of 1.08 to 1.32 V and 
                |
  sensor (BVD) -+-- C_B --+-- SNS (pin, 0.5 pF) <---------- drive (steered pair) <---------------+-- CTRL <-- level <--+
                          |                                                                     |                      |
-                         divider: C_D1 (+ C_D1X by DIVSEL), C_D2, R_IN to VCM                  |                      |
+                         divider: C_D1 (+ C_D1X by DIVSEL), C_D2, R_IN to VCM, R_SNS to SENSE  |                      |
+                         servo: SENSE against VSNS --> correction into the drive's mirror      |                      |
                          |                                                                     |                      |
                         IN1 --> gain stage 1 --> OUT1 --> high-pass --> IN2 --> gain stage 2 --> OUT2 ----------------+--> buffer --> OUT (2 pF)
                                 TRIM[3:0]                                       TRIM[3:0]
@@ -24,6 +25,8 @@ loads it. Both gain stages stay in their linear range. The amplitude loop (`leve
 and steers part of the drive's current away from SNS until the loop gain is one, so the loop runs
 where its small-signal zero of loop phase says, within the `zero_offset` row. The pair's own
 current never changes with the regulation, which keeps the drive's phase where it is at start-up.
+A slow servo holds SNS's DC at VDD/4 through a correction current into the drive's mirror
+(`doc/sns_servo.rst`).
 The 30 MHz high-pass between the stages cuts the gain below the band, where the sensor is C0
 alone, and a 150 MHz low-pass at the drive's input takes back most of its lead at fp. Both are
 rppd and cmim, so their phases track over temperature. See `doc/failures.rst` for how the loop
@@ -34,10 +37,11 @@ came to this form and `doc/design_review.rst` for the cases that reviews raised 
 | block | file | contents |
 |---|---|---|
 | bias | `cells/bias.spice` | beta multiplier on rppd with cascodes and a start-up that releases, PB and NB references, VCM = VDD/3 from an rppd divider with a cmim bypass |
-| divider | `cells/divider.spice` | C_D1 and C_D2 (73.5 fF), C_D1X (73.5 fF) behind an NMOS switch, R_IN (1 Mohm) and R_SNS (0.97 Mohm) returns to VCM |
+| divider | `cells/divider.spice` | C_D1 and C_D2 (73.5 fF), C_D1X (73.5 fF) behind an NMOS switch, R_IN (1 Mohm) to VCM, R_SNS (0.97 Mohm) to SENSE with 0.2 pF to VSS |
 | gain_stage | `cells/gain_stage.spice` | Miller two-stage OTA with a PMOS input pair, a 16-tap rppd string whose taps are selected onto the inverting input (the switches carry no signal current), C_G to VSS; drawn by `scripts/draw_gain_stage.py` (`doc/layout.rst`) |
 | highpass | `cells/highpass.spice` | C_HP (1.0 pF) in series, R_HP (4.8 kohm) to a local 10 pF return that reaches VCM through 20 kohm |
-| drive | `cells/drive.spice` | 20 kohm low-pass into a capacitive attenuator (0.3), PMOS pair at a fixed 48 uA, each half steered by CTRL to SNS or to VSS, NMOS mirror returning the left share |
+| drive | `cells/drive.spice` | 20 kohm low-pass into a capacitive attenuator (0.3), PMOS pair at a fixed 48 uA, each half steered by CTRL to SNS or to VSS, cascoded NMOS mirror returning the left share with a 12 uA bleed and a 1.2 uA share copy, its diode node CORR taking the servo's correction |
+| servo | `cells/servo.spice` | DC servo on SNS: error amplifier of SENSE against VSNS = VDD/4 (rhigh tap), PI integrator (1.5 Mohm, 5 pF) at TUNE, -3 to +3 uA of correction into CORR (`doc/sns_servo.rst`) |
 | level | `cells/level.spice` | weak-inversion NMOS detector on OUT2 against a copy of itself at rest, its mean current less 1.6 uA developing CTRL across 150 kohm and 2 pF, 25 ns ripple filter |
 | buffer | `cells/buffer.spice` | PMOS source follower in its own well, AC-coupled with its own gate bias, into the 2 pF pad |
 | clamp | `cells/clamp.spice` | a schottky_nbl1 cell from SNS to VDD and a grounded-gate NMOS to VSS, against steps on the sensor bias (`doc/sns_clamp.rst`) |
@@ -45,7 +49,7 @@ came to this form and `doc/design_review.rst` for the cases that reviews raised 
 
 | pin | kind | function |
 |---|---|---|
-| SNS | analog | sensor node, driven by a current and sensed, DC near VCM through 0.97 Mohm, AC-coupled off-chip, clamped to both rails |
+| SNS | analog | sensor node, driven by a current and sensed, DC held at VDD/4 by the servo, AC-coupled off-chip, clamped to both rails; the sensor bias must come up before VDD or ramp no faster than 1.5 V/ms |
 | OUT | analog | buffered oscillation into 2 pF |
 | TRIM0 to TRIM3 | static digital | feedback-tap code of both gain stages, TRIM3 is the MSB, gain rises with the code |
 | DIVSEL | static digital | 1 adds C_D1X to the divider (more gain, more pull) |
