@@ -262,9 +262,9 @@ deck (no project cells).
        takes the on-side steering device out of saturation or the mirror into triode, and at
        3 sigma drops the excess gain from 5.5 to 1.7.
      - serious
-     - Open. A slow DC servo on SNS is the fix; it is not built. The loop bench prints the SNS
-       DC of every sensor, and the mismatch row runs ten samples.
-     - ``excess_gain_mismatch`` (10 samples at typ) and ``loop.sns_dc_v_*``.
+     - A DC servo on SNS holds it at VDD/4 (SNS servo note, and cases 30 to 34 below). The loop
+       bench prints the SNS DC of every sensor, and the mismatch row runs ten samples.
+     - ``excess_gain_mismatch`` (10 samples at typ), ``loop.sns_dc_v_*`` and ``sns_dc``.
    * - 26
      - STEER is only 0.19 V above VSS, so the share steered to SNS is 0.92 at CTRL = 0 and a
        drop of STEER with temperature (a diode voltage, -1.5 to -2 mV/K) costs up to 17% of the
@@ -293,3 +293,61 @@ deck (no project cells).
      - The trim choice takes the least code that reaches the target with the other-zero gain
        within its limit.
      - ``trim`` sweep; ``spurious_gain_typ`` and ``spurious_gain``.
+
+Review of the SNS servo plan
+----------------------------
+
+The plan of the servo on SNS was reviewed before it was built, by a reader with the plan and
+the specification, with one small ngspice deck of the drive's output stage and a numeric model of
+the servo loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - With SNS at 0.27 to 0.33 V the plain mirror sinks less than its diode, so the correction
+       follows the steering share (+2.9 uA at start-up and +0.02 uA at regulation at tt). When
+       the amplitude loop takes over, TUNE still holds the start-up correction, SNS falls to
+       40 to 75 mV, and the servo needs 10 to 33 us to come back.
+     - serious
+     - The mirror is cascoded on both sides, a share copy of 1.2 uA cancels the steering's own
+       difference, and the servo's integrator starts at its neutral point. The move is 0.22 to
+       0.36 uA at typ, slow and fast and 1.38 uA at slow_cold. The start-up bench records TUNE's
+       excursion and SNS's lowest DC.
+     - ``startup.tune_excursion_mv_*`` and ``startup.sns_dc_min_v_*`` at every corner.
+   * - 31
+     - The servo's stability, read at the DC operating point, is read at start-up, where the
+       drive's conductance is highest and the servo's gain lowest; at regulation its margin is up
+       to 40 deg less.
+     - serious
+     - The ``servo`` bench reads the margin at start-up and with CTRL held at 0.30, 0.35 and
+       0.40 V, each an own row.
+     - ``servo_phase_margin_startup`` and ``servo_phase_margin_regulated``.
+   * - 32
+     - The correction can source only the mirror's own current, so at a share of 0.1 the range is
+       about -2.4 to +6 uA, and a ramp rule of half of I_FIX does not hold downwards.
+     - minor
+     - The ramp rule is based on 1.5 uA either way (1.5 V/ms at 1 nF), and the bias step runs
+       with both signs.
+     - ``bias_step_recovery``; the datasheet's ramp rule.
+   * - 33
+     - A millisecond transient of the running loop after a bias step, or of the bias switched on
+       after VDD, does not fit the CI budget.
+     - serious
+     - CI steps the bias on a loop opened at IN1 with 1 us steps. The running-loop cases are a
+       make target outside CI (``make bias-step``).
+     - ``bias_step_recovery``; ``make bias-step``.
+   * - 34
+     - TUNE as a noise node of the model counts current noises that the servo cancels at SNS,
+       overstated by the servo's loop gain.
+     - minor
+     - The model reads SNS's noise, which below the crossover is the servo's input noise, and
+       steps SNS through the VSNS tap.
+     - ``model`` bench.
+

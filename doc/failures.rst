@@ -396,8 +396,8 @@ the right half's into SNS (0.30 V). At L 0.13 the drain voltage moves each half'
 large share the left half keeps less of its current.
 
 Fix: a third steering branch of 1.2 uA at the steering's current density carries the same share
-into the diode. The move fell to 0.04 uA at typ, 0.36 uA at slow and 0.22 uA at fast with the
-bleed below, but stays 1.4 uA at slow_cold (SNS servo note).
+into the diode. The move fell to 0.04 uA at typ. With the bleed below it is 0.35 uA at typ,
+0.36 uA at slow and 0.22 uA at fast, but 1.38 uA at slow_cold (SNS servo note).
 
 Servo phase margin at fast
 --------------------------

@@ -1,8 +1,8 @@
 SNS clamp
 =========
 
-SNS reaches the sensor through the off-chip C_B (1 nF), and on chip only R_SNS (0.97 Mohm rhigh)
-holds it at VCM. A step on the 44 V sensor bias pushes the charge of C_B into SNS. The clamp block
+SNS reaches the sensor through the off-chip C_B (1 nF), and on chip the servo holds its DC at
+VDD/4 (SNS servo note). A step on the 44 V sensor bias pushes the charge of C_B into SNS. The clamp block
 holds SNS within 0.5 V of the rails through such a step, with the chip powered or not, and adds
 about 5 fF to SNS.
 
@@ -102,8 +102,9 @@ C_B still charges and SNS sits near VCM/2 (review case 18), does the swing of SN
 In the ``startup`` bench at typ on 721 plates, run with the earlier Schottky pair, SNS swung
 0.48 Vpp and dipped 34 to 77 mV below VSS, where the low cell passed a few nA.
 
-Both devices leak. In the block-alone run at tt and 70 C the net leakage out of SNS is 3.9 nA,
-which moves SNS by about 0.7 mV through the 190 kohm that SNS sees at DC.
+Both devices leak. In the block-alone run at tt and 70 C the net leakage out of SNS is 3.9 nA.
+Before the servo it moved SNS by about 0.7 mV through the 190 kohm that SNS saw at DC, and the
+servo now takes it up.
 
 Bench
 -----
@@ -114,8 +115,9 @@ supply held at 0 V. The sensor is C0 alone, so the powered loop stays quiet thro
 and the transient may take steps of up to 10 us. At slow_cold, with this clamp, the 10 us and the
 earlier 2 us limit gave the same figures to five digits (0.428 V beyond a rail, unpowered, and
 12.80 / 12.65 ms of settling), in 81 s against 300 s. Settling is the time from the start of an
-edge until SNS stays within 10 mV of VCM. Powered, SNS settles within 10 mV of VCM only at typ,
-because its DC differs from VCM by the drive's output current through R_SNS (review case 25).
+edge until SNS stays within 10 mV of its DC: the servo's target VSNS when powered, VSS when
+not. Before the servo, the powered SNS settled within 10 mV of VCM only at typ, because its DC
+differed from VCM by the drive's output current through R_SNS (review case 25).
 
 At slow_cold (``signoff sim``, this clamp, gain stage extracted) the bench gave 0.069 V beyond a
 rail powered and 0.428 V unpowered, the latter on the high side, and 5.08 fF at SNS. The Results

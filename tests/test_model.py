@@ -364,7 +364,7 @@ def test_steps_deck_steps_every_bias_node_once(tmp_path):
         assert f"> op_{name}.txt" in deck and f"wrdata {name}_v.txt" in deck
     assert deck.count("alter @istep_") == 2 * (len(model.BIAS_NODES) - 1)
     assert "alter @ihold721[dc] = -4.01000000e-06" in deck
-    assert "Istep_sns sns_721 0 dc 0" in deck and "alter @istep_sns[dc] = 5e-09" in deck
+    assert "Istep_sns xdut721.xservo.vsns 0 dc 0" in deck and "alter @istep_sns[dc] = 5e-09" in deck
     assert "iref_sns" not in deck
     assert "631" not in deck.split("* 721 PLATES")[1]
 
