@@ -441,3 +441,23 @@ Fix: 12 uA from PB through both mirror devices, fed below the cascodes, so the b
 stay off SNS. The same runs moved the zero by -104 ppm with 6 uA into the diode node, -83 ppm
 with 12 uA and -74 ppm with 12 uA below the cascodes, which was kept. At typ the move is -43
 ppm.
+
+Cascode headroom at fast, hot and low supply
+--------------------------------------------
+
+The loop bench at fast moved to 1.08 V and 70 C gave an excess gain of 3.28 to 3.49
+(``signoff sim loop --corner fast``, 986d71a), against 3.47 to 3.67 before the servo. DC runs of
+the drive alone with SNS held at VDD/4 (0.27 V) put the output cascode's source at 0.27 V at
+regulation, so the cascode sat in triode and the mirror's output conductance was back on SNS
+(20 to 40 uS).
+
+Cause: the cascode gate comes from a long NMOS diode whose voltage rises with temperature (0.84 V
+there against 0.65 to 0.70 V cold), while the cascode's own gate-source voltage at the smallest
+share falls.
+
+Attempt: VSNS at 0.28 VDD, cascodes of 16 um, and the gate from a 4 um diode with 272 kohm of
+rhigh above it (0.49 to 0.56 V). The crossing's start-up gain rose to 3.60 (AC scratch run), but
+the mirror then sat in triode at start-up, where a few mV between its drains moves its current
+by microamperes, and the servo's start-up correction rose to 1.6 uA at typ and 3.1 uA at slow,
+beyond its range. It was not kept.
+

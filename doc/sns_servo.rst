@@ -104,8 +104,10 @@ the error amplifier's input. The loop is read at the start-up operating point (C
 with the level filter node held at 0.30, 0.35 and 0.40 V, which brackets the settled CTRL of the
 start-up bench at typ, fast and slow_cold (0.33 to 0.35 V). The servo's gain rises as the share
 falls, because the drive's output conductance falls, until the pole of SNS against C0 and R_B
-(about 20 kHz) takes over. The integrator's zero sits near that pole, so the crossover is
-roughly the same in both states.
+(about 20 kHz) takes over. The integrator's zero sits near that pole. The crossover lies
+between 7 and 295 kHz over the corners and states, and the margin is often above 90 deg, because
+the zero's lead at the crossover leaves the loop's phase above -90 deg. The error amplifier's
+tail is 18 nA at slow_cold and 45 nA at fast, so TUNE slews at 4 to 9 mV/us.
 
 Bias steps
 ----------

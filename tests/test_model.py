@@ -290,7 +290,7 @@ def test_transient_deck_is_the_start_up_deck_with_ctrl_and_the_probe():
     deck = model.transient_deck("header.spice", "netlist.spice")
     original = startup.deck_for(startup.TRANSIENT, "721", "header.spice", "netlist.spice")
     added = f" v({model.CTRL_IN_TRANSIENT})"
-    assert deck.count(added) == 2
+    assert deck.count(added) == original.count(added) + 2
     step = startup.transient_step()
     run = re.search(r"(?m)^tran (\S+) (\S+) (\S+) (\S+)$", deck)
     assert sensor._number(run[1]) == pytest.approx(step) and sensor._number(run[4]) == pytest.approx(step)
@@ -300,7 +300,7 @@ def test_transient_deck_is_the_start_up_deck_with_ctrl_and_the_probe():
     # apart from the probe, the run's length and CTRL, the deck is the start-up bench's own
     kept = [line for line in deck.replace(added, "").splitlines()
             if not line.startswith(("Iprobe ", "* PROBE", "tran "))]
-    assert kept == [line for line in original.splitlines() if not line.startswith("tran ")]
+    assert kept == [line for line in original.replace(added, "").splitlines() if not line.startswith("tran ")]
 
 
 def test_the_step_comes_from_the_deck_that_ran():

@@ -113,6 +113,11 @@ and bench decks (the model bench of 3dac41f also picks the trim), so the two typ
 only in the view of the gain stage. Mismatch samples
 and the drawn stage alone have no schematic figure.
 
+The SNS servo changed the drive after these runs, and neither the CI run nor the schematic view
+has been repeated since. Its own rows and the loop's rows that it touches were run one bench at a
+time (`signoff sim`, gain stage extracted, `--samples 0`), and their figures are in the Results of
+`doc/sns_servo.rst`.
+
 The Allan estimate was missed through SNS until the low-side clamp became an NMOS: the kit's
 model of the Schottky cell that stood there put a flicker current on SNS worth 28 mV per root Hz
 at 1 Hz (`doc/failures.rst`, "Allan floor missed through the SNS clamp"). The per-corner noise
