@@ -216,4 +216,6 @@ Not run
 
 - Mismatch samples run only for the excess gain (ten fixed-seed samples at typ).
 - The crossing corners are outside the sign-off runs (``make crossings``, see "Corner crossings").
+- Sensor bias steps on the running loop, and the bias switched on after VDD, were not simulated
+  (``make bias-step``, outside CI). CI steps the bias with the loop opened (SNS servo note).
 - Nothing was measured on silicon.

@@ -439,8 +439,8 @@ drive's signal. The cascode and the servo's devices added capacitance at the dio
 
 Fix: 12 uA from PB through both mirror devices, fed below the cascodes, so the bleed sources
 stay off SNS. The same runs moved the zero by -104 ppm with 6 uA into the diode node, -83 ppm
-with 12 uA and -74 ppm with 12 uA below the cascodes, which was kept. At typ the move is -43
-ppm.
+with 12 uA and -74 ppm with 12 uA below the cascodes, which was kept. At typ, with CTRL held at
+0.345 V, the move is -28 ppm (251e186).
 
 Cascode headroom at fast, hot and low supply
 --------------------------------------------

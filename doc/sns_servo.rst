@@ -57,9 +57,9 @@ correction that follows the steering share. Three changes to the drive's mirror 
 Correction between start-up and regulation
 ------------------------------------------
 
-The correction that the servo sets was read from the ``servo`` bench's deck (scratch copies with
-the correction devices' currents printed, 721 plates), at start-up (CTRL at rest) and with CTRL
-held at 0.30 to 0.40 V.
+The correction that the servo sets was read from the ``servo`` bench's deck (scratch copies of
+251e186 with the correction devices' currents printed, 721 plates), at start-up (CTRL at rest)
+and with CTRL held at 0.30 to 0.40 V.
 
 .. list-table::
    :header-rows: 1
@@ -113,9 +113,9 @@ Bias steps
 ----------
 
 A step of the sensor bias pushes a current C_B dV/dt (or dV/R_B, decaying with R_B C_B = 1 ms)
-into SNS, and the servo must take it up. Its range is 1.5 uA in both directions at every corner
-and share, with margin for the corrections above, which sets the sequencing rule of the
-datasheet: the sensor bias is brought up before VDD, or ramped no faster than 1.5 V/ms (44 V in
+into SNS, and the servo must take it up. At regulation it holds 0 to 0.9 uA of its range
+(-2.5 to +3 uA at a share of 0.1) at the four corners, which leaves at least 1.5 uA in both
+directions. That sets the sequencing rule of the datasheet: the sensor bias is brought up before VDD, or ramped no faster than 1.5 V/ms (44 V in
 30 ms or more). Switched on after VDD, 44 V drives 44 uA into SNS, far beyond the servo, and the
 clamp holds SNS until the current has decayed.
 
@@ -138,4 +138,123 @@ sensitivity from a Barkhausen solve with a bench current of 5 nA drawn from the 
 Results
 -------
 
-RESULTS_TABLE
+Every figure below comes from ``signoff sim signoff/himsa.toml BENCH --corner C --samples 0``,
+one bench at a time, with the gain stage from its layout and the other blocks as schematics. The
+runs are of 986d71a, except the start-up runs at fast and slow_cold on 721 plates, which are of
+251e186 (the same circuits without the device notes). Each start-up run held one sensor. The
+start-up bench at slow on 919 plates and the mismatch samples were not run.
+
+.. list-table:: Servo rows
+   :header-rows: 1
+
+   * - row
+     - limit
+     - typ
+     - slow
+     - slow_cold
+     - fast
+   * - ``servo_phase_margin_startup`` (deg)
+     - 55 or more
+     - 139.3
+     - 116.4
+     - 120.4
+     - 126.6
+   * - ``servo_phase_margin_regulated`` (deg)
+     - 55 or more
+     - 106.0
+     - 121.5
+     - 84.1
+     - 86.6
+   * - ``sns_dc`` (mV)
+     - 30
+     - 3.8
+     - 2.2
+     - 1.7
+     - 4.9
+   * - ``bias_step_recovery`` (us)
+     - 200
+     - 39.8
+     - 59.7
+     - 74.4
+     - 23.6
+   * - SNS's excursion in the bias step, up and down (mV)
+     - 
+     - 123, 69
+     - 93, 58
+     - 217, 136
+     - 88, 61
+
+.. list-table:: Start-up bench, worst of the sensors run
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow (631, 721)
+     - slow_cold
+     - fast
+   * - ``zero_offset`` (ppm, row 300)
+     - 35.6
+     - 26.3
+     - 40.4
+     - 73.0
+   * - before the servo (CI run of 3dac41f)
+     - 165
+     - 87
+     - 66
+     - 293
+   * - ``startup_time`` (us)
+     - 3.36
+     - 4.02
+     - 4.04
+     - 3.49
+   * - ``amplitude_settle`` (us)
+     - 5.23
+     - 5.67
+     - 6.52
+     - 4.40
+   * - ``output_swing`` (Vpp)
+     - 0.499
+     - 0.578
+     - 0.450
+     - 0.444
+   * - ``oscillates`` (ppm)
+     - 663
+     - 1136
+     - 1249
+     - 126
+   * - ``power`` (mW, typ row)
+     - 3.93
+     - 3.42
+     - 2.34
+     - 4.85
+   * - CTRL settled (V)
+     - 0.343 to 0.346
+     - 0.328 to 0.331
+     - 0.342 to 0.344
+     - 0.333 to 0.336
+   * - SNS's DC at 11 us against VSNS (mV)
+     - -15.7 to -15.4
+     - 14.8 to 15.0
+     - -0.7 to 0.8
+     - -17.9 to -17.5
+   * - SNS's lowest DC after the ramp (V)
+     - 0.116
+     - 0.151
+     - 0.087
+     - 0.121
+   * - TUNE's excursion after the ramp (mV)
+     - 81.6 to 83.8
+     - 113.8 to 114.1
+     - 125.5 to 128.9
+     - 54.7 to 55.9
+
+SNS's DC is a one-period mean, and it dips during the growth of the oscillation, before the
+amplitude loop takes over, at slow_cold to 0.087 V. TUNE moves by the excursion above from its
+start near VSNS.
+
+The loop bench gave an excess gain of 6.03 to 6.30 at typ and 5.48 to 5.75 at fast (5.18 and
+4.61 in the CI run of 3dac41f), with the gain at other zeros of loop phase at 0.43 and 0.35.
+Moved to 1.08 V and 70 C, typ gave 4.44 to 4.66 and fast 3.28 to 3.49, which stays in the
+pending list. At typ the ``dead_sensor`` bench gave 1.5e-8 V, the ``clamp`` bench 0.40 V beyond
+a rail and 5.04 fF at SNS (SNS back within 10 mV of VSNS 2.7 ms after the rising edge), and the
+``open_sns`` bench 0.86 Vpp near 8.9 MHz, a known miss.
