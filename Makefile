@@ -47,7 +47,7 @@ trim: layout
 	cp build/signoff/himsa_sweeps.sim.trim/spec/trim/typ/trim_settings.spice bench/trim_settings.spice
 
 # Sensor bias steps on the running loop and the bias switched on after VDD, at typ (many hours);
-# doc/sns_servo.rst records its result
+# doc/sns_servo.rst says whether it has been run
 bias-step: layout
 	signoff sim signoff/sweeps/himsa_sweeps.toml bias_step_running --corner typ
 

@@ -13,12 +13,11 @@ Xsensor top sensor_721
 Xdut vdd_chip 0 sns out t0 t1 t2 t3 ds himsa
 Cload out 0 2p
 
-* C_B starts with its running charge, TOP at 44 V less SNS's DC (the servo's VDD/4), so that
-* SNS need not pull 0.3 nC through R_B during the start-up. The chip itself starts unpowered (no
-* uic).
+* C_B starts with its running charge, 44 V less SNS's DC (the servo's VDD/4). SNS itself starts
+* at VSS, so TOP starts at 44 V less VDD/4, and SNS need not pull 0.3 nC through R_B.
 .ic v(top)={44 - vdd/4}
 
-* The unpowered state is the start. 50 steps a period of 44.7 MHz, a fixed
+* No uic: the unpowered chip is the start. 50 steps a period of 44.7 MHz, a fixed
 * step that the frequency measurement corrects for (see the Step halving note). KLU takes a
 * third off each step against the default solver, with the same record to 1e-8 V.
 .options klu

@@ -33,7 +33,7 @@ correction that follows the steering share. Three changes to the drive's mirror 
 - Both mirror devices are cascoded from one gate. The diode's drain then sits where the output's
   does, and the mirror copies the left share at every share. The cascode also takes the mirror's
   output conductance off SNS.
-- The left half's steering device drains into the diode (0.39 to 0.52 V at start-up) and the
+- The left half's steering device drains into the diode (0.42 to 0.52 V at start-up) and the
   right half's into SNS, so at a large share the left half keeps a little less of its current.
   A third steering branch of 1.2 uA at the same current density carries the same share into the
   diode and cancels most of the difference.
@@ -102,7 +102,7 @@ The ``servo`` bench is a plain deck without the gain stages, so the oscillator i
 sensor has its own copy of the blocks that set SNS's DC, with a series source between SENSE and
 the error amplifier's input. The loop is read at the start-up operating point (CTRL at rest) and
 with the level filter node held at 0.30, 0.35 and 0.40 V, which brackets the settled CTRL of the
-start-up bench at typ, fast and slow_cold (0.33 to 0.35 V). The servo's gain rises as the share
+start-up bench at every corner (0.33 to 0.35 V). The servo's gain rises as the share
 falls, because the drive's output conductance falls, until the pole of SNS against C0 and R_B
 (about 20 kHz) takes over. The integrator's zero sits near that pole. The crossover lies
 between 7 and 295 kHz over the corners and states, and the margin is often above 90 deg, because
@@ -115,8 +115,8 @@ Bias steps
 A step of the sensor bias pushes a current C_B dV/dt (or dV/R_B, decaying with R_B C_B = 1 ms)
 into SNS, and the servo must take it up. At regulation it holds 0 to 0.9 uA of its range
 (-2.5 to +3 uA at a share of 0.1) at the four corners, which leaves at least 1.5 uA in both
-directions. That sets the sequencing rule of the datasheet: the sensor bias is brought up before VDD, or ramped no faster than 1.5 V/ms (44 V in
-30 ms or more). Switched on after VDD, 44 V drives 44 uA into SNS, far beyond the servo, and the
+directions. That sets the sequencing rule of the datasheet: the sensor bias is brought up before
+VDD, or ramped no faster than 1.5 V/ms (44 V in 30 ms or more). Switched on after VDD, 44 V drives 44 uA into SNS, far beyond the servo, and the
 clamp holds SNS until the current has decayed.
 
 The ``bias_step`` bench (in CI) steps the bias by 1.5 V up and down with the loop opened at IN1

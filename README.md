@@ -55,8 +55,10 @@ came to this form and `doc/design_review.rst` for the cases that reviews raised 
 | DIVSEL | static digital | 1 adds C_D1X to the divider (more gain, more pull) |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
-Every bench reaches the loop through `himsa` or `himsa_core`; the loop, trim, tempco and
-start-up benches open it at IN1, and `stage_pm` opens each stage's own feedback.
+Every bench reaches the loop through `himsa` or `himsa_core`; the loop, trim, tempco,
+start-up and `bias_step` benches open it at IN1, and `stage_pm` opens each stage's own feedback.
+The `servo` bench alone builds only the blocks that set SNS's DC, without the gain stages, and
+opens the servo at SENSE.
 
 ## Results
 
