@@ -25,13 +25,6 @@ xm_out SNS CTRL right_split right_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p 
 xm_dump VSS steer right_split right_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_copy CORR CTRL left_split left_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_copy_dump VSS steer left_split left_split sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* SHARE COPY
-* The left half drains into the mirror's diode, above SNS, so at a large share it keeps a little
-* less of its current than the right half does. A third branch at the steering's own current
-* density carries the same share of 1.2 uA into the diode and cancels most of that difference.
-xm_share_tail share_split PB VDD VDD sg13_lv_pmos w=0.48u l=0.5u ng=1 as=0.163p ad=0.163p ps=1.64u pd=1.64u $ 1.2 uA from PB at 2.5 uA/um
-xm_share CORR CTRL share_split share_split sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ least width, L 0.2 brings its density down to the steering's
-xm_share_dump VSS steer share_split share_split sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xm_share
 * STEER about 0.19 V, low enough to leave the pair 0.15 V of drain headroom at slow_cold
 xm_steer_feed steer PB VDD VDD sg13_lv_pmos w=0.2u l=0.5u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xm_steer steer steer VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
@@ -53,6 +46,14 @@ xm_bleed left_drain PB VDD VDD sg13_lv_pmos w=4.8u l=0.5u ng=2 as=1.2p ad=0.816p
 xm_bleed_out sns_drain PB VDD VDD sg13_lv_pmos w=4.8u l=0.5u ng=2 as=1.2p ad=0.816p ps=8.48u pd=5.48u $ as xm_bleed
 xm_cascode_feed cascode PB VDD VDD sg13_lv_pmos w=0.2u l=0.5u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ 0.5 uA from PB
 xm_cascode_bias cascode cascode VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ L 12 puts the cascode gate near 0.7 V, leaving the mirror 0.15 V at start-up
+
+* SHARE COPY
+* The left half drains into the mirror's diode, above SNS, so at a large share it keeps a little
+* less of its current than the right half does. A third branch at the steering's own current
+* density carries the same share of 1.2 uA into the diode and cancels most of that difference.
+xm_share_tail share_split PB VDD VDD sg13_lv_pmos w=0.48u l=0.5u ng=1 as=0.163p ad=0.163p ps=1.64u pd=1.64u $ 1.2 uA from PB at 2.5 uA/um
+xm_share CORR CTRL share_split share_split sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ least width; at L 0.2 it carries the steering's current per square
+xm_share_dump VSS steer share_split share_split sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xm_share
 
 * WIRE ESTIMATES
 c_input input VSS 5f
