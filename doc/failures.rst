@@ -415,7 +415,7 @@ With that integrating servo the ``startup`` bench at fast (``signoff sim``, 721 
 5595f18) ended with SNS's DC at 0.13 V against a target of 0.33 V. TUNE had moved 32 mV, and
 the zero offset (130 to 146 ppm) described a loop whose output cascode sat in triode.
 
-Cause: SNS has no DC path but the servo, and at regulation about 1 MΩ (R_B through C_B, and the
+Cause: SNS has no DC path but the servo, and at regulation about 1 Mohm (R_B through C_B, and the
 drive). The correction needed at regulation differs from the start-up's by about 1 uA, which
 pulled SNS down until the output cascode left saturation, while the error amplifier slewed at
 0.5 mV/us (17 nA into 34 pF).
