@@ -140,9 +140,10 @@ Results
 
 Every figure below comes from ``signoff sim signoff/himsa.toml BENCH --corner C --samples 0``,
 one bench at a time, with the gain stage from its layout and the other blocks as schematics. The
-runs are of 986d71a, except the start-up runs at fast and slow_cold on 721 plates, which are of
-251e186 (the same circuits without the device notes). Each start-up run held one sensor. The
-start-up bench at slow on 919 plates and the mismatch samples were not run.
+runs are of 986d71a or of later commits that change only notes and comments, except the
+start-up runs at fast and slow_cold on 721 plates, which are of 251e186 (the same circuits
+without the device notes). Each start-up run held one sensor. The
+mismatch samples were not run.
 
 .. list-table:: Servo rows
    :header-rows: 1
@@ -189,7 +190,7 @@ start-up bench at slow on 919 plates and the mismatch samples were not run.
 
    * - figure
      - typ
-     - slow (631, 721)
+     - slow
      - slow_cold
      - fast
    * - ``zero_offset`` (ppm, row 300)
@@ -204,17 +205,17 @@ start-up bench at slow on 919 plates and the mismatch samples were not run.
      - 293
    * - ``startup_time`` (us)
      - 3.36
-     - 4.02
+     - 4.04
      - 4.04
      - 3.49
    * - ``amplitude_settle`` (us)
      - 5.23
-     - 5.67
+     - 5.71
      - 6.52
      - 4.40
    * - ``output_swing`` (Vpp)
      - 0.499
-     - 0.578
+     - 0.577
      - 0.450
      - 0.444
    * - ``oscillates`` (ppm)
@@ -234,17 +235,17 @@ start-up bench at slow on 919 plates and the mismatch samples were not run.
      - 0.333 to 0.336
    * - SNS's DC at 11 us against VSNS (mV)
      - -15.7 to -15.4
-     - 14.8 to 15.0
+     - 14.8 to 15.2
      - -0.7 to 0.8
      - -17.9 to -17.5
    * - SNS's lowest DC after the ramp (V)
      - 0.116
-     - 0.151
+     - 0.150
      - 0.087
      - 0.121
    * - TUNE's excursion after the ramp (mV)
      - 81.6 to 83.8
-     - 113.8 to 114.1
+     - 113.8 to 115.6
      - 125.5 to 128.9
      - 54.7 to 55.9
 
