@@ -136,8 +136,8 @@ Sensor bias ramp
 The sensor bias should be brought up before VDD. While the chip runs, it must change no faster
 than 1.5 V/ms at the coupling capacitor (1 nF), which is 44 V in 30 ms or more, and a step of
 the bias through 1 Mohm must stay within 1.5 V. The servo that holds SNS's DC can take up
-1.5 uA in either direction at every corner and share, and a faster change pushes SNS off its
-DC until the current has decayed (the SNS servo note gives the servo's range).
+1.5 uA in either direction in regulation at every sign-off corner, and a faster change pushes
+SNS off its DC until the current has decayed (the SNS servo note gives the servo's range).
 
 Whatever the sequence, the sensor bias must reach the coupling capacitor through at least
 1 Mohm, or else change no faster than 50 V/ms. The clamps hold SNS within 0.5 V of the rails
