@@ -135,6 +135,13 @@ noise. The model bench therefore reads the noise at SNS, which is this input noi
 sensitivity from a Barkhausen solve with a bench current of 5 nA drawn from the VSNS tap (about
 1 mV), which SNS follows.
 
+The model bench at typ (``signoff sim signoff/himsa.toml model --corner typ``, 7b6265c, whose
+circuits are those of 986d71a) gave 27.9 uV per root Hz at SNS at 1 Hz and -0.43 ppm/mV, so SNS
+alone would set an Allan floor of 0.62 Hz, 4.1% of the power sum. The Allan estimate is 4.39 Hz
+against 3.80 Hz in the CI run of 3dac41f (row 10 Hz, stretch 3 Hz). The same run gave a model
+agreement of 23 ppm, and its trim pick is codes 9, 9 and 10, one below the stored codes for 721
+and 919 plates, because the servo raised the excess gain. The model bench was run at typ only.
+
 Results
 -------
 
