@@ -386,8 +386,8 @@ fast, and leaves the mirror 0.15 V at start-up. It still tracks poorly: 0.84 V a
 Correction that followed the share
 ----------------------------------
 
-With the mirror cascoded on both sides, the ``servo`` bench's deck (scratch copy with the
-correction currents printed, typ, 721 plates) still needed 1.12 uA of correction at start-up and
+With the mirror cascoded on both sides, the ``servo`` bench's deck (scratch copy of 5595f18 with
+the tail change below and the correction currents printed, typ, 721 plates) still needed 1.12 uA of correction at start-up and
 0.10 uA at regulation, a move of about 1 uA that the servo had to make while the amplitude loop
 took over.
 
@@ -404,8 +404,8 @@ Servo phase margin at fast
 
 The first integrating servo (34 pF, error amplifier tail of 0.15 um by 12 um from PB) gave a
 phase margin of 41 to 45 deg with CTRL held at 0.40 V at fast (``servo`` bench's deck, scratch
-run), at a crossover of 20 kHz, against 66 deg at typ. The tail's current rises about threefold
-from slow to fast. A tail of L 30 um brought it to 61 deg at fast. This servo was replaced by the
+run), at a crossover of 20 kHz, against 66 deg at typ. The tail's current rises about 2.5-fold
+from slow_cold to fast. A tail of L 30 um brought it to 61 deg at fast. This servo was replaced by the
 one below.
 
 SNS's DC lost during the start-up
