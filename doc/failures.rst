@@ -461,3 +461,18 @@ the mirror then sat in triode at start-up, where a few mV between its drains mov
 by microamperes, and the servo's start-up correction rose to 1.6 uA at typ and 3.1 uA at slow,
 beyond its range. It was not kept.
 
+Servo range short of the mismatch
+---------------------------------
+
+The loop bench at typ with ten mismatch samples (``signoff sim loop --corner typ --samples 10``,
+fe2467d) gave an excess gain of 3.88 at worst against the row of 4, where it gave 4.83 before the
+servo. In 7 of the 30 loops SNS sat 58 to 158 mV from VSNS.
+
+Cause: the correction spans -3 to +3 uA, sized for the drive's systematic error, while the
+drive's mismatch at start-up (22 uA a side) is about 2.5 uA a sigma. Where the servo runs out of
+range, SNS is held by nothing and drifts until the output cascode or xm_out leaves saturation.
+
+Fix: not made. The correction needs about four times the range, with the error amplifier's
+current or C_INT scaled so that the crossover stays where it is. The row stands in the pending
+list.
+
