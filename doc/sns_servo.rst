@@ -22,9 +22,10 @@ The ``servo`` block (``cells/servo.spice``) has four parts:
   quarter of C_INT goes to VDD, so TUNE rises with the supply to VSNS, where the correction is
   near zero. An integrator that started at VSS would sink the whole range from SNS during the
   supply ramp.
-- The correction, a PMOS pair on TUNE and VSNS that steers 6 uA between CORR (the drive's mirror
-  diode) and VSS, with an NMOS sink of 3 uA from NB on CORR. The mirror copies -3 to +3 uA onto
-  SNS. The mirror cannot carry less than zero, so at a share of 0.1 the sourcing side ends near
+- The correction, a PMOS pair on TUNE and VSNS, each side with its own 10 uA tail and 33 kohm
+  of rppd between the sources, that steers current between CORR (the drive's mirror diode) and
+  VSS, with an NMOS sink of 10 uA from NB on CORR. The mirror copies -10 to +10 uA onto SNS,
+  enough for the drive's mismatch at start-up (about 2.5 uA a sigma). The mirror cannot carry less than zero, so at a share of 0.1 the sourcing side ends near
   -2.4 uA.
 
 The servo is meant to correct offset and mismatch, so the drive itself must not need a
@@ -92,8 +93,9 @@ and with CTRL held at 0.30 to 0.40 V.
 Without the share copy and the bleed, the cascoded mirror alone needed 1.12 uA at start-up and
 0.10 uA at regulation at typ. The move is still over 1 uA at slow_cold and in the fast, hot,
 low-supply crossing, where the cascode gate (a long NMOS diode fed from PB) tracks the mirror
-poorly: 0.65 V at slow_cold against 0.84 V at the crossing. At the crossing the start-up need
-also reaches the 3 uA range.
+poorly: 0.65 V at slow_cold against 0.84 V at the crossing. These needs are the drive's own and
+were read with the first correction of -3 to +3 uA; the present one (-10 to +10 uA) sets the same
+currents (0.63 and 0.27 uA at typ in a scratch run of dbc7a80).
 
 Stability
 ---------
@@ -114,7 +116,7 @@ Bias steps
 
 A step of the sensor bias pushes a current C_B dV/dt (or dV/R_B, decaying with R_B C_B = 1 ms)
 into SNS, and the servo must take it up. At regulation it holds 0 to 0.9 uA of its range
-(-2.5 to +3 uA at a share of 0.1) at the four corners, which leaves at least 1.5 uA in both
+(-2.5 to +10 uA at a share of 0.1) at the four corners, which leaves at least 1.5 uA in both
 directions. That sets the sequencing rule of the datasheet: the sensor bias is brought up before
 VDD, or ramped no faster than 1.5 V/ms (44 V in 30 ms or more). Switched on after VDD, 44 V drives 44 uA into SNS, far beyond the servo, and the
 clamp holds SNS until the current has decayed.
