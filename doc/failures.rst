@@ -472,7 +472,8 @@ Cause: the correction spans -3 to +3 uA, sized for the drive's systematic error,
 drive's mismatch at start-up (22 uA a side) is about 2.5 uA a sigma. Where the servo runs out of
 range, SNS is held by nothing and drifts until the output cascode or xm_out leaves saturation.
 
-Fix: not made. The correction needs about four times the range, with the error amplifier's
-current or C_INT scaled so that the crossover stays where it is. The row stands in the pending
-list.
+Fix: the correction pair got a tail of 10 uA on each side with 33 kohm of rppd between its
+sources, and the sink 10 uA, so the range is -10 to +10 uA while the degeneration keeps the
+servo's gain near what the 3 uA pair gave. The same ten samples (dbc7a80) then gave 5.77 to 6.49,
+with SNS at 0.281 to 0.311 V in all 30 loops.
 

@@ -262,14 +262,11 @@ SNS's DC is a one-period mean, and it dips during the growth of the oscillation,
 amplitude loop takes over, at slow_cold to 0.087 V. TUNE moves by the excursion above from its
 start near VSNS.
 
-The servo's range is too small for mismatch. The loop bench at typ with ten fixed-seed mismatch
-samples (``--samples 10``, fe2467d) held SNS within 30 mV of VSNS in 23 of the 30 loops, and the
-others sat at 0.14 to 0.42 V, with the servo at the end of its range. The worst excess gain was
-3.88 (sample 5, 721 plates, SNS at 0.14 V), against 4.83 over the same samples before the servo,
-so ``excess_gain_mismatch`` is missed. The spread is about 2.5 uA a sigma at start-up, mostly
-the input pair's offset at 22 uA a side, so the correction needs about four times its present
-range (I_FIX near 10 uA, with the error amplifier or C_INT scaled to keep the crossover). That
-was not done.
+The loop bench at typ with ten fixed-seed mismatch samples (``--samples 10``, dbc7a80) gave an
+excess gain of 5.77 to 6.49 (4.83 at worst before the servo), with SNS at 0.281 to 0.311 V in all
+30 loops, against 0.22 to 0.54 V before. With the first correction of -3 to +3 uA (fe2467d) the
+same samples left SNS at 0.14 to 0.42 V in 7 of the 30 loops and the worst gain at 3.88, because
+the drive's mismatch at start-up is about 2.5 uA a sigma.
 
 The loop bench gave an excess gain of 6.03 to 6.30 at typ and 5.48 to 5.75 at fast (5.18 and
 4.61 in the CI run of 3dac41f), with the gain at other zeros of loop phase at 0.43 and 0.35.
