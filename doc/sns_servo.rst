@@ -147,14 +147,13 @@ and 919 plates, because the servo raised the excess gain. The model bench was ru
 Results
 -------
 
-Every figure below comes from ``signoff sim signoff/himsa.toml BENCH --corner C --samples 0``,
-one bench at a time, with the gain stage from its layout and the other blocks as schematics. The
-runs are of 986d71a or of later commits that change only notes and comments, except the
-start-up runs at fast and slow_cold on 721 plates, which are of 251e186 (the same circuits
-without the device notes). Each start-up run held one sensor. The
-mismatch samples were not run.
+Every figure below comes from ``signoff sim signoff/himsa.toml BENCH --corner C``, one bench at
+a time, with the gain stage from its layout and the other blocks as schematics, and
+``--samples 0`` unless samples are named.
 
-.. list-table:: Servo rows
+The present circuit (dbc7a80, the 10 uA correction) gave:
+
+.. list-table:: Servo rows, dbc7a80
    :header-rows: 1
 
    * - row
@@ -165,112 +164,83 @@ mismatch samples were not run.
      - fast
    * - ``servo_phase_margin_startup`` (deg)
      - 55 or more
-     - 139.3
-     - 116.4
-     - 120.4
-     - 126.6
+     - 121.4
+     - 128.5
+     - 138.4
+     - 100.0
    * - ``servo_phase_margin_regulated`` (deg)
      - 55 or more
-     - 106.0
-     - 121.5
-     - 84.1
-     - 86.6
+     - 87.4
+     - 139.1
+     - 68.6
+     - 73.5
    * - ``sns_dc`` (mV)
      - 30
-     - 3.8
-     - 2.2
-     - 1.7
-     - 4.9
-   * - ``bias_step_recovery`` (us)
-     - 200
-     - 39.8
-     - 59.7
-     - 74.4
-     - 23.6
-   * - SNS's excursion in the bias step, up and down (mV)
-     - 
-     - 123, 69
-     - 93, 58
-     - 217, 136
-     - 88, 61
+     - 5.0
+     - 3.5
+     - 2.5
+     - 6.0
 
-.. list-table:: Start-up bench, worst of the sensors run
+.. list-table:: Start-up bench on 721 plates, dbc7a80
    :header-rows: 1
 
    * - figure
      - typ
-     - slow
-     - slow_cold
      - fast
    * - ``zero_offset`` (ppm, row 300)
-     - 35.6
-     - 26.3
-     - 40.4
-     - 73.0
-   * - before the servo (CI run of 3dac41f)
-     - 165
-     - 87
-     - 66
-     - 293
+     - 38.0
+     - 25.2
    * - ``startup_time`` (us)
-     - 3.36
-     - 4.04
-     - 4.04
-     - 3.49
+     - 3.22
+     - 3.18
    * - ``amplitude_settle`` (us)
-     - 5.23
-     - 5.71
-     - 6.52
-     - 4.40
+     - 5.11
+     - 4.06
    * - ``output_swing`` (Vpp)
-     - 0.499
-     - 0.577
+     - 0.505
      - 0.450
-     - 0.444
-   * - ``oscillates`` (ppm)
-     - 663
-     - 1136
-     - 1249
-     - 126
-   * - ``power`` (mW, typ row)
-     - 3.93
-     - 3.42
-     - 2.34
-     - 4.85
+   * - ``power`` (mW)
+     - 3.94
+     - 4.87
    * - CTRL settled (V)
-     - 0.343 to 0.346
-     - 0.328 to 0.331
-     - 0.342 to 0.344
-     - 0.333 to 0.336
+     - 0.350
+     - 0.339
    * - SNS's DC at 11 us against VSNS (mV)
-     - -15.7 to -15.4
-     - 14.8 to 15.2
-     - -0.7 to 0.8
-     - -17.9 to -17.5
+     - -50.4
+     - -46.5
    * - SNS's lowest DC after the ramp (V)
-     - 0.116
-     - 0.150
-     - 0.087
-     - 0.121
+     - 0.113
+     - 0.115
    * - TUNE's excursion after the ramp (mV)
-     - 81.6 to 83.8
-     - 113.8 to 115.6
-     - 125.5 to 128.9
-     - 54.7 to 55.9
+     - 59.2
+     - 39.4
 
-SNS's DC is a one-period mean, and it dips during the growth of the oscillation, before the
-amplitude loop takes over, at slow_cold to 0.087 V. TUNE moves by the excursion above from its
-start near VSNS.
+The loop bench at typ gave an excess gain of 6.06 to 6.33 (5.18 in the CI run of 3dac41f), 0.43
+at other zeros of loop phase, and 4.45 moved to 1.08 V and 70 C. With ten fixed-seed mismatch
+samples (``--samples 10``) it gave 5.77 to 6.49 (4.83 at worst before the servo), with SNS at
+0.281 to 0.311 V in all 30 loops, against 0.22 to 0.54 V before. With the first correction of
+-3 to +3 uA (fe2467d) the same samples left SNS at 0.14 to 0.42 V in 7 of the 30 loops and the
+worst gain at 3.88, because the drive's mismatch at start-up is about 2.5 uA a sigma.
 
-The loop bench at typ with ten fixed-seed mismatch samples (``--samples 10``, dbc7a80) gave an
-excess gain of 5.77 to 6.49 (4.83 at worst before the servo), with SNS at 0.281 to 0.311 V in all
-30 loops, against 0.22 to 0.54 V before. With the first correction of -3 to +3 uA (fe2467d) the
-same samples left SNS at 0.14 to 0.42 V in 7 of the 30 loops and the worst gain at 3.88, because
-the drive's mismatch at start-up is about 2.5 uA a sigma.
+The first correction (986d71a, or later commits that change only notes, and 251e186 for the
+start-up runs at fast and slow_cold on 721 plates) was run more widely, every start-up run with
+one sensor, and its figures stand until the present circuit is run there:
 
-The loop bench gave an excess gain of 6.03 to 6.30 at typ and 5.48 to 5.75 at fast (5.18 and
-4.61 in the CI run of 3dac41f), with the gain at other zeros of loop phase at 0.43 and 0.35.
-Moved to 1.08 V and 70 C, typ gave 4.44 to 4.66 and fast 3.28 to 3.49, which stays in the
-pending list. At typ the ``dead_sensor`` bench gave 1.5e-8 V, the ``clamp`` bench 0.40 V beyond
-a rail and 5.04 fF at SNS (SNS back within 10 mV of VSNS 2.7 ms after the rising edge), and the
-``open_sns`` bench 0.86 Vpp near 8.9 MHz, a known miss.
+- start-up bench, all three sensors at every corner: ``zero_offset`` 28.9 to 35.6 ppm at typ,
+  21.9 to 26.3 at slow, 37.5 to 40.4 at slow_cold and 59.1 to 73.0 at fast (165, 87, 66 and
+  293 ppm in the CI run of 3dac41f), ``startup_time`` 4.04 us at worst, ``amplitude_settle``
+  6.52 us at worst, ``output_swing`` 0.444 Vpp at least; at slow_cold SNS's lowest DC after the
+  ramp was 0.087 V and TUNE's excursion 125.5 to 128.9 mV, and SNS's DC at 11 us lay within
+  18 mV of VSNS at every corner;
+- ``bias_step_recovery`` 39.8 us at typ, 59.7 at slow, 74.4 at slow_cold and 23.6 at fast, with
+  SNS moving by 217 mV at most (slow_cold, step up);
+- loop bench at fast: excess gain 5.48 to 5.75 (4.61 in the CI run of 3dac41f), 0.35 at other
+  zeros, and 3.28 to 3.49 moved to 1.08 V and 70 C, which stays in the pending list;
+- at typ the ``dead_sensor`` bench gave 1.5e-8 V, the ``clamp`` bench 0.40 V beyond a rail and
+  5.04 fF at SNS (SNS back within 10 mV of VSNS 2.7 ms after the rising edge), and the
+  ``open_sns`` bench 0.86 Vpp near 8.9 MHz, a known miss;
+- the model bench at typ (7b6265c), as given under Noise.
+
+The present circuit was not run at slow and slow_cold in the start-up bench, on 631 and 919
+plates, in the loop bench at fast, the bias-step bench or the clamp, dead-sensor, open-SNS and
+model benches, unless a later note says so.
