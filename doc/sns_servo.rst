@@ -186,34 +186,47 @@ The present circuit (dbc7a80, the 10 uA correction) gave:
 
    * - figure
      - typ
+     - slow_cold
      - fast
    * - ``zero_offset`` (ppm, row 300)
      - 38.0
+     - 74.5
      - 25.2
    * - ``startup_time`` (us)
      - 3.22
+     - 3.92
      - 3.18
    * - ``amplitude_settle`` (us)
      - 5.11
+     - 6.43
      - 4.06
    * - ``output_swing`` (Vpp)
      - 0.505
+     - 0.456
      - 0.450
    * - ``power`` (mW)
      - 3.94
+     - 2.35
      - 4.87
    * - CTRL settled (V)
      - 0.350
+     - 0.349
      - 0.339
    * - SNS's DC at 11 us against VSNS (mV)
      - -50.4
+     - -47.0
      - -46.5
    * - SNS's lowest DC after the ramp (V)
      - 0.113
+     - 0.087
      - 0.115
    * - TUNE's excursion after the ramp (mV)
      - 59.2
+     - 104.1
      - 39.4
+
+The bias-step bench at typ gave a recovery of 25.3 to 27.5 us (row 200 us), with SNS moving by
+89 mV up and 59 mV down.
 
 The loop bench at typ gave an excess gain of 6.06 to 6.33 (5.18 in the CI run of 3dac41f), 0.43
 at other zeros of loop phase, and 4.45 moved to 1.08 V and 70 C. With ten fixed-seed mismatch
@@ -241,6 +254,6 @@ one sensor, and its figures stand until the present circuit is run there:
   ``open_sns`` bench 0.86 Vpp near 8.9 MHz, a known miss;
 - the model bench at typ (7b6265c), as given under Noise.
 
-The present circuit was not run at slow and slow_cold in the start-up bench, on 631 and 919
-plates, in the loop bench at fast, the bias-step bench or the clamp, dead-sensor, open-SNS and
-model benches, unless a later note says so.
+The present circuit was not run in the start-up bench at slow or on 631 and 919 plates, in the
+bias-step bench away from typ, or in the loop bench at fast and the clamp, dead-sensor, open-SNS
+and model benches.
