@@ -225,8 +225,8 @@ The present circuit (dbc7a80, the 10 uA correction) gave:
      - 104.1
      - 39.4
 
-The bias-step bench at typ gave a recovery of 25.3 to 27.5 us (row 200 us), with SNS moving by
-89 mV up and 59 mV down.
+The bias-step bench (``bias_step_recovery``, row 200 us) gave 27.5 us at typ, 41.0 us at slow,
+43.4 us at slow_cold and 16.7 us at fast, with SNS moving by 155 mV at most (slow_cold, step up).
 
 The loop bench at typ gave an excess gain of 6.06 to 6.33 (5.18 in the CI run of 3dac41f), 0.43
 at other zeros of loop phase, and 4.45 moved to 1.08 V and 70 C. With ten fixed-seed mismatch
@@ -254,6 +254,5 @@ one sensor, and its figures stand until the present circuit is run there:
   ``open_sns`` bench 0.86 Vpp near 8.9 MHz, a known miss;
 - the model bench at typ (7b6265c), as given under Noise.
 
-The present circuit was not run in the start-up bench at slow or on 631 and 919 plates, in the
-bias-step bench away from typ, or in the loop bench at fast and the clamp, dead-sensor, open-SNS
+The present circuit was not run in the start-up bench at slow or on 631 and 919 plates,  or in the loop bench at fast and the clamp, dead-sensor, open-SNS
 and model benches.
