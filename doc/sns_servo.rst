@@ -254,5 +254,5 @@ one sensor, and its figures stand until the present circuit is run there:
   ``open_sns`` bench 0.86 Vpp near 8.9 MHz, a known miss;
 - the model bench at typ (7b6265c), as given under Noise.
 
-The present circuit was not run in the start-up bench at slow or on 631 and 919 plates,  or in the loop bench at fast and the clamp, dead-sensor, open-SNS
-and model benches.
+The present circuit was not run in the start-up bench at slow or on 631 and 919 plates, or in
+the loop bench at fast and the clamp, dead-sensor, open-SNS and model benches.
