@@ -229,7 +229,9 @@ The bias-step bench (``bias_step_recovery``, row 200 us) gave 27.5 us at typ, 41
 43.4 us at slow_cold and 16.7 us at fast, with SNS moving by 155 mV at most (slow_cold, step up).
 
 The loop bench at typ gave an excess gain of 6.06 to 6.33 (5.18 in the CI run of 3dac41f), 0.43
-at other zeros of loop phase, and 4.45 moved to 1.08 V and 70 C. With ten fixed-seed mismatch
+at other zeros of loop phase, and 4.45 moved to 1.08 V and 70 C. At fast it gave 5.51 to 5.79
+(4.61 before), 0.35 at other zeros, and 3.29 to 3.50 moved to 1.08 V and 70 C, which stays in
+the pending list. With ten fixed-seed mismatch
 samples (``--samples 10``) it gave 5.77 to 6.49 (4.83 at worst before the servo), with SNS at
 0.281 to 0.311 V in all 30 loops, against 0.22 to 0.54 V before. With the first correction of
 -3 to +3 uA (fe2467d) the same samples left SNS at 0.14 to 0.42 V in 7 of the 30 loops and the
@@ -255,4 +257,4 @@ one sensor, and its figures stand until the present circuit is run there:
 - the model bench at typ (7b6265c), as given under Noise.
 
 The present circuit was not run in the start-up bench at slow or on 631 and 919 plates, or in
-the loop bench at fast and the clamp, dead-sensor, open-SNS and model benches.
+the clamp, dead-sensor, open-SNS and model benches.
