@@ -557,3 +557,113 @@ where the larger detector adds an estimated 60 fF to OUT2, gave 58.2 deg against
 run of 3dac41f). The model bench at typ (``signoff sim``, commit 4297cd2) gave a model agreement
 of 54.2 ppm and an Allan estimate of 4.56 Hz, against 46.5 ppm and 3.80 Hz in that CI run. It was
 not run at the other corners.
+
+Mirror in triode behind its first cascode bias
+-----------------------------------------------
+
+The first cascode gate of the drive's mirror came from an NMOS diode of 0.3 um by 3 um fed with
+0.5 uA from PB. It sat at 0.40 V, and DC runs of the drive alone with SNS held at 0.30 V
+(scratch deck, every corner) put both mirror drains at 0 to 15 mV, deep in triode.
+
+Cause: a long, narrow diode in weak inversion sits near its threshold, not at the threshold plus
+the cascode's and the mirror's saturation voltages.
+
+Fix: 0.15 um by 12 um, which puts the gate at 0.70 V at typ, 0.65 V at slow_cold and 0.68 V at
+fast, and leaves the mirror 0.15 V at start-up. It still tracks poorly: 0.84 V at ff, 1.08 V and
+70 C. Shorter diodes fed with 2.5 uA tracked worse (0.15 um by 0.13 um left the mirror 30 to
+55 mV at start-up).
+
+Correction that followed the share
+----------------------------------
+
+With the mirror cascoded on both sides, the ``servo`` bench's deck (scratch copy of 5595f18 with
+the tail change below and the correction currents printed, typ, 721 plates) still needed 1.12 uA of correction at start-up and
+0.10 uA at regulation, a move of about 1 uA that the servo had to make while the amplitude loop
+took over.
+
+Cause: the left half's steering device drains into the mirror's diode (0.42 V at start-up) and
+the right half's into SNS (0.30 V). At L 0.13 the drain voltage moves each half's share, so at a
+large share the left half keeps less of its current.
+
+Fix: a third steering branch of 1.2 uA at the steering's current density carries the same share
+into the diode. The move fell to 0.04 uA at typ. With the bleed below it is 0.35 uA at typ,
+0.36 uA at slow and 0.22 uA at fast, but 1.38 uA at slow_cold (SNS servo note).
+
+Servo phase margin at fast
+--------------------------
+
+The first integrating servo (34 pF, error amplifier tail of 0.15 um by 12 um from PB) gave a
+phase margin of 41 to 45 deg with CTRL held at 0.40 V at fast (``servo`` bench's deck, scratch
+run), at a crossover of 20 kHz, against 66 deg at typ. The tail's current rises about 2.5-fold
+from slow_cold to fast. A tail of L 30 um brought it to 61 deg at fast. This servo was replaced by the
+one below.
+
+SNS's DC lost during the start-up
+---------------------------------
+
+With that integrating servo the ``startup`` bench at fast (``signoff sim``, 721 and 919 plates,
+5595f18) ended with SNS's DC at 0.13 V against a target of 0.33 V. TUNE had moved 32 mV, and
+the zero offset (130 to 146 ppm) described a loop whose output cascode sat in triode.
+
+Cause: SNS has no DC path but the servo, and at regulation about 1 Mohm (R_B through C_B, and the
+drive). The correction needed at regulation differs from the start-up's by about 1 uA, which
+pulled SNS down until the output cascode left saturation, while the error amplifier slewed at
+0.5 mV/us (17 nA into 34 pF).
+
+Fix: a PI servo. C_SENSE went from 2 pF to 0.2 pF (its pole from 82 kHz to 0.8 MHz), C_INT to
+5 pF with 1.5 Mohm in series (a zero at 21 kHz) and the tail to L 10 um. The crossover now lies
+between 10 and 200 kHz, and the same start-up bench (721 plates, working tree before 251e186,
+without the bleed below) ended with SNS's DC 30 mV under its target at fast and 24 mV under it
+at slow_cold.
+
+Zero still moving with the regulation at fast
+---------------------------------------------
+
+The PI servo's start-up run at fast gave a zero offset of 256 ppm. AC runs of the open loop with
+CTRL held (scratch decks, fast, 721 plates, schematic stage) moved the zero by -250 ppm between
+CTRL at rest and 0.338 V, as much as before the servo.
+
+Cause: the output conductance was not what moved the zero. The mirror's pole follows the left
+share, and at a share of 0.1 (2.4 uA) it lies near 250 MHz, about 10 deg at fp on half of the
+drive's signal. The cascode and the servo's devices added capacitance at the diode node.
+
+Fix: 12 uA from PB through both mirror devices, fed below the cascodes, so the bleed sources
+stay off SNS. The same runs moved the zero by -104 ppm with 6 uA into the diode node, -83 ppm
+with 12 uA and -74 ppm with 12 uA below the cascodes, which was kept. At typ, with CTRL held at
+0.345 V, the move is -28 ppm (251e186).
+
+Cascode headroom at fast, hot and low supply
+--------------------------------------------
+
+The loop bench at fast moved to 1.08 V and 70 C gave an excess gain of 3.28 to 3.49
+(``signoff sim loop --corner fast``, 986d71a), against 3.47 to 3.67 before the servo. DC runs of
+the drive alone with SNS held at VDD/4 (0.27 V) put the output cascode's source at 0.27 V at
+regulation, so the cascode sat in triode and the mirror's output conductance was back on SNS
+(20 to 40 uS).
+
+Cause: the cascode gate comes from a long NMOS diode whose voltage rises with temperature (0.84 V
+there against 0.65 to 0.70 V cold), while the cascode's own gate-source voltage at the smallest
+share falls.
+
+Attempt: VSNS at 0.28 VDD, cascodes of 16 um, and the gate from a 4 um diode with 272 kohm of
+rhigh above it (0.49 to 0.56 V). The crossing's start-up gain rose to 3.60 (AC scratch run), but
+the mirror then sat in triode at start-up, where a few mV between its drains moves its current
+by microamperes, and the servo's start-up correction rose to 1.6 uA at typ and 3.1 uA at slow,
+beyond its range. It was not kept.
+
+Servo range short of the mismatch
+---------------------------------
+
+The loop bench at typ with ten mismatch samples (``signoff sim loop --corner typ --samples 10``,
+fe2467d) gave an excess gain of 3.88 at worst against the row of 4, where it gave 4.83 before the
+servo. In 7 of the 30 loops SNS sat 58 to 158 mV from VSNS.
+
+Cause: the correction spans -3 to +3 uA, sized for the drive's systematic error, while the
+drive's mismatch at start-up (22 uA a side) is about 2.5 uA a sigma. Where the servo runs out of
+range, SNS is held by nothing and drifts until the output cascode or xm_out leaves saturation.
+
+Fix: the correction pair got a tail of 10 uA on each side with 33 kohm of rppd between its
+sources, and the sink 10 uA, so the range is -10 to +10 uA while the degeneration keeps the
+servo's gain near what the 3 uA pair gave. The same ten samples (dbc7a80) then gave 5.77 to 6.49,
+with SNS at 0.281 to 0.311 V in all 30 loops.
+

@@ -290,7 +290,7 @@ def test_transient_deck_is_the_start_up_deck_with_ctrl_and_the_probe():
     deck = model.transient_deck("header.spice", "netlist.spice")
     original = startup.deck_for(startup.TRANSIENT, "721", "header.spice", "netlist.spice")
     added = f" v({model.CTRL_IN_TRANSIENT})"
-    assert deck.count(added) == 2
+    assert deck.count(added) == original.count(added) + 2
     step = startup.transient_step()
     run = re.search(r"(?m)^tran (\S+) (\S+) (\S+) (\S+)$", deck)
     assert sensor._number(run[1]) == pytest.approx(step) and sensor._number(run[4]) == pytest.approx(step)
@@ -300,7 +300,7 @@ def test_transient_deck_is_the_start_up_deck_with_ctrl_and_the_probe():
     # apart from the probe, the run's length and CTRL, the deck is the start-up bench's own
     kept = [line for line in deck.replace(added, "").splitlines()
             if not line.startswith(("Iprobe ", "* PROBE", "tran "))]
-    assert kept == [line for line in original.splitlines() if not line.startswith("tran ")]
+    assert kept == [line for line in original.replace(added, "").splitlines() if not line.startswith("tran ")]
 
 
 def test_the_step_comes_from_the_deck_that_ran():
@@ -364,7 +364,7 @@ def test_steps_deck_steps_every_bias_node_once(tmp_path):
         assert f"> op_{name}.txt" in deck and f"wrdata {name}_v.txt" in deck
     assert deck.count("alter @istep_") == 2 * (len(model.BIAS_NODES) - 1)
     assert "alter @ihold721[dc] = -4.01000000e-06" in deck
-    assert "Istep_sns sns_721 0 dc 0" in deck and "alter @istep_sns[dc] = 5e-09" in deck
+    assert "Istep_sns xdut721.xservo.vsns 0 dc 0" in deck and "alter @istep_sns[dc] = 5e-09" in deck
     assert "iref_sns" not in deck
     assert "631" not in deck.split("* 721 PLATES")[1]
 
