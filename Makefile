@@ -79,20 +79,22 @@ schematic-view:
 	$(PYTHON) scripts/schematic_view.py build/schematic_view doc/schematic_view.rst $(SCHEMATIC_BENCHES)
 
 # Mismatch samples into doc/mismatch.rst: the loop bench at three corners and the start-up
-# bench on 721 plates at two, two runs at a time. signoff sim exits 1 when a sample fails, so
-# every run is made and the table lists what is missing.
+# bench on 721 plates at two, MISMATCH_JOBS runs at a time. signoff sim exits 1 when a sample
+# fails, so every run is made and the table lists what is missing.
 MISMATCH_LOOP_CORNERS := typ slow_cold fast
 MISMATCH_STARTUP_CORNERS := slow ff_wcs
 MISMATCH_LOOP_SAMPLES := 30
 MISMATCH_STARTUP_SAMPLES := 5
+# cores for each signoff sim of the target
+MISMATCH_JOBS ?= 2
 mismatch: layout
 	mkdir -p build/mismatch
 	git describe --always --dirty > build/mismatch/source.txt
 	@for corner in $(MISMATCH_LOOP_CORNERS); do \
-		signoff sim signoff/sweeps/himsa_mismatch.toml loop_samples --corner $$corner --samples $(MISMATCH_LOOP_SAMPLES) --seed 0 -j 2 --out build/mismatch/loop_$$corner; \
+		signoff sim signoff/sweeps/himsa_mismatch.toml loop_samples --corner $$corner --samples $(MISMATCH_LOOP_SAMPLES) --seed 0 -j $(MISMATCH_JOBS) --out build/mismatch/loop_$$corner; \
 	done
 	@for corner in $(MISMATCH_STARTUP_CORNERS); do \
-		HIMSA_PLATES=721 signoff sim signoff/sweeps/himsa_mismatch.toml startup_samples --corner $$corner --samples $(MISMATCH_STARTUP_SAMPLES) --seed 0 -j 2 --out build/mismatch/startup_$$corner; \
+		HIMSA_PLATES=721 signoff sim signoff/sweeps/himsa_mismatch.toml startup_samples --corner $$corner --samples $(MISMATCH_STARTUP_SAMPLES) --seed 0 -j $(MISMATCH_JOBS) --out build/mismatch/startup_$$corner; \
 	done
 	$(PYTHON) scripts/mismatch_table.py build/mismatch doc/mismatch.rst \
 		$(foreach corner,$(MISMATCH_LOOP_CORNERS),loop:$(corner)) $(foreach corner,$(MISMATCH_STARTUP_CORNERS),startup:$(corner))

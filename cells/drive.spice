@@ -48,8 +48,8 @@ xm_cascode CORR cascode left_drain VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p a
 xm_cascode_out SNS cascode sns_drain VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as xm_cascode, shared drain on SNS
 xm_bleed left_drain PB VDD VDD sg13_lv_pmos w=4.8u l=0.5u ng=2 as=1.2p ad=0.816p ps=8.48u pd=5.48u $ 12 uA from PB at 2.5 uA/um
 xm_bleed_out sns_drain PB VDD VDD sg13_lv_pmos w=4.8u l=0.5u ng=2 as=1.2p ad=0.816p ps=8.48u pd=5.48u $ as xm_bleed
-xm_cascode_feed cascode PB VDD VDD sg13_lv_pmos w=0.2u l=0.5u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ 0.5 uA from PB
-xm_cascode_bias cascode cascode VSS VSS sg13_lv_nmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ L 12 puts the cascode gate near 0.7 V, leaving the mirror 0.15 V at start-up
+xm_cascode_feed cascode PB VDD VDD sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 7.5 uA from PB
+xm_cascode_bias cascode cascode VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ L 0.13 as the cascodes, at about 12 times their density, so its Vgs follows theirs over temperature and leaves the mirror 0.10 to 0.14 V
 
 * SHARE COPY
 * The left half drains into the mirror's diode, above SNS, so at a large share it keeps a little

@@ -353,3 +353,84 @@ the servo loop.
        steps SNS through the VSNS tap.
      - ``model`` bench.
 
+
+Review of the loop over the box and mismatch
+--------------------------------------------
+
+Once every locked row was met at the four sign-off corners, the loop was read again against the
+whole operating box and against mismatch draws other than the sign-off seeds. The first four
+cases come from loop and start-up runs (``signoff sim`` with the gain stage extracted), the last
+three from reading the circuit and arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - Mismatch at fast: 30 samples of the loop bench at fast from a seed other than the sign-off
+       seed gave an excess gain of 3.75 to 5.40, one sensor of one sample under 4. SNS DC spread
+       over 0.22 to 0.54 V (sigma about 0.06 V at typ), and the excess gain fell as SNS rose
+       (correlation -0.71 at typ), because the on-side steering device lost headroom.
+     - serious
+     - The SNS servo holds SNS at VDD/4 (``doc/sns_servo.rst``). The ``excess_gain_mismatch``
+       row holds ten samples at typ.
+     - ``excess_gain_mismatch``; ``sns_dc``; ``make mismatch`` (``doc/mismatch.rst``).
+   * - 36
+     - fast_hot_low (ff, 1.08 V, 70 C, bcs passives) lies inside the box and gave an excess gain
+       of 3.47 to 3.67. STEER, an NMOS diode near 0.19 V, fell with temperature while the
+       steering devices' overdrive rose, so the share sent to SNS at rest was 0.57 there against
+       0.84 at slow_cold.
+     - serious
+     - STEER is a PB copy across rppd, which rises with temperature as the overdrive does, so the
+       share stays between 0.59 and 0.71 (``doc/failures.rst``, "Start-up share lost at hot and
+       low supply").
+     - ``excess_gain_fast_hot_low``, an own row on the loop bench at fast moved to 1.08 V and 70 C.
+   * - 37
+     - The stored trim sat one code below the trim rule's own pick, because with the pick the
+       zero offset at fast was 302 ppm against 300. The cause was the drive's output
+       conductance, which changed with the steering share.
+     - serious
+     - The cascoded mirror and the servo keep the drive's conductance from moving between
+       start-up and regulation, and the include holds the trim sweep's own pick.
+     - ``zero_offset`` at every corner; ``make trim``.
+   * - 38
+     - At ff transistors with wcs passives the envelope still moved 3.2% at 10 us: it grew from
+       about 3 us, overshot to 0.47 Vpp and rang down to 0.363 Vpp.
+     - serious
+     - The level block's pole moved from 0.3 us to 75 ns (``doc/failures.rst``, "Amplitude loop
+       ringing at ff_wcs"). The start-up bench prints the envelope's overshoot once the
+       oscillation has grown.
+     - ``amplitude_settle`` and ``envelope_overshoot`` at every corner; the ff_wcs crossing run.
+   * - 39
+     - a. The amplitude setpoint spread with mismatch of the level block's small devices (feed at
+       0.2 x 0.5 um, detector pair at 1 x 1 um): about 5.8% sigma of amplitude, 17% at 3 sigma.
+       At slow OUT2's trough was already about 0.05 V, so a 3-sigma die would clip stage 2, and at
+       ff_wcs it would sit on the 0.3 Vpp output row.
+     - serious
+     - The level block was sized for matching (detector pair 4 x 4 um, mirror 3 x 3 um, sink 2.6
+       x 4 um, feed 1.2 x 2.5 um). The setpoint's sigma fell from 4.6% to 1.1% in runs of the
+       block alone (``doc/failures.rst``, "Amplitude setpoint spread by mismatch").
+     - ``startup.out2_trough_v`` and ``output_swing`` at every corner; the start-up samples of
+       ``make mismatch``.
+   * - 40
+     - b. With VDD up, a sensor bias switched on or stepped afterwards drives up to 44 uA into
+       SNS through C_B for about 1 ms. Held currents in the open loop at typ: +44 uA left an
+       excess gain of 1.7 to 1.9, -20 uA left 0.85 to 0.98, so the loop stopped.
+     - serious
+     - The servo corrects -10 to +10 uA through the drive's mirror. The datasheet's sequencing
+       rule has the sensor bias up before VDD, or ramped no faster than 1.5 V/ms.
+     - ``bias_step_recovery`` (steps of both signs through R_B and C_B at every corner);
+       ``make bias-step`` for the running loop and the bias switched on after VDD.
+   * - 41
+     - c. The start-up bench started with C_B uncharged, so SNS sat about 40 mV under its
+       running DC for the whole record, and ``zero_offset`` was taken in a state that the chip
+       leaves within a millisecond.
+     - minor
+     - The start-up bench starts with C_B at its running charge (``.ic`` on the sensor's bias
+       node).
+     - ``zero_offset`` and the start-up rows at every corner.
