@@ -651,6 +651,16 @@ the mirror then sat in triode at start-up, where a few mV between its drains mov
 by microamperes, and the servo's start-up correction rose to 1.6 uA at typ and 3.1 uA at slow,
 beyond its range. It was not kept.
 
+Fix (second attempt): the cascode gate from a diode of the cascodes' own length, 0.15/0.13 um at
+7.5 uA from PB, so that its gate-source voltage follows theirs over temperature and process. In
+operating points of the loop bench's deck (721 plates, start-up state, scratch runs of ed60191)
+the gate sits at 0.58 to 0.71 V over the four corners and the crossing, the mirror's drains at
+0.10 to 0.14 V, and the output cascode keeps 0.13 to 0.23 V of drain-source voltage (29 mV at the
+crossing before). The loop bench at the crossing with the trim sweep's codes 9, 10 and 11 went
+from 3.99 to 4.29 at worst (``signoff sim loop --corner fast --at vdd=1.08 --at temp=70
+--samples 0``, before and after the change). A diode at 2.5 uA left the mirror in triode (20 to
+60 mV) and the servo out of range, and one at 15 uA left the output cascode 70 mV at slow.
+
 Servo range short of the mismatch
 ---------------------------------
 

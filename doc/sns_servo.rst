@@ -97,6 +97,40 @@ poorly: 0.65 V at slow_cold against 0.84 V at the crossing. These needs are the 
 were read with the first correction of -3 to +3 uA; the present one (-10 to +10 uA) sets the same
 currents (0.63 and 0.27 uA at typ in a scratch run of dbc7a80).
 
+That long diode also took the output cascode out of saturation at the crossing: with SNS at
+0.266 V its drain sat only 29 mV above its source, and the excess gain there fell to 3.99 with
+the trim sweep's codes. The cascode gate now comes from a diode of the cascodes' own length
+(0.15/0.13 um at 7.5 uA), whose Vgs follows theirs over temperature. Operating points of the loop
+bench's deck at 721 plates (scratch runs of ed60191, start-up state):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cascode gate (V)
+     - mirror drain (V)
+     - output cascode V_DS (V)
+   * - typ
+     - 0.639
+     - 0.113
+     - 0.183
+   * - slow
+     - 0.707
+     - 0.135
+     - 0.132
+   * - slow_cold
+     - 0.696
+     - 0.118
+     - 0.150
+   * - fast
+     - 0.577
+     - 0.097
+     - 0.228
+   * - ff, 1.08 V, 70 C, bcs
+     - 0.587
+     - 0.109
+     - 0.157
+
 Stability
 ---------
 
