@@ -107,28 +107,28 @@ model bench applies the same rule at every corner from its block transfers and p
      - excess gain at typ
    * - 631 plates
      - 0
-     - 9
-     - 5.18
+     - 10
+     - 5.99
    * - 721 plates
      - 0
      - 10
-     - 5.45
+     - 5.66
    * - 919 plates
      - 0
      - 11
-     - 5.41
+     - 5.55
 
-These codes sit one below the rule's present pick (the trim sweep at 440d153, and the model at
-typ), because with codes 10, 11 and 12 the settled frequency at fast lies 302 ppm from the AC zero
-of loop phase, over the 300 ppm that the model's agreement relies on. The excess gains above are
-from that trim sweep.
+The include holds the trim sweep's own pick (``make trim`` at ed60191, whose excess gains are
+given above). The model bench prints its own pick at every corner beside it.
 
 Each code step raises each stage's gain by 1.0556, so the loop gain by about 11%. With these
 codes the open-loop gain stays at 4 or more at every sign-off corner (the Results table gives
 each corner), so the code does not change with process, supply or temperature, and a production
 test measures nothing to pick it. It checks that OUT swings at least 0.3 Vpp within the counting
-window below. A die that is fast and hot at the low supply at once (the fast_hot_low crossing,
-outside the sign-off corners) has about 3.5 of loop gain, and would need two codes more to reach 4.
+window below. The Results table covers the four sign-off corners and, as an own row of the loop
+bench, the fast corner moved to 1.08 V and 70 C (fast transistors and bcs passives, hot and at the low
+supply, ``excess_gain_fast_hot_low``). The other crossings are make targets (``make crossings``),
+and no other point of the box was run.
 
 Sensor bias ramp
 ----------------
@@ -214,8 +214,10 @@ The start-up plot is from the ``startup`` bench at typ on 721 plates (``make run
 Not run
 -------
 
-- Mismatch samples run only for the excess gain (ten fixed-seed samples at typ).
-- The crossing corners are outside the sign-off runs (``make crossings``, see "Corner crossings").
+- CI runs mismatch samples only for the excess gain (ten fixed-seed samples at typ). The wider
+  spread is ``make mismatch`` (``doc/mismatch.rst``).
+- The crossings ss_bcs and ff_wcs are outside the sign-off runs (``make crossings``, see "Corner
+  crossings"); the fast corner at 1.08 V and 70 C is in them.
 - Sensor bias steps on the running loop, and the bias switched on after VDD, were not simulated
   (``make bias-step``, outside CI). CI steps the bias with the loop opened (SNS servo note).
 - Nothing was measured on silicon.
