@@ -4,6 +4,7 @@ Phase margin of the drawn gain stage alone in its own loop, every trim code and 
 .include cells/highpass.spice
 .include cells/drive.spice
 .include cells/level.spice
+.include cells/servo.spice
 .include cells/buffer.spice
 .include bench/sensor_models.spice
 .include bench/fixtures.spice
@@ -29,7 +30,8 @@ Rd ds d 1k
 Xbias vdd 0 pb nb vcm bias
 
 * SOURCE
-Xsource_divider source_sns inp vcm d 0 divider
+* no drive on the source side, so SENSE goes to VCM and holds SNS there
+Xsource_divider source_sns inp vcm vcm d 0 divider
 Xsource_fixture source_sns source_top sensor_fixture
 Xsource_sensor source_top sensor_721
 
@@ -41,11 +43,12 @@ Iinj 0 fb dc 0 ac 0
 * LOAD
 Xhighpass out in2 vcm 0 highpass
 Xnext in2 inn2 out2 inn2 t0 t1 t2 t3 pb nb vdd 0 gain_stage
-Xload_drive out2 load_sns ctrl pb vcm vdd 0 drive
+Xload_drive out2 load_sns ctrl corr pb vcm vdd 0 drive
+Xload_servo load_sense corr pb nb vdd 0 servo
 Xload_level out2 ctrl pb nb vdd 0 level
 Xload_buffer out2 load_out pb nb vdd 0 buffer
 Cload_out load_out 0 2p
-Xload_divider load_sns load_in vcm d 0 divider
+Xload_divider load_sns load_in vcm load_sense d 0 divider
 Xload_fixture load_sns load_top sensor_fixture
 Xload_sensor load_top sensor_721
 

@@ -14,7 +14,8 @@ Phase margin of each gain stage in its own loop, every code and divider setting
 .options gminsteps=0
 .subckt stage_source IN1 DIVSEL VDD VSS
 Xsource_bias VDD VSS source_pb source_nb VCM bias
-Xsource_divider source_sns IN1 VCM DIVSEL VSS divider
+* no drive on the source side, so SENSE goes to VCM and holds SNS there
+Xsource_divider source_sns IN1 VCM VCM DIVSEL VSS divider
 Xsource_fixture source_sns source_top sensor_fixture
 Xsource_sensor source_top sensor_721
 .ends stage_source
