@@ -677,3 +677,21 @@ sources, and the sink 10 uA, so the range is -10 to +10 uA while the degeneratio
 servo's gain near what the 3 uA pair gave. The same ten samples (dbc7a80) then gave 5.77 to 6.49,
 with SNS at 0.281 to 0.311 V in all 30 loops.
 
+
+Sign-off run of 9b4c728
+-----------------------
+
+The clean-clone ``.ci/run`` of 9b4c728, the first whole run with the SNS servo, the new STEER
+bias, the resized level block and the trim sweep's codes 10, 10 and 11, failed the ``himsa``
+specification on three benches. The loop bench met every row at every corner, with 4.63 at worst
+over the ten mismatch samples at typ. These three are not mended yet:
+
+- ``startup`` at slow_cold: the AC zero deck of 631 plates found no operating point ("Transient op
+  failed, timestep too small", after a singular-matrix warning naming the servo's integrator node
+  ``zero``), so every start-up row at slow_cold gave no value. The start-up bench at slow_cold
+  had run on the servo's first correction (986d71a) and not since the cascode bias changed.
+- ``model`` at slow: the model's own check that the NB step is rebuilt from the leaf nodes it
+  moves stopped it (chain -10.8 ppm against -12.1 ppm), so the model rows gave no value at slow.
+- ``bias_step`` at slow_cold: after the 1.5 V downward step SNS moved only 50 mV, but took
+  1421 us to come back within 10 mV, against 200 us (40 us for the upward step). TUNE moved
+  242 mV, so the servo works near the edge of its sourcing range there.

@@ -115,57 +115,21 @@ and bench decks (the model bench of 3dac41f also picks the trim), so the two typ
 only in the view of the gain stage. Mismatch samples
 and the drawn stage alone have no schematic figure.
 
-The level block was sized for matching and its pole moved from 0.3 us to 75 ns after the CI run of
-3dac41f, so the start-up rows in the table (amplitude_settle, output_swing) are from the earlier
-block. The start-up bench on 721 plates at every corner and at ff_wcs after the change, with the new
-`envelope_overshoot` row (20%), is tabulated in `doc/failures.rst` ("Amplitude loop ringing at
-ff_wcs"), and the spread over mismatch samples in `doc/mismatch.rst`.
-
-The SNS servo changed the drive after these runs, and neither the CI run nor the schematic view
-has been repeated since. Its own rows and the loop's rows that it touches were run one bench at a
-time (`signoff sim`, gain stage extracted, `--samples 0`), and their figures are in the Results of
-`doc/sns_servo.rst`.
+Since that run the loop gained the SNS servo with a cascoded drive mirror (`doc/sns_servo.rst`),
+STEER from a PB copy across rppd, a level block sized for matching with its pole at 75 ns, and
+the trim sweep's own codes (10, 10 and 11, `make trim` at ed60191). The clean-clone `.ci/run` of
+9b4c728 on that circuit gave `gain_stage`: SIGNOFF PASS, and the loop bench met every row at every
+corner (4.63 at worst over its ten mismatch samples at typ), but the `himsa` specification failed
+on the start-up bench at slow_cold (no operating point in one AC zero deck), the model bench at
+slow (its NB consistency check) and `bias_step_recovery` at slow_cold (1421 us against 200). The
+table above is therefore still that of 3dac41f. The Design failures note gives each of the three
+("Sign-off run of 9b4c728"), and `doc/mismatch.rst` and `doc/phase_budget.rst` are from earlier
+circuits (503a5f4 and 306e4b8).
 
 The Allan estimate was missed through SNS until the low-side clamp became an NMOS: the kit's
 model of the Schottky cell that stood there put a flicker current on SNS worth 28 mV per root Hz
 at 1 Hz (`doc/failures.rst`, "Allan floor missed through the SNS clamp"). The per-corner noise
 budget is in `doc/noise_budget.rst`.
-
-The table above predates the change of the drive's STEER bias from an NMOS diode to a PB copy
-across rppd (`doc/failures.rst`, "Start-up share lost at hot and low supply"). `make trim` was run
-on the new circuit, and its pick is stored in `bench/trim_settings.spice`: DIVSEL 0 with codes 11,
-11 and 12 for 631, 721 and 919 plates (5.94, 5.66 and 5.62 of excess gain in the sweep). The loop
-bench was then run at each corner on commit 0277c9f, one corner a run, without mismatch samples
-(`signoff sim CONFIG loop --corner CORNER --samples 0 -j 1`, the crossings from
-`signoff/sweeps/himsa_crossings.toml`). Over the box the excess gain now spans 4.89 to 6.00, a
-factor of 1.23, where it spanned 3.47 to 6.58 with the diode.
-
-| corner | excess gain, 631 / 721 / 919 plates | other-zero gain, worst |
-|---|---|---|
-| typ | 5.94 / 5.66 / 5.62 | 0.486 |
-| slow | 6.00 / 5.71 / 5.62 | 0.583 |
-| slow_cold | 5.40 / 5.13 / 5.01 | 0.501 |
-| fast | 5.42 / 5.16 / 5.16 | 0.401 |
-| fast at 1.08 V and 70 C | 5.12 / 4.89 / 4.90 | 0.416 |
-| ss_bcs | 5.70 / 5.42 / 5.42 | 0.416 |
-| ff_wcs | 5.68 / 5.40 / 5.32 | 0.553 |
-
-On the same commit the loop bench at typ with its 10 mismatch samples gave 5.11 to 6.07 of excess
-gain (`excess_gain_mismatch`) and 400 to 410 ppm/V of supply pushing, and the `tempco` bench at typ
-gave 1.77 to 1.85 ppm/C. The `startup` bench at typ, one run for each sensor (631, 721 and 919
-plates), gave 0.491, 0.488 and 0.486 Vpp, 3.90, 3.89 and
-3.89 mW, 876, 807 and 736 ppm from the pin-loaded fp (the higher codes take the oscillation lower)
-and zero offsets of 202, 187 and 166 ppm. The `stage_pm` bench, the start-up at slow and
-slow_cold, and the start-up at fast on 721 and 919 plates with the new codes were not run, and
-`doc/phase_budget.rst` is still that of 306e4b8.
-
-With the new codes the `startup` bench at fast puts the 631-plate transient 325.6 ppm below its
-AC zero, over the 300 ppm of `zero_offset` (HIMSA_PLATES=631 on 0277c9f), so that row stands in
-`signoff/pending`. The lowest gain is at the hot, low corner, where the drive's output conductance
-loads the tank (`doc/failures.rst`, "Drive output conductance at the hot, low corner"), and the
-loop's RC phase still costs the bcs and wcs corners a few percent ("Stage phase with the
-passives (not done)"). With ff transistors and wcs passives the amplitude loop rang past 10 us until the level block's
-pole moved from 0.3 us to 75 ns (`doc/failures.rst`, "Amplitude loop ringing at ff_wcs").
 
 ![Start-up at typical, 721 plates](doc/startup_721.png)
 
