@@ -44,7 +44,7 @@ xr_steer steer VSS VSS rppd w=0.5e-6 l=60e-6 $ 31 kohm for 0.17 V at typ
 * cascodes keep the bleed sources off SNS.
 xm_mirror left_drain CORR VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pole near 1 GHz at the smallest share
 xm_mirror_out sns_drain CORR VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xm_mirror
-xm_cascode CORR cascode left_drain VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ L 0.13 for the least Vgs at 22 uA, so SNS may sit at VDD/4
+xm_cascode CORR cascode left_drain VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ L 0.13 for the least Vgs at 34 uA (22 uA and the bleed), so SNS may sit at VDD/4
 xm_cascode_out SNS cascode sns_drain VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as xm_cascode, shared drain on SNS
 xm_bleed left_drain PB VDD VDD sg13_lv_pmos w=4.8u l=0.5u ng=2 as=1.2p ad=0.816p ps=8.48u pd=5.48u $ 12 uA from PB at 2.5 uA/um
 xm_bleed_out sns_drain PB VDD VDD sg13_lv_pmos w=4.8u l=0.5u ng=2 as=1.2p ad=0.816p ps=8.48u pd=5.48u $ as xm_bleed
