@@ -695,3 +695,16 @@ over the ten mismatch samples at typ. These three are not mended yet:
 - ``bias_step`` at slow_cold: after the 1.5 V downward step SNS moved only 50 mV, but took
   1421 us to come back within 10 mV, against 200 us (40 us for the upward step). TUNE moved
   242 mV, so the servo works near the edge of its sourcing range there.
+
+The zero deck had no nodesets, unlike the loop bench's open loop, and at slow_cold gmin stepping
+stopped on the servo's integrator. It now carries the loop bench's nodesets and goes straight to
+source stepping. The two decks of the failed run (631 and 721 plates at slow_cold), rerun by hand
+with the nodesets, found their operating points in about 6 s and gave zeros of 44.6245 and
+44.6393 MHz, 5 kHz under those at slow.
+
+The NB check failed because NB also reaches the loop through the servo's 10 uA sink on the
+drive's mirror node. The servo takes a change of that current up with SNS held, so the drive's
+mirror moves without SNS showing it. Runs by hand of the failed run's step deck at slow showed it:
+with the servo's sink held at the nominal NB, the NB step moved the zero by 1.1 ppm less, and
+the rebuilt step came to 0.975 of it. TUNE is now a leaf node of the model, stepped by 0.1 uA
+drawn from the mirror node, and the model bench at slow gave a chain of 0.982.

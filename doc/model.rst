@@ -73,9 +73,15 @@ The bench also prints the two limits, free (L = 0, CTRL keeps its open-loop nois
 (L infinite), and the sum without CTRL. A loop that clips instead of regulating shows a
 suppression near 1, and then gives nothing back.
 
-NB reaches the loop only through the stage mirrors and the level block, so it is left out of
-the sum, as in the Phase budget note. The bench checks this on every run: the NB step rebuilt
-from the moves it causes at the leaf nodes must give the NB step itself within 10%.
+NB reaches the loop through the stage mirrors, the level block and the servo's sink, so it is
+left out of the sum, as in the Phase budget note. The servo's sink is the reason TUNE is a leaf
+node: a current into the drive's mirror node is taken up by the servo with SNS held, so SNS does
+not carry it, and TUNE does. TUNE is stepped by a bench current of 0.1 uA (1% of the sink) drawn
+from the mirror node. The bench checks the leaf set on every run: the NB step rebuilt from the
+moves it causes at the leaf nodes must give the NB step itself within 10%. Without TUNE, the
+sign-off run of 9b4c728 rebuilt it to 0.89 at slow and stopped. With TUNE, the model bench at slow
+(``signoff sim signoff/himsa.toml model --corner slow``, on the working tree of ae6d31e with the
+TUNE leaf) gave 0.982.
 
 What is simulated
 -----------------

@@ -171,6 +171,13 @@ noise. The model bench therefore reads the noise at SNS, which is this input noi
 sensitivity from a Barkhausen solve with a bench current of 5 nA drawn from the VSNS tap (about
 1 mV), which SNS follows.
 
+The same current noise, taken up by the servo, moves the drive's mirror through the servo's
+steering while SNS stays put, so the model reads TUNE as a node of its own as well. Its step is a
+bench current of 0.1 uA drawn from the mirror node CORR. The model bench at slow (working tree of
+ae6d31e with this node) gave -0.29 ppm/mV at TUNE and 0.59 ppm/mV at SNS. TUNE alone would set
+3.6 Hz, 51% of the power sum of the nodes alone (5.0 Hz), and the correlated sum's Allan estimate
+is 5.9 Hz (row 10 Hz).
+
 The model bench at typ (``signoff sim signoff/himsa.toml model --corner typ``, 7b6265c, whose
 circuits are those of 986d71a) gave 27.9 uV per root Hz at SNS at 1 Hz and -0.43 ppm/mV, so SNS
 alone would set an Allan floor of 0.62 Hz, 4.1% of the power sum. The Allan estimate is 4.39 Hz

@@ -33,8 +33,17 @@ PROBES = budget.PROBES
 SNS = "sns"
 SNS_STEP_CURRENT = 5e-9
 SNS_STEP_NODE = "xservo.vsns"
-BIAS_NODES = list(budget.BIAS_NODES) + [SNS]
-LEAF_NODES = budget.LEAF_NODES + [SNS]
+# TUNE, the servo's integrator, joins them too. NB's sink in the servo reaches the loop through
+# the servo's steering and the drive's mirror while SNS stays held, so SNS alone does not carry
+# it (at slow NB's step was rebuilt to 0.89 from the other nodes without TUNE). Its step is a
+# bench current of 1% of the sink's 10 uA drawn from the mirror node, which the servo takes up.
+TUNE = "tune"
+TUNE_NODE = "xservo.tune"
+TUNE_STEP_CURRENT = 1e-7
+TUNE_STEP_NODE = "corr"
+FIXED_STEPS = {SNS: (SNS_STEP_NODE, SNS_STEP_CURRENT), TUNE: (TUNE_STEP_NODE, TUNE_STEP_CURRENT)}
+BIAS_NODES = list(budget.BIAS_NODES) + [SNS, TUNE]
+LEAF_NODES = budget.LEAF_NODES + [SNS, TUNE]
 LEVEL_FILTER = "xlevel.developed"
 CORE_IN_TRANSIENT = "xdut.xcore"
 CTRL_IN_TRANSIENT = f"{CORE_IN_TRANSIENT}.ctrl"
@@ -270,12 +279,16 @@ def netlist_paths(netlist):
 
 def node(name, s, paths):
     """The node of a bias node in the open-loop bench: SNS is the bench's own node of the pin."""
-    return f"sns_{s}" if name == SNS else budget.bias_node(name, s, paths)
+    if name == SNS:
+        return f"sns_{s}"
+    if name == TUNE:
+        return f"xdut{s}.{TUNE_NODE}"
+    return budget.bias_node(name, s, paths)
 
 
 def step_node(name, s, paths):
-    """Where a bias node's step current is drawn: SNS is stepped through the servo's target."""
-    return f"xdut{s}.{SNS_STEP_NODE}" if name == SNS else node(name, s, paths)
+    """Where a bias node's step current is drawn: SNS through the servo's target, TUNE through the mirror."""
+    return f"xdut{s}.{FIXED_STEPS[name][0]}" if name in FIXED_STEPS else node(name, s, paths)
 
 
 def deck_lines(title, header, netlist, sensors, nodeset=None):
@@ -341,8 +354,9 @@ def loops_deck(header, netlist, currents, nodeset, sensors=SENSORS, scan=SCAN):
 def steps_deck(header, netlist, currents, ctrl_step, nodeset, s=MAIN_SENSOR, scan=SCAN):
     """One loop's voltage injection at nominal and with each bias node stepped.
 
-    A node with a reference current loses 1% of it to VSS, the servo's target loses SNS_STEP_CURRENT, and
-    CTRL is raised by about 1 mV through the current on its filter node.
+    A node with a reference current loses 1% of it to VSS, the servo's target and the mirror node
+    lose their FIXED_STEPS current, and CTRL is raised by about 1 mV through the current on its
+    filter node.
     """
     subckts, paths = netlist_paths(netlist)
     stepped = [name for name in BIAS_NODES if name != "ctrl"]
@@ -356,15 +370,15 @@ def steps_deck(header, netlist, currents, ctrl_step, nodeset, s=MAIN_SENSOR, sca
 
     # const keeps the reference currents of the nominal point for every later step
     control = ["", ".control", "op", "setplot const"]
-    referenced = [name for name in stepped if name != SNS]
+    referenced = [name for name in stepped if name not in FIXED_STEPS]
     control += [f"let iref_{name} = abs({budget.reference_vector(subckts, name, s)})" for name in referenced]
     control.append("print " + " ".join(f"iref_{name}" for name in referenced) + " > references.txt")
     for tag in ["nominal"] + BIAS_NODES:
         control.append(f"* {tag.upper()}")
         if tag == "ctrl":
             control.append(f"alter @ihold{s}[dc] = {currents[s] + ctrl_step[s]:.8e}")
-        elif tag == SNS:
-            control.append(f"alter @istep_{tag}[dc] = {SNS_STEP_CURRENT:g}")
+        elif tag in FIXED_STEPS:
+            control.append(f"alter @istep_{tag}[dc] = {FIXED_STEPS[tag][1]:g}")
         elif tag != "nominal":
             control += [f"let step = {budget.BIAS_STEP} * iref_{tag}", f"alter @istep_{tag}[dc] = step"]
         control += ["op", f"print {levels} > op_{tag}.txt", sweep, f"wrdata {tag}_v.txt {probes}"]

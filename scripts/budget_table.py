@@ -9,6 +9,7 @@ from rst_table import list_table
 CORNERS = ["typ", "slow", "slow_cold", "fast"]
 NODES = {
     "sns": "SNS",
+    "tune": "servo TUNE",
     "vcm": "VCM",
     "tail1": "stage 1 tail_bias",
     "load1": "stage 1 load_bias",

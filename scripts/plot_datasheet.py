@@ -16,7 +16,7 @@ from himsa.post_loop import SENSORS, TEMPERATURES_C, sensor_gains  # noqa: E402
 
 CORNERS = ["typ", "slow", "slow_cold", "fast"]
 SENSOR = model.MAIN_SENSOR
-NODE_LABELS = {"sns": "SNS", "vcm": "VCM", "tail1": "stage 1 tail_bias", "tail2": "stage 2 tail_bias",
+NODE_LABELS = {"sns": "SNS", "tune": "servo TUNE", "vcm": "VCM", "tail1": "stage 1 tail_bias", "tail2": "stage 2 tail_bias",
                "load1": "stage 1 load_bias", "load2": "stage 2 load_bias", "ctrl": "CTRL", "pb": "PB"}
 SHOWN_HZ = 0.5
 
