@@ -10,7 +10,8 @@ COMMAND = "signoff sim signoff/sweeps/himsa_sweeps.toml budget --corner CORNER"
 TERM_NAMES = {"divider": "divider", "stage1": "stage 1", "highpass": "high-pass", "stage2": "stage 2",
               "drive": "drive and sensor", "loading": "loading"}
 NODE_NAMES = {"pb": "PB", "nb": "NB", "vcm": "VCM", "tail1": "tail 1", "load1": "load 1",
-              "tail2": "tail 2", "load2": "load 2", "ctrl": "CTRL"}
+              "tail2": "tail 2", "load2": "load 2", "ctrl": "CTRL", "sns": "SNS", "tune": "TUNE"}
+FIXED_STEP_NAMES = {"sns": "5 nA from VSNS", "tune": "0.1 uA from CORR"}
 STATE_NAMES = {"startup": "start-up", "regulated": "regulated"}
 REQUIRED = ["zero_mhz_721", "flicker_hz_total"]
 
@@ -51,6 +52,8 @@ def state_figures(figures, state):
 
 
 def step_name(node):
+    if node in FIXED_STEP_NAMES:
+        return f"{NODE_NAMES[node]} ({FIXED_STEP_NAMES[node]})"
     return f"1 mV {NODE_NAMES[node]}" if node in VOLTAGE_STEPPED else f"1% {NODE_NAMES[node]}"
 
 

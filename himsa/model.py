@@ -26,24 +26,12 @@ FIT_TOLERANCE = 0.25
 HOLD_TOLERANCE = 0.5e-3
 STEP_MV = 1.0
 PROBES = budget.PROBES
-# SNS joins the bias nodes: its DC sets the drive's output devices and the clamp. The servo holds
-# it at its target VSNS, so below the servo's crossover its noise is the servo's own (the error
-# amplifier's input and the VSNS tap), and a current into SNS would be cancelled. Its step is
-# therefore a fixed bench current drawn from the VSNS tap (about 1 mV), which SNS follows.
-SNS = "sns"
-SNS_STEP_CURRENT = 5e-9
-SNS_STEP_NODE = "xservo.vsns"
-# TUNE, the servo's integrator, joins them too. NB's sink in the servo reaches the loop through
-# the servo's steering and the drive's mirror while SNS stays held, so SNS alone does not carry
-# it (at slow NB's step was rebuilt to 0.89 from the other nodes without TUNE). Its step is a
-# bench current of 1% of the sink's 10 uA drawn from the mirror node, which the servo takes up.
-TUNE = "tune"
-TUNE_NODE = "xservo.tune"
-TUNE_STEP_CURRENT = 1e-7
-TUNE_STEP_NODE = "corr"
-FIXED_STEPS = {SNS: (SNS_STEP_NODE, SNS_STEP_CURRENT), TUNE: (TUNE_STEP_NODE, TUNE_STEP_CURRENT)}
-BIAS_NODES = list(budget.BIAS_NODES) + [SNS, TUNE]
-LEAF_NODES = budget.LEAF_NODES + [SNS, TUNE]
+# SNS and the servo's TUNE are bias nodes of the phase budget, stepped by fixed bench currents
+# (budget.FIXED_STEPS). Without TUNE, the sign-off run of 9b4c728 rebuilt NB's step from the other
+# nodes to only 0.89 at slow, because NB's sink in the servo moves the drive's mirror with SNS held.
+FIXED_STEPS = budget.FIXED_STEPS
+BIAS_NODES = list(budget.BIAS_NODES)
+LEAF_NODES = list(budget.LEAF_NODES)
 LEVEL_FILTER = "xlevel.developed"
 CORE_IN_TRANSIENT = "xdut.xcore"
 CTRL_IN_TRANSIENT = f"{CORE_IN_TRANSIENT}.ctrl"
@@ -279,16 +267,12 @@ def netlist_paths(netlist):
 
 def node(name, s, paths):
     """The node of a bias node in the open-loop bench: SNS is the bench's own node of the pin."""
-    if name == SNS:
-        return f"sns_{s}"
-    if name == TUNE:
-        return f"xdut{s}.{TUNE_NODE}"
     return budget.bias_node(name, s, paths)
 
 
 def step_node(name, s, paths):
     """Where a bias node's step current is drawn: SNS through the servo's target, TUNE through the mirror."""
-    return f"xdut{s}.{FIXED_STEPS[name][0]}" if name in FIXED_STEPS else node(name, s, paths)
+    return budget.step_node(name, s, paths)
 
 
 def deck_lines(title, header, netlist, sensors, nodeset=None):

@@ -45,7 +45,8 @@ PROBES = BENCH_NODES + CORE_NODES
 # BIAS NODES
 # Schematic paths below himsa_core. An extracted cell is flat, so xstage1.xota.tail_bias is
 # found there as node xota_tail_bias of xstage1. Each node is perturbed by drawing 1% of its
-# reference current to VSS, except CTRL, which has no reference and is raised by 1 mV.
+# reference current to VSS, except CTRL, which has no reference and is raised by 1 mV, and the
+# servo's two nodes, which are stepped by a fixed bench current (FIXED_STEPS).
 BIAS_NODES = {
     "pb": "pb",
     "nb": "nb",
@@ -55,13 +56,21 @@ BIAS_NODES = {
     "tail2": "xstage2.xota.tail_bias",
     "load2": "xstage2.xota.load_bias",
     "ctrl": "ctrl",
+    "sns": "sns",
+    "tune": "xservo.tune",
 }
 VOLTAGE_STEPPED = {"ctrl"}
+# SNS is the bench's own node of the pin. The servo holds it at its target, so a current into
+# SNS would be cancelled, and its step is drawn from the VSNS tap (about 1 mV), which SNS follows.
+# A current into the drive's mirror node, such as NB's sink in the servo, is taken up by the
+# servo with SNS held and shows only at TUNE, so TUNE is stepped by 1% of that 10 uA sink drawn
+# from the mirror node.
+FIXED_STEPS = {"sns": ("xservo.vsns", 5e-9), "tune": ("corr", 1e-7)}
 STEP_MV = 1.0
 TRIAL_CURRENT = 1e-8
-# NB reaches the loop only through the tail and load mirrors and the level loop's sink on CTRL,
-# so the correlated sum leaves it out
-LEAF_NODES = ["pb", "vcm", "tail1", "load1", "tail2", "load2", "ctrl"]
+# NB reaches the loop only through the tail and load mirrors, the level loop's sink on CTRL and
+# the servo's sink, so the correlated sum leaves it out
+LEAF_NODES = ["pb", "vcm", "tail1", "load1", "tail2", "load2", "ctrl", "sns", "tune"]
 
 # STATES
 # The open loop's own operating point has CTRL near VSS, as at start-up. The regulated state
@@ -84,11 +93,16 @@ def probe_node(node, sensor):
 
 
 def bias_node(name, sensor, paths=BIAS_NODES):
-    return f"xdut{sensor}.{paths[name]}"
+    return f"sns_{sensor}" if name == "sns" else f"xdut{sensor}.{paths[name]}"
+
+
+def step_node(name, sensor, paths=BIAS_NODES):
+    """Where a bias node's step current is drawn."""
+    return f"xdut{sensor}.{FIXED_STEPS[name][0]}" if name in FIXED_STEPS else bias_node(name, sensor, paths)
 
 
 def step_unit(node):
-    return "step" if node in VOLTAGE_STEPPED else "pct"
+    return "step" if node in VOLTAGE_STEPPED or node in FIXED_STEPS else "pct"
 
 
 # NETLIST
@@ -151,6 +165,9 @@ def node_paths(subckts):
     """Each bias node's path below himsa_core as the netlist names it."""
     paths = {}
     for name, path in BIAS_NODES.items():
+        if name == "sns":
+            paths[name] = path
+            continue
         _, instances, node = resolve(subckts, path)
         paths[name] = ".".join(instances + [node])
     return paths
@@ -209,16 +226,16 @@ class Variant:
 
 
 def variants():
-    """Two decks of seven variants that run side by side.
+    """Two decks of eight variants that run side by side.
 
     Every step is set back before the next, and the repeat of nominal in the second deck
-    checks that the two decks agree, so the last two bias steps balance the decks.
+    checks that the two decks agree, so the last three bias steps balance the decks.
     """
     steps = [Variant(f"bias_{name}", bias=name) for name in BIAS_NODES]
-    bias = [Variant("nominal")] + steps[:-2]
+    bias = [Variant("nominal")] + steps[:-3]
     moves = [Variant("nominal_a"),
              Variant("supply_low", supply=SUPPLY_RANGE[0]), Variant("supply_high", supply=SUPPLY_RANGE[1])]
-    moves += steps[-2:] + [Variant("cold", temperature=TEMPERATURES_C[0]),
+    moves += steps[-3:] + [Variant("cold", temperature=TEMPERATURES_C[0]),
                            Variant("hot", temperature=TEMPERATURES_C[1])]
     return [bias, moves]
 
@@ -295,7 +312,7 @@ def budget_deck(header, netlist, chosen, sensors=SENSORS, scan=SCAN, nodeset=Non
     subckts = read_subckts(Path(netlist).read_text(), (ROOT / "cells/himsa.spice").read_text())
     paths = node_paths(subckts)
     references = {(name, s): reference_vector(subckts, name, s)
-                  for name in BIAS_NODES if name not in VOLTAGE_STEPPED for s in sensors}
+                  for name in BIAS_NODES if name not in VOLTAGE_STEPPED and name not in FIXED_STEPS for s in sensors}
     if hold is None and any(name in VOLTAGE_STEPPED for name in (v.bias for v in chosen)) and ctrl_current is None:
         raise BudgetError("a free CTRL needs its step current")
 
@@ -306,7 +323,7 @@ def budget_deck(header, netlist, chosen, sensors=SENSORS, scan=SCAN, nodeset=Non
     lines.append("* BIAS STEPS")
     for s in sensors:
         for name in BIAS_NODES:
-            lines.append(f"Istep_{name}_{s} {bias_node(name, s, paths)} 0 dc 0")
+            lines.append(f"Istep_{name}_{s} {step_node(name, s, paths)} 0 dc 0")
 
     voltage_probes = " ".join(
         " ".join(f"v({probe_node(p, s)})" for p in PROBES) + f" i(vinj{s})" for s in sensors)
@@ -335,6 +352,8 @@ def budget_deck(header, netlist, chosen, sensors=SENSORS, scan=SCAN, nodeset=Non
             control += [f"alter @vhold{s}[dc] = {hold + STEP_MV * 1e-3:g}" for s in sensors]
         elif variant.bias in VOLTAGE_STEPPED:
             control += [f"alter @istep_{variant.bias}_{s}[dc] = {ctrl_current[s]:.6e}" for s in sensors]
+        elif variant.bias in FIXED_STEPS:
+            control += [f"alter @istep_{variant.bias}_{s}[dc] = {FIXED_STEPS[variant.bias][1]:g}" for s in sensors]
         elif variant.bias is not None:
             for s in sensors:
                 control.append(f"let step = {BIAS_STEP} * iref_{variant.bias}_{s}")
@@ -593,13 +612,19 @@ def budget_figures(folder, sensors=SENSORS, paths=BIAS_NODES):
             moved = moves[node][node]
             if moved == 0:
                 raise BudgetError(f"bias node {node}, {s} plates: the step did not move the node")
-            # a voltage step is scaled to exactly STEP_MV of move, a current step to 1%
+            # a voltage step is scaled to exactly STEP_MV of move, a reference step to 1%, a fixed
+            # step is taken as it is
             unit = step_unit(node)
-            scale = STEP_MV / moved if node in VOLTAGE_STEPPED else 1 / (100 * BIAS_STEP)
+            if node in VOLTAGE_STEPPED:
+                scale = STEP_MV / moved
+            elif node in FIXED_STEPS:
+                scale = 1.0
+            else:
+                scale = 1 / (100 * BIAS_STEP)
             step_lines, shifts[node] = move_lines(f"sens_{node}", s, nominal, records["nominal"][s],
                                                   records[f"bias_{node}"][s], scale)
             sensitivity[(node, s)] = shifts[node] / moved
-            if node not in VOLTAGE_STEPPED:
+            if node not in VOLTAGE_STEPPED and node not in FIXED_STEPS:
                 lines.append(f"iref_ua_{node}_{s} = {references[f'iref_{node}_{s}'] * 1e6:.5g}")
             lines.append(f"step_mv_{node}_{s} = {moved:.5g}")
             lines.append(f"sens_ppm_per_mv_{node}_{s} = {sensitivity[(node, s)]:.5g}")

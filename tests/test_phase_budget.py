@@ -174,19 +174,25 @@ def test_printed_values(tmp_path):
 # FIGURES
 
 NOMINAL_LEVELS = {"pb": 0.67, "nb": 0.31, "vcm": 0.40, "tail1": 0.766, "load1": 0.581, "tail2": 0.766,
-                  "load2": 0.581, "ctrl": 0.041}
+                  "load2": 0.581, "ctrl": 0.041, "sns": 0.30, "tune": 0.33}
 # mV that each step moves each node; the NB step moves the tail and load nodes through the mirrors
+# and TUNE through the servo's sink
 STEP_MOVES = {
     "pb": {"pb": -0.96},
-    "nb": {"nb": -0.71, "tail1": 0.59, "load1": 1.13, "tail2": 0.59, "load2": 1.13, "ctrl": 0.02},
+    "nb": {"nb": -0.71, "tail1": 0.59, "load1": 1.13, "tail2": 0.59, "load2": 1.13, "ctrl": 0.02,
+           "sns": -0.1, "tune": 4.1},
     "vcm": {"vcm": -2.66}, "tail1": {"tail1": -0.59}, "load1": {"load1": -1.17},
     "tail2": {"tail2": -0.59}, "load2": {"load2": -1.17}, "ctrl": {"ctrl": 0.98},
+    "sns": {"sns": -1.48, "tune": -1.47}, "tune": {"tune": -4.5, "sns": 0.11},
 }
 # phase that each step adds to stage 1, in degrees; the NB step is the sum of what it moves
 STEP_PHASE = {"pb": 0.0, "vcm": 0.002, "tail1": -0.06, "load1": -0.02, "tail2": -0.06, "load2": -0.02,
-              "ctrl": 0.03}
-STEP_PHASE["nb"] = sum(STEP_PHASE[leaf] / STEP_MOVES[leaf][leaf] * move
-                       for leaf, move in STEP_MOVES["nb"].items() if leaf != "nb")
+              "ctrl": 0.03, "sns": -0.004, "tune": 0.01}
+LEAF_MATRIX = np.array([[STEP_MOVES[step].get(leaf, 0.0) for leaf in budget.LEAF_NODES]
+                        for step in budget.LEAF_NODES])
+LEAF_DEG_PER_MV = np.linalg.solve(LEAF_MATRIX, [STEP_PHASE[leaf] for leaf in budget.LEAF_NODES])
+STEP_PHASE["nb"] = float(sum(LEAF_DEG_PER_MV[k] * STEP_MOVES["nb"].get(leaf, 0.0)
+                             for k, leaf in enumerate(budget.LEAF_NODES)))
 
 
 def write_operating(folder, tag, moves, paths=budget.BIAS_NODES):
@@ -208,7 +214,7 @@ def write_budget_folder(folder, paths=budget.BIAS_NODES):
         write_operating(folder, tag, STEP_MOVES.get(tag.removeprefix("bias_"), {}) if tag.startswith("bias_") else {},
                         paths)
     references = [f"iref_{node}_{s} = 5.0e-05" for node in budget.BIAS_NODES
-                  if node not in budget.VOLTAGE_STEPPED for s in budget.SENSORS]
+                  if node not in budget.VOLTAGE_STEPPED and node not in budget.FIXED_STEPS for s in budget.SENSORS]
     (folder / "references.txt").write_text("\n".join(references) + "\n")
 
 
@@ -300,7 +306,7 @@ def cells_text():
 
 def test_every_bias_node_has_one_reference_device():
     subckts = budget.read_subckts(cells_text())
-    for name in set(budget.BIAS_NODES) - budget.VOLTAGE_STEPPED:
+    for name in set(budget.BIAS_NODES) - budget.VOLTAGE_STEPPED - set(budget.FIXED_STEPS):
         vector = budget.reference_vector(subckts, name, "721")
         assert vector.startswith("@n.xdut721.")
         assert vector.endswith("[ids]") or vector.endswith("[ibody]")
@@ -383,11 +389,13 @@ def test_deck_steps_every_node_and_keeps_temperature_last(tmp_path):
     assert text.splitlines()[0] and not text.startswith("*")
     for node in budget.BIAS_NODES:
         for sensor in budget.SENSORS:
-            assert f"Istep_{node}_{sensor} {budget.bias_node(node, sensor)} 0 dc 0" in text
+            assert f"Istep_{node}_{sensor} {budget.step_node(node, sensor)} 0 dc 0" in text
+    assert "Istep_tune_721 xdut721.corr 0 dc 0" in text and "Istep_sns_721 xdut721.xservo.vsns 0 dc 0" in text
     assert "option temp" not in text and "Vhold" not in text
     moved = budget.budget_deck(tmp_path / "header.spice", netlist, moves, ctrl_current=currents)
     assert "option temp = 70" in moved
     assert "alter @istep_ctrl_721[dc] = -8.900000e-09" in moved
+    assert "alter @istep_tune_721[dc] = 1e-07" in moved and "alter @istep_sns_721[dc] = 5e-09" in moved
     with pytest.raises(budget.BudgetError):
         budget.budget_deck(tmp_path / "header.spice", netlist, moves[::-1], ctrl_current=currents)
     with pytest.raises(budget.BudgetError):
