@@ -350,7 +350,10 @@ the servo loop.
        overstated by the servo's loop gain.
      - minor
      - The model reads SNS's noise, which below the crossover is the servo's input noise, and
-       steps SNS through the VSNS tap.
+       steps SNS through the VSNS tap. TUNE joined the model's nodes later, because NB's sink in
+       the servo moves the loop with SNS held (the NB check stopped the model at slow in the
+       sign-off run of 9b4c728). Its step is a current into the mirror node, which the servo
+       takes up, so the servo's loop gain is in TUNE's weight and is not counted twice.
      - ``model`` bench.
 
 
