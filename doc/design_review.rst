@@ -353,7 +353,7 @@ the servo loop.
        steps SNS through the VSNS tap. TUNE joined the model's nodes later, because NB's sink in
        the servo moves the loop with SNS held (the NB check stopped the model at slow in the
        sign-off run of 9b4c728). Its step is a current into the mirror node, which the servo
-       takes up, so the servo's loop gain is in TUNE's weight and is not counted twice.
+       takes up, so the servo's loop gain is in TUNE's weight.
      - ``model`` bench.
 
 
