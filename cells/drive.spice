@@ -39,25 +39,35 @@ xr_steer steer VSS VSS rppd w=0.5e-6 l=60e-6 $ 31 kohm for 0.17 V at typ
 * sits where the output's does and the mirror copies the left share at every share. The servo
 * then corrects only offset and mismatch.
 * The mirror's pole follows its current and moved the zero of loop phase by -250 ppm at fast
-* between start-up and regulation. 12 uA more through both mirror devices, added below the
-* cascodes on both sides, holds the pole up at the smallest share (-74 ppm at fast), and the
-* cascodes keep the bleed sources off SNS.
+* between start-up and regulation. 12 uA more through both mirror devices holds the pole up at
+* the smallest share (-74 ppm at fast). 9 uA of it is added below the cascodes on both sides,
+* which keep those sources off SNS.
+* The other 3 uA stands above the cascodes, into CORR and into SNS. The servo can only lower the
+* mirror's sink, so it can feed SNS no more than the right share and this standing current. With
+* CTRL at 0.35 V the right share is 0.1 uA at slow_cold, and without the standing current a
+* downward step of the sensor bias held SNS low for over a millisecond.
+* At L 0.13 the cascode's threshold falls with its drain voltage. The diode side's drain sits at
+* CORR, 0.1 to 0.2 V above SNS, so with equal widths the mirror's drain sat about 10 mV above the
+* output's and the mirror copied up to 7% low at start-up, which the servo had to take up.
 xm_mirror left_drain CORR VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pole near 1 GHz at the smallest share
 xm_mirror_out sns_drain CORR VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xm_mirror
-xm_cascode CORR cascode left_drain VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ L 0.13 for the least Vgs at 34 uA (22 uA and the bleed), so SNS may sit at VDD/4
-xm_cascode_out SNS cascode sns_drain VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ as xm_cascode, shared drain on SNS
-xm_bleed left_drain PB VDD VDD sg13_lv_pmos w=4.8u l=0.5u ng=2 as=1.2p ad=0.816p ps=8.48u pd=5.48u $ 12 uA from PB at 2.5 uA/um
-xm_bleed_out sns_drain PB VDD VDD sg13_lv_pmos w=4.8u l=0.5u ng=2 as=1.2p ad=0.816p ps=8.48u pd=5.48u $ as xm_bleed
+xm_cascode CORR cascode left_drain VSS sg13_lv_nmos w=3.6u l=0.13u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u $ 10% narrower than xm_cascode_out, which halves the difference between the mirror's drains
+xm_cascode_out SNS cascode sns_drain VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ L 0.13 for the least Vgs at 37 uA (25 uA and the bleed), so SNS may sit at VDD/4; shared drain on SNS
+xm_bleed left_drain PB VDD VDD sg13_lv_pmos w=3.6u l=0.5u ng=2 as=0.9p ad=0.612p ps=6.08u pd=4.28u $ 9 uA from PB at 2.5 uA/um
+xm_bleed_out sns_drain PB VDD VDD sg13_lv_pmos w=3.6u l=0.5u ng=2 as=0.9p ad=0.612p ps=6.08u pd=4.28u $ as xm_bleed
+xm_standing CORR PB VDD VDD sg13_lv_pmos w=1.2u l=0.5u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 3 uA from PB at 2.5 uA/um, at slow_cold still 2.3 uA against the 1.5 uA of a bias step
+xm_standing_out SNS PB VDD VDD sg13_lv_pmos w=1.2u l=0.5u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ as xm_standing
 xm_cascode_feed cascode PB VDD VDD sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 7.5 uA from PB
 xm_cascode_bias cascode cascode VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ L 0.13 as the cascodes, at about 12 times their density, so its Vgs follows theirs over temperature and leaves the mirror 0.10 to 0.14 V
 
 * SHARE COPY
 * The left half drains into the mirror's diode, above SNS, so at a large share it keeps a little
 * less of its current than the right half does. A third branch at the steering's own current
-* density carries the same share of 1.2 uA into the diode and cancels most of that difference.
-xm_share_tail share_split PB VDD VDD sg13_lv_pmos w=0.48u l=0.5u ng=1 as=0.163p ad=0.163p ps=1.64u pd=1.64u $ 1.2 uA from PB at 2.5 uA/um
-xm_share CORR CTRL share_split share_split sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ least width; at L 0.2 it carries the steering's current per square
-xm_share_dump VSS steer share_split share_split sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as xm_share
+* density carries the same share of 2.4 uA into the diode and cancels most of that difference.
+* With 1.2 uA the correction still moved by 0.4 to 1 uA between start-up and regulation.
+xm_share_tail share_split PB VDD VDD sg13_lv_pmos w=0.96u l=0.5u ng=1 as=0.326p ad=0.326p ps=2.6u pd=2.6u $ 2.4 uA from PB at 2.5 uA/um
+xm_share CORR CTRL share_split share_split sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ at L 0.2 it carries the steering's current per square
+xm_share_dump VSS steer share_split share_split sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xm_share
 
 * WIRE ESTIMATES
 c_input input VSS 5f
