@@ -51,8 +51,8 @@ xr_steer steer VSS VSS rppd w=0.5e-6 l=60e-6 $ 31 kohm for 0.17 V at typ
 * output's and the mirror copied up to 7% low at start-up, which the servo had to take up.
 xm_mirror left_drain CORR VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pole near 1 GHz at the smallest share
 xm_mirror_out sns_drain CORR VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xm_mirror
-xm_cascode CORR cascode left_drain VSS sg13_lv_nmos w=3.6u l=0.13u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u $ 10% narrower than xm_cascode_out, which halves the difference between the mirror's drains
-xm_cascode_out SNS cascode sns_drain VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ L 0.13 for the least Vgs at 37 uA (25 uA and the bleed), so SNS may sit at VDD/4; shared drain on SNS
+xm_cascode CORR cascode left_drain VSS sg13_lv_nmos w=4.1u l=0.13u ng=2 as=1.394p ad=0.779p ps=9.56u pd=4.86u $ 9% narrower than xm_cascode_out, which halves the difference between the mirror's drains
+xm_cascode_out SNS cascode sns_drain VSS sg13_lv_nmos w=4.5u l=0.13u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u $ L 0.13 for the least Vgs, so SNS may sit at VDD/4; 4.5 um for the standing current, so the mirror keeps its drain voltage; shared drain on SNS
 xm_bleed left_drain PB VDD VDD sg13_lv_pmos w=3.6u l=0.5u ng=2 as=0.9p ad=0.612p ps=6.08u pd=4.28u $ 9 uA from PB at 2.5 uA/um
 xm_bleed_out sns_drain PB VDD VDD sg13_lv_pmos w=3.6u l=0.5u ng=2 as=0.9p ad=0.612p ps=6.08u pd=4.28u $ as xm_bleed
 xm_standing CORR PB VDD VDD sg13_lv_pmos w=1.2u l=0.5u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 3 uA from PB at 2.5 uA/um, at slow_cold still 2.3 uA against the 1.5 uA of a bias step
