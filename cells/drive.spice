@@ -49,6 +49,7 @@ xr_steer steer VSS VSS rppd w=0.5e-6 l=60e-6 $ 31 kohm for 0.17 V at typ
 * At L 0.13 the cascode's threshold falls with its drain voltage. The diode side's drain sits at
 * CORR, 0.1 to 0.2 V above SNS, so with equal widths the mirror's drain sat about 10 mV above the
 * output's and the mirror copied up to 7% low at start-up, which the servo had to take up.
+* xm_cascode is therefore a little narrower than xm_cascode_out.
 xm_mirror left_drain CORR VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pole near 1 GHz at the smallest share
 xm_mirror_out sns_drain CORR VSS VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xm_mirror
 xm_cascode CORR cascode left_drain VSS sg13_lv_nmos w=4.1u l=0.13u ng=2 as=1.394p ad=0.779p ps=9.56u pd=4.86u $ 9% narrower than xm_cascode_out, which halves the difference between the mirror's drains
@@ -64,7 +65,8 @@ xm_cascode_bias cascode cascode VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0
 * The left half drains into the mirror's diode, above SNS, so at a large share it keeps a little
 * less of its current than the right half does. A third branch at the steering's own current
 * density carries the same share of 2.4 uA into the diode and cancels most of that difference.
-* With 1.2 uA the correction still moved by 0.4 to 1 uA between start-up and regulation.
+* The branch carries twice what the steering alone needs, so that it also takes up the part of
+* the mirror's error at start-up that the narrower xm_cascode leaves.
 xm_share_tail share_split PB VDD VDD sg13_lv_pmos w=0.96u l=0.5u ng=1 as=0.326p ad=0.326p ps=2.6u pd=2.6u $ 2.4 uA from PB at 2.5 uA/um
 xm_share CORR CTRL share_split share_split sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ at L 0.2 it carries the steering's current per square
 xm_share_dump VSS steer share_split share_split sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xm_share

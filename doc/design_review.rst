@@ -318,10 +318,11 @@ the servo loop.
        the amplitude loop takes over, TUNE still holds the start-up correction, SNS falls to
        40 to 75 mV, and the servo needs 10 to 33 us to come back.
      - serious
-     - The mirror is cascoded on both sides, a share copy of 1.2 uA cancels the steering's own
-       difference, and the servo's integrator starts at its neutral point. The move is 0.22 to
-       0.36 uA at typ, slow and fast and 1.38 uA at slow_cold. The start-up bench records TUNE's
-       excursion and SNS's lowest DC.
+     - The mirror is cascoded on both sides, a share copy of 2.4 uA cancels the steering's own
+       difference, the diode-side cascode is 9% narrower against the cascodes' difference in
+       drain voltage, and the servo's integrator starts at its neutral point. The move is 0.01
+       to 0.85 uA over the four corners and 0.79 uA at ff, 1.08 V and 70 C (31144c2). The
+       start-up bench records TUNE's excursion and SNS's lowest DC.
      - ``startup.tune_excursion_mv_*`` and ``startup.sns_dc_min_v_*`` at every corner.
    * - 31
      - The servo's stability, read at the DC operating point, is read at start-up, where the
@@ -335,8 +336,10 @@ the servo loop.
      - The correction can source only the mirror's own current, so at a share of 0.1 the range is
        about -2.4 to +6 uA, and a ramp rule of half of I_FIX does not hold downwards.
      - minor
-     - The ramp rule is based on 1.5 uA either way (1.5 V/ms at 1 nF), and the bias step runs
-       with both signs.
+     - 3 uA of the mirror's bleed stands above the cascodes, into CORR and into SNS, so the
+       servo can source the right share and 3 uA more. SNS stays within 10 mV for at least
+       2.5 uA either way at regulation (31144c2). The ramp rule is based on 1.5 uA either way
+       (1.5 V/ms at 1 nF), and the bias step runs with both signs.
      - ``bias_step_recovery``; the datasheet's ramp rule.
    * - 33
      - A millisecond transient of the running loop after a bias step, or of the bias switched on

@@ -695,3 +695,42 @@ over the ten mismatch samples at typ. These three are not mended yet:
 - ``bias_step`` at slow_cold: after the 1.5 V downward step SNS moved only 50 mV, but took
   1421 us to come back within 10 mV, against 200 us (40 us for the upward step). TUNE moved
   242 mV, so the servo works near the edge of its sourcing range there.
+
+Servo out of range after a downward bias step
+---------------------------------------------
+
+In the sign-off run of 9b4c728 the ``bias_step`` bench took 1421 us at slow_cold and 450 us at
+fast to bring SNS back within 10 mV after the downward step, against 200 us. TUNE rose to about
+0.60 V and stayed there for about 1 ms while SNS sat 20 to 30 mV low. DC sweeps of a current
+drawn from SNS in that bench's deck (scratch runs of ae6d31e, 721 plates, CTRL held at 0.35 V)
+kept SNS within 10 mV of its own DC for no more than 0.5 uA at slow_cold and 0.75 uA at fast,
+against 4.5 uA and more the other way.
+
+Cause: the servo feeds SNS only by lowering the mirror's sink, which cannot go below zero, so it
+can put no more into SNS than the right share. With CTRL at 0.35 V that share is 0.09 uA at
+slow_cold, 0.80 uA at fast and 0.98 uA at typ. The correction also sat off centre. The sink
+(8 um from NB) took 76 to 85% of a tail's current, so TUNE sat 50 to 120 mV above VSNS at
+regulation, near the top of its swing. And the mirror copied up to 7% low at start-up, because
+at L 0.13 the cascode's threshold falls as its drain voltage rises, and the diode side's cascode
+drains at CORR, 0.1 to 0.2 V above SNS. The mirror's drain then sat 5 to 17 mV above the
+output's, and the correction moved by 0.61 to 2.55 uA between start-up and regulation (SNS servo
+note, "Correction between start-up and regulation").
+
+Fix:
+
+- 3 uA of the mirror's 12 uA bleed stands above the cascodes, one PB source into CORR and one
+  into SNS, so the servo can put the right share and 3 uA more into SNS (2.3 uA at slow_cold).
+- The output cascode went from 4 to 4.5 um. At 4 um it carried the 3 uA at start-up with a larger
+  gate-source voltage, the mirror's drain fell by 9 mV at ff, 1.08 V and 70 C, and the loop bench
+  there gave 4.45 at worst against 4.50 before (``signoff sim loop --corner fast``, the
+  circuit of 8582d87 against ae6d31e).
+- The diode-side cascode is 4.1 um, 9% narrower, which halves the difference between the
+  mirror's drains.
+- The share copy carries 2.4 uA instead of 1.2 uA.
+- The servo's sink went to 10 um (10.7 uA at typ), one tail's worth, so TUNE sits between
+  70 mV below and 10 mV above VSNS at regulation (CTRL at 0.30 to 0.40 V).
+
+With these (31144c2) the ``bias_step`` bench gave 26.1 us at typ, 42.6 us at slow, 42.9 us at
+slow_cold and 15.2 us at fast (``signoff sim signoff/himsa.toml bias_step --corner C --samples
+0``), SNS holds at least 2.5 uA either way at regulation, and the correction moves by 0.85 uA at
+most between start-up and regulation. The SNS servo note gives the tables.

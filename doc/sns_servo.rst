@@ -4,7 +4,7 @@ SNS servo
 SNS carries the sensor's signal and has no DC path of its own: the sensor hangs behind the
 off-chip C_B, and the drive feeds it from current sources. The servo holds SNS's DC at a target
 VSNS of VDD/4. It reads SNS's DC at SENSE, the far end of R_SNS, and sets a small correction
-current into the drive's mirror, which copies it onto SNS. Nothing new is attached to SNS.
+current into the drive's mirror, which copies it onto SNS. The servo itself has nothing on SNS.
 
 Design
 ------
@@ -24,22 +24,30 @@ The ``servo`` block (``cells/servo.spice``) has four parts:
   supply ramp.
 - The correction, a PMOS pair on TUNE and VSNS, each side with its own 10 uA tail and 33 kohm
   of rppd between the sources, that steers current between CORR (the drive's mirror diode) and
-  VSS, with an NMOS sink of 10 uA from NB on CORR. The mirror copies -10 to +10 uA onto SNS,
-  enough for the drive's mismatch at start-up (about 2.5 uA a sigma). The mirror cannot carry less than zero, so at a share of 0.1 the sourcing side ends near
-  -2.4 uA.
+  VSS, with an NMOS sink from NB on CORR of one tail's worth (10 um, 10.7 uA at typ). The mirror
+  copies -10 to +10 uA onto SNS, enough for the drive's mismatch at start-up (about 2.5 uA a
+  sigma), but TUNE's swing reaches only part of it (see Range). The mirror's sink cannot go
+  below zero, so the sourcing side also ends at the right share plus the drive's standing 3 uA.
 
 The servo is meant to correct offset and mismatch, so the drive itself must not need a
-correction that follows the steering share. Three changes to the drive's mirror serve this.
+correction that follows the steering share, and it must leave the servo room to source current
+into SNS. Four changes to the drive's mirror serve this.
 
-- Both mirror devices are cascoded from one gate. The diode's drain then sits where the output's
-  does, and the mirror copies the left share at every share. The cascode also takes the mirror's
-  output conductance off SNS.
+- Both mirror devices are cascoded from one gate, and the cascode takes the mirror's output
+  conductance off SNS. At L 0.13 the cascode's threshold falls as its drain voltage rises, and
+  the diode side's cascode drains at CORR, 0.1 to 0.2 V above SNS. The diode side's cascode is
+  therefore 9% narrower (4.1 um against 4.5 um), which halves the difference between the two
+  mirror drains, so the mirror copies the left share at every share.
 - The left half's steering device drains into the diode (0.42 to 0.52 V at start-up) and the
   right half's into SNS, so at a large share the left half keeps a little less of its current.
-  A third steering branch of 1.2 uA at the same current density carries the same share into the
+  A third steering branch of 2.4 uA at the same current density carries the same share into the
   diode and cancels most of the difference.
-- 12 uA from PB runs through both mirror devices, fed below the cascodes on both sides. It
-  holds the mirror's pole up at the smallest share, and the cascodes keep its sources off SNS.
+- 12 uA from PB runs through both mirror devices and holds the mirror's pole up at the smallest
+  share. 9 uA of it is fed below the cascodes on both sides, which keep those sources off SNS.
+- The other 3 uA stands above the cascodes, one PB source into CORR and one into SNS. It lets the
+  servo feed SNS when the right share is small, as after a downward step of the sensor bias at
+  regulation. The output cascode is 4.5 um wide, so that it carries these 3 uA at start-up with
+  the mirror's drain where it was without them.
 
 .. list-table::
    :header-rows: 1
@@ -58,9 +66,9 @@ correction that follows the steering share. Three changes to the drive's mirror 
 Correction between start-up and regulation
 ------------------------------------------
 
-The correction that the servo sets was read from the ``servo`` bench's deck (scratch copies of
-251e186 with the correction devices' currents printed, 721 plates), at start-up (CTRL at rest)
-and with CTRL held at 0.30 to 0.40 V.
+The correction that the servo sets was read from the ``servo`` bench's deck with the correction
+devices' currents printed (scratch copies, 721 plates), at start-up (CTRL at rest) and with CTRL
+held at 0.30 to 0.40 V. The fast corner moved to 1.08 V and 70 C was read from the same deck.
 
 .. list-table::
    :header-rows: 1
@@ -69,35 +77,43 @@ and with CTRL held at 0.30 to 0.40 V.
      - start-up (uA)
      - regulated, CTRL 0.30 to 0.40 V (uA)
      - move (uA)
+     - move before, ae6d31e (uA)
    * - typ
-     - 0.61
-     - 0.26 to 0.29
-     - 0.35
-   * - slow
-     - 1.24
-     - 0.88 to 0.91
-     - 0.36
-   * - slow_cold
-     - 1.58
-     - 0.20 to 0.64
-     - 1.38
-   * - fast
      - -0.14
-     - -0.02 to 0.08
-     - 0.22
+     - 0.00 to 0.08
+     - 0.21
+     - 1.09
+   * - slow
+     - 0.24
+     - 0.25 to 0.26
+     - 0.01
+     - 1.15
+   * - slow_cold
+     - 0.30
+     - 0.17 to 0.18
+     - 0.13
+     - 0.99
+   * - fast
+     - -0.90
+     - -0.25 to -0.05
+     - 0.85
+     - 0.61
    * - ff, 1.08 V, 70 C, bcs
-     - 3.10
-     - 1.28 to 1.49
-     - 1.82
+     - 0.52
+     - -0.27 to -0.07
+     - 0.79
+     - 2.55
 
-Without the share copy and the bleed, the cascoded mirror alone needed 1.12 uA at start-up and
-0.10 uA at regulation at typ. The move is still over 1 uA at slow_cold and in the fast, hot,
-low-supply crossing, where the cascode gate (a long NMOS diode fed from PB) tracks the mirror
-poorly: 0.65 V at slow_cold against 0.84 V at the crossing. These needs are the drive's own and
-were read with the first correction of -3 to +3 uA; the present one (-10 to +10 uA) sets the same
-currents (0.63 and 0.27 uA at typ in a scratch run of dbc7a80).
+The present figures are from 31144c2. Before it, the mirror copied up to 7% low at start-up,
+because its drain sat 5 to 17 mV above the output's, and the sink took only 76 to 85% of a tail,
+so TUNE sat 50 to 120 mV above VSNS at regulation. The move is now under 1 uA everywhere. At
+fast the diode-side cascode and the larger share copy cancel a little more than the mirror's
+error, and at the hot, low-supply crossing a little less, so a change to either one trades one
+of these two moves against the other.
 
-That long diode also took the output cascode out of saturation at the crossing: with SNS at
+The first cascode gate, a long NMOS diode fed from PB, tracked the mirror poorly (0.65 V at
+slow_cold against 0.84 V at the crossing). It also took the output cascode out of saturation at
+the crossing: with SNS at
 0.266 V its drain sat only 29 mV above its source, and the excess gain there fell to 3.99 with
 the trim sweep's codes. The cascode gate now comes from a diode of the cascodes' own length
 (0.15/0.13 um at 7.5 uA), whose Vgs follows theirs over temperature. Operating points of the loop
@@ -131,6 +147,10 @@ bench's deck at 721 plates (scratch runs of ed60191, start-up state):
      - 0.109
      - 0.157
 
+With the standing current and the wider output cascode (31144c2, the ``bias_step`` bench's deck
+with CTRL at rest, 721 plates) the output's mirror drain and the output cascode's V_DS are within
+3 mV of these figures at every corner and at the crossing.
+
 Stability
 ---------
 
@@ -149,9 +169,53 @@ Bias steps
 ----------
 
 A step of the sensor bias pushes a current C_B dV/dt (or dV/R_B, decaying with R_B C_B = 1 ms)
-into SNS, and the servo must take it up. At regulation it holds 0 to 0.9 uA of its range
-(-2.5 to +10 uA at a share of 0.1) at the four corners, which leaves at least 1.5 uA in both
-directions. That sets the sequencing rule of the datasheet: the sensor bias is brought up before
+into SNS, and the servo must take it up. Its range at regulation was read from the ``bias_step``
+bench's deck with a DC current drawn from or pushed into SNS in steps of 0.25 uA up to 6 uA (CTRL
+held at 0.35 V, 721 plates, scratch runs). The table gives the largest current that leaves SNS
+within 10 mV of its own DC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - drawn from SNS (uA)
+     - pushed into SNS (uA)
+     - drawn, before (ae6d31e, uA)
+     - pushed, before (ae6d31e, uA)
+   * - typ
+     - 5.00
+     - 4.00
+     - 1.75
+     - 6 or more
+   * - slow
+     - 6 or more
+     - 2.50
+     - 5.75
+     - 4.50
+   * - slow_cold
+     - 3.00
+     - 3.25
+     - 0.50
+     - 4.75
+   * - fast
+     - 4.25
+     - 5.50
+     - 0.75
+     - 6 or more
+   * - ff, 1.08 V, 70 C, bcs
+     - 5.25
+     - 3.25
+     - 2.50
+     - 5.75
+
+The present figures are from 31144c2. Before it, the current drawn was limited by the right share
+at CTRL 0.35 V (0.09 uA at slow_cold, 0.80 uA at fast), and the servo ran out of range after a
+downward step (Design failures, "Servo out of range after a downward bias step"). At slow_cold
+the drawn end is still the mirror's floor, now the right share and the standing 2.3 uA. Elsewhere
+TUNE's swing sets the ends. TUNE runs from VSS up to the error amplifier's tail (0.50 V at the
+crossing, 0.62 V at slow_cold), which reaches only part of the -10 to +10 uA that the pair could
+steer. Both directions hold at least 2.5 uA, against the 1.5 uA of the largest step. That sets
+the sequencing rule of the datasheet: the sensor bias is brought up before
 VDD, or ramped no faster than 1.5 V/ms (44 V in 30 ms or more). Switched on after VDD, 44 V drives 44 uA into SNS, far beyond the servo, and the
 clamp holds SNS until the current has decayed.
 
@@ -185,7 +249,78 @@ Every figure below comes from ``signoff sim signoff/himsa.toml BENCH --corner C`
 a time, with the gain stage from its layout and the other blocks as schematics, and
 ``--samples 0`` unless samples are named.
 
-The present circuit (dbc7a80, the 10 uA correction) gave:
+The present circuit (31144c2, with the standing current, the centred sink and the cascodes of
+4.1 and 4.5 um) was run in the ``bias_step`` bench at the four corners, the ``servo`` bench at
+slow_cold and fast and the loop bench at typ and fast. The column "before" is the same bench run
+on ae6d31e, whose circuit is that of the sign-off run of 9b4c728.
+
+.. list-table:: Present circuit, 31144c2
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - corner
+     - 31144c2
+     - before, ae6d31e
+   * - ``bias_step_recovery`` (us), up and down
+     - 200
+     - typ
+     - 26.1, 25.9
+     - 24.8, 25.9 (9b4c728)
+   * - ``bias_step_recovery`` (us), up and down
+     - 200
+     - slow
+     - 41.5, 42.6
+     - 36.3, 36.4 (9b4c728)
+   * - ``bias_step_recovery`` (us), up and down
+     - 200
+     - slow_cold
+     - 42.6, 42.9
+     - 40.3, 1421
+   * - ``bias_step_recovery`` (us), up and down
+     - 200
+     - fast
+     - 15.2, 15.0
+     - 14.8, 450 (9b4c728)
+   * - ``servo_phase_margin_startup`` (deg)
+     - 55 or more
+     - slow_cold, fast
+     - 121.3, 131.2
+     - 115.5, 129.7
+   * - ``servo_phase_margin_regulated`` (deg)
+     - 55 or more
+     - slow_cold, fast
+     - 69.4, 65.0
+     - 72.1, 62.2
+   * - ``sns_dc`` (mV)
+     - 30
+     - slow_cold, fast
+     - 0.33, 4.0
+     - 2.7, 6.0
+   * - ``excess_gain``
+     - 4 or more
+     - typ, fast
+     - 5.64, 5.23
+     - 5.56, 5.13
+   * - ``excess_gain_fast_hot_low``
+     - 4 or more
+     - fast, 1.08 V, 70 C
+     - 4.56
+     - 4.50
+   * - ``spurious_gain``
+     - 0.5 at typ, 0.8
+     - typ, fast
+     - 0.44, 0.37
+     - 0.44, 0.37
+
+SNS moved by 225 mV at most after a step (slow_cold, upward), against 239 mV before. The loop
+bench at typ moved to 1.08 V and 70 C gave 5.24 (5.16 before). The servo bench names
+``sns_error_mv`` in its ``as_printed``, because SNS now sits 0.1 to 0.3 mV from VSNS at
+slow_cold, which the sign-off tool would otherwise read as a figure without its unit's prefix.
+The present circuit was not run in the start-up, model, dead-sensor, clamp and open-SNS benches,
+nor with mismatch samples.
+
+The circuit of dbc7a80 (the 10 uA correction) gave:
 
 .. list-table:: Servo rows, dbc7a80
    :header-rows: 1
