@@ -26,7 +26,7 @@ The ``servo`` block (``cells/servo.spice``) has four parts:
   of rppd between the sources, that steers current between CORR (the drive's mirror diode) and
   VSS, with an NMOS sink from NB on CORR of one tail's worth (10 um, 10.7 uA at typ). The mirror
   copies -10 to +10 uA onto SNS, enough for the drive's mismatch at start-up (about 2.5 uA a
-  sigma), but TUNE's swing reaches only part of it (see Range). The mirror's sink cannot go
+  sigma), but TUNE's swing reaches only part of it (see Bias steps). The mirror's sink cannot go
   below zero, so the sourcing side also ends at the right share plus the drive's standing 3 uA.
 
 The servo is meant to correct offset and mismatch, so the drive itself must not need a
@@ -37,11 +37,12 @@ into SNS. Four changes to the drive's mirror serve this.
   conductance off SNS. At L 0.13 the cascode's threshold falls as its drain voltage rises, and
   the diode side's cascode drains at CORR, 0.1 to 0.2 V above SNS. The diode side's cascode is
   therefore 9% narrower (4.1 um against 4.5 um), which halves the difference between the two
-  mirror drains, so the mirror copies the left share at every share.
+  mirror drains.
 - The left half's steering device drains into the diode (0.42 to 0.52 V at start-up) and the
   right half's into SNS, so at a large share the left half keeps a little less of its current.
   A third steering branch of 2.4 uA at the same current density carries the same share into the
-  diode and cancels most of the difference.
+  diode. That is about twice what this difference needs, so the branch also takes up the rest of
+  the mirror's own error at start-up.
 - 12 uA from PB runs through both mirror devices and holds the mirror's pole up at the smallest
   share. 9 uA of it is fed below the cascodes on both sides, which keep those sources off SNS.
 - The other 3 uA stands above the cascodes, one PB source into CORR and one into SNS. It lets the
