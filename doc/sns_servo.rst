@@ -252,7 +252,7 @@ a time, with the gain stage from its layout and the other blocks as schematics, 
 
 The present circuit (31144c2, with the standing current, the centred sink and the cascodes of
 4.1 and 4.5 um) was run in the ``bias_step`` bench at the four corners, the ``servo`` bench at
-slow_cold and fast and the loop bench at typ and fast. The column "before" is the same bench run
+slow_cold and fast and the loop bench at the four corners. The column "before" is the same bench run
 on ae6d31e, whose circuit is that of the sign-off run of 9b4c728.
 
 .. list-table:: Present circuit, 31144c2
@@ -300,9 +300,9 @@ on ae6d31e, whose circuit is that of the sign-off run of 9b4c728.
      - 2.7, 6.0
    * - ``excess_gain``
      - 4 or more
-     - typ, fast
-     - 5.64, 5.23
-     - 5.56, 5.13
+     - typ, slow, slow_cold, fast
+     - 5.64, 5.54, 5.06, 5.23
+     - 5.56, 5.47, 5.00, 5.13
    * - ``excess_gain_fast_hot_low``
      - 4 or more
      - fast, 1.08 V, 70 C
@@ -310,9 +310,9 @@ on ae6d31e, whose circuit is that of the sign-off run of 9b4c728.
      - 4.50
    * - ``spurious_gain``
      - 0.5 at typ, 0.8
-     - typ, fast
-     - 0.44, 0.37
-     - 0.44, 0.37
+     - typ, slow, slow_cold, fast
+     - 0.44, 0.52, 0.45, 0.37
+     - 0.44, 0.52, 0.45, 0.37
 
 SNS moved by 225 mV at most after a step (slow_cold, upward), against 239 mV before. The loop
 bench at typ moved to 1.08 V and 70 C gave 5.24 (5.16 before). The servo bench names
