@@ -694,7 +694,8 @@ over the ten mismatch samples at typ. These three are not mended yet:
   moves stopped it (chain -10.8 ppm against -12.1 ppm), so the model rows gave no value at slow.
 - ``bias_step`` at slow_cold: after the 1.5 V downward step SNS moved only 50 mV, but took
   1421 us to come back within 10 mV, against 200 us (40 us for the upward step). TUNE moved
-  242 mV, so the servo works near the edge of its sourcing range there.
+  242 mV, so the servo works near the edge of its sourcing range there. This one is mended
+  below ("Servo out of range after a downward bias step").
 
 Servo out of range after a downward bias step
 ---------------------------------------------
