@@ -318,8 +318,61 @@ SNS moved by 225 mV at most after a step (slow_cold, upward), against 239 mV bef
 bench at typ moved to 1.08 V and 70 C gave 5.24 (5.16 before). The servo bench names
 ``sns_error_mv`` in its ``as_printed``, because SNS now sits 0.1 to 0.3 mV from VSNS at
 slow_cold, which the sign-off tool would otherwise read as a figure without its unit's prefix.
-The present circuit was not run in the start-up, model, dead-sensor, clamp and open-SNS benches,
-nor with mismatch samples.
+The start-up bench was run on 721 plates alone (``HIMSA_PLATES=721``) at typ, slow_cold and
+fast, on both commits. SNS's DC at the end of the run now lies within 26 mV of VSNS, where
+it lay 57 to 70 mV below before, because the correction no longer has to move by a microampere
+or more as the amplitude loop takes over.
+
+.. list-table:: Start-up bench on 721 plates, 31144c2 (before, ae6d31e)
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow_cold
+     - fast
+   * - ``zero_offset`` (ppm, row 300)
+     - 26.4 (31.2)
+     - 37.9 (no value)
+     - 16.8 (90.5)
+   * - ``startup_time`` (us)
+     - 3.29 (3.46)
+     - 4.33 (4.25)
+     - 2.96 (3.39)
+   * - ``amplitude_settle`` (us)
+     - 3.97 (4.13)
+     - 5.83 (5.74)
+     - 3.39 (3.82)
+   * - ``output_swing`` (Vpp)
+     - 0.497 (0.495)
+     - 0.366 (0.364)
+     - 0.480 (0.480)
+   * - ``power`` (mW)
+     - 3.96 (3.96)
+     - 2.37 (2.36)
+     - 4.89 (4.88)
+   * - SNS's DC at the end against VSNS (mV)
+     - 18.0 (-69.7)
+     - 25.5 (-70.0)
+     - 1.1 (-56.5)
+   * - SNS's lowest DC after the ramp (V)
+     - 0.127 (0.112)
+     - 0.106 (0.091)
+     - 0.128 (0.113)
+   * - TUNE's excursion after the ramp (mV)
+     - 129.7 (63.5)
+     - 129.1 (80.4)
+     - 101.8 (61.3)
+
+On ae6d31e the AC zero deck at slow_cold found no operating point on 721 plates, as it did on
+631 plates in the sign-off run of 9b4c728, so the bench gave no value there. The transient's
+figures in brackets at slow_cold were read from that run's records with the bench's own
+functions. On 31144c2 the same deck found its operating point, and the start-up bench gave
+every figure at slow_cold. TUNE's lowest point after the ramp is now 23 mV below to 2 mV above
+VSNS (45 to 65 mV above it before), and its highest point is no higher than before (104 to
+109 mV above VSNS), so its excursion is larger.
+
+The present circuit was not run in the model, dead-sensor, clamp and open-SNS benches, in the
+start-up bench at slow or on 631 and 919 plates, nor with mismatch samples.
 
 The circuit of dbc7a80 (the 10 uA correction) gave:
 
