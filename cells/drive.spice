@@ -36,8 +36,8 @@ xr_steer steer VSS VSS rppd w=0.5e-6 l=60e-6 $ 31 kohm for 0.17 V at typ
 * MIRROR
 * The left share returns through a mirror, so the signal doubles and any ripple on CTRL moves both
 * shares together and cancels on SNS. Both sides are cascoded from one gate, so the diode's drain
-* sits where the output's does and the mirror copies the left share at every share. The servo
-* then corrects only offset and mismatch.
+* sits near the output's and the mirror copies the left share at every share. The servo then
+* corrects only offset and mismatch.
 * The mirror's pole follows its current and moved the zero of loop phase by -250 ppm at fast
 * between start-up and regulation. 12 uA more through both mirror devices holds the pole up at
 * the smallest share (-74 ppm at fast). 9 uA of it is added below the cascodes on both sides,
