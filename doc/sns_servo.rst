@@ -371,8 +371,12 @@ every figure at slow_cold. TUNE's lowest point after the ramp is now 23 mV below
 VSNS (45 to 65 mV above it before), and its highest point is no higher than before (104 to
 109 mV above VSNS), so its excursion is larger.
 
-The present circuit was not run in the model, dead-sensor, clamp and open-SNS benches, in the
-start-up bench at slow or on 631 and 919 plates, nor with mismatch samples.
+With ten fixed-seed mismatch samples at typ (``--samples 10``) the loop bench gave an excess
+gain of 4.74 at worst over its 30 loops (4.63 in the sign-off run of 9b4c728), with SNS at 0.286
+to 0.311 V.
+
+The present circuit was not run in the model, dead-sensor, clamp and open-SNS benches, or in
+the start-up bench at slow or on 631 and 919 plates.
 
 The circuit of dbc7a80 (the 10 uA correction) gave:
 
