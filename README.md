@@ -40,7 +40,7 @@ came to this form and `doc/design_review.rst` for the cases that reviews raised 
 | divider | `cells/divider.spice` | C_D1 and C_D2 (73.5 fF), C_D1X (73.5 fF) behind an NMOS switch, R_IN (1 Mohm) to VCM, R_SNS (0.97 Mohm) to SENSE with 0.2 pF to VSS |
 | gain_stage | `cells/gain_stage.spice` | Miller two-stage OTA with a PMOS input pair, a 16-tap rppd string whose taps are selected onto the inverting input (the switches carry no signal current), C_G to VSS; drawn by `scripts/draw_gain_stage.py` (`doc/layout.rst`) |
 | highpass | `cells/highpass.spice` | C_HP (1.0 pF) in series, R_HP (4.8 kohm) to a local 10 pF return that reaches VCM through 20 kohm |
-| drive | `cells/drive.spice` | 20 kohm low-pass into a capacitive attenuator (0.3), PMOS pair at a fixed 48 uA, each half steered by CTRL to SNS or to VSS against STEER (5 uA from PB across 31 kohm rppd), cascoded NMOS mirror returning the left share with a 12 uA bleed and a 1.2 uA share copy, its diode node CORR taking the servo's correction |
+| drive | `cells/drive.spice` | 19.4 kohm low-pass into a capacitive attenuator (0.35), PMOS pair at a fixed 48 uA, each half steered by CTRL to SNS or to VSS against STEER (5 uA from PB across 27 kohm rppd), cascoded NMOS mirror returning the left share with a 12 uA bleed and a 1.2 uA share copy, its diode node CORR taking the servo's correction |
 | servo | `cells/servo.spice` | DC servo on SNS: error amplifier of SENSE against VSNS = VDD/4 (rhigh tap), PI integrator (1.5 Mohm, 5 pF) at TUNE, -10 to +10 uA of correction into CORR through a degenerated pair (`doc/sns_servo.rst`) |
 | level | `cells/level.spice` | weak-inversion NMOS detector on OUT2 against a copy of itself at rest, its mean current less 1.6 uA developing CTRL across 150 kohm and 0.5 pF, 25 ns ripple filter, sized for matching |
 | buffer | `cells/buffer.spice` | PMOS source follower in its own well, AC-coupled with its own gate bias, into the 2 pF pad |
