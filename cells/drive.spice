@@ -2,12 +2,13 @@
 
 * INPUT ATTENUATOR
 * 77.8 fF over 0.146 pF: OUT2 at 0.22 V peak gives about 69 mV at the pair. The series plate took
-* area from the shunt one, so the loop's gain rose by 3.4% at every corner and the total stayed.
+* area from the shunt one with the same total, so the loop's gain rose by about 5.5% at every
+* corner.
 * 19.4 kohm into the attenuator is a 150 MHz low-pass, 16 deg of lag at fp against the high-pass's
 * lead. It is 3% shorter than before so that the pole stays with the larger series plate.
-xr_lowpass IN lowpass VSS rppd w=0.5e-6 l=37.4e-6
-xc_series input lowpass cap_cmim w=7.2e-6 l=7.2e-6
-xc_shunt input VSS cap_cmim w=9.86e-6 l=9.86e-6
+xr_lowpass IN lowpass VSS rppd w=0.5e-6 l=37.4e-6 $ 19.4 kohm
+xc_series input lowpass cap_cmim w=7.2e-6 l=7.2e-6 $ 77.8 fF, the attenuator's ratio with xc_shunt
+xc_shunt input VSS cap_cmim w=9.86e-6 l=9.86e-6 $ 0.146 pF, so the two plates keep their first total
 * 1.2 Mohm to VCM, 0.3 MHz corner with the attenuator
 xr_input input VCM VSS rhigh w=0.5e-6 l=367e-6
 
@@ -20,20 +21,21 @@ xm_inn right_split VCM tail tail sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52
 
 * STEERING
 * CTRL low sends the whole right-hand current to SNS; as it rises past STEER the current is
-* dumped to VSS. The left half is steered alike into the mirror. At 3 um the steering devices sit
-* 40 mV lower than at 2 um, which the pair's drain needs at 1.08 V and 70 C, and xm_out still keeps
-* 0.27 V above SNS there. At 2 um the pair had 0.20 V and the loop lost 12% of its
+* dumped to VSS. The left half is steered alike into the mirror. At 3 um the steering devices'
+* sources sit 40 mV lower than at 2 um, which the pair's drain needs at 1.08 V and 70 C, and xm_out
+* still keeps 0.27 V above SNS there. At 2 um the pair had 0.20 V and the loop lost 12% of its
 * transconductance between 1.32 and 1.08 V at fast and 70 C.
-xm_out SNS CTRL right_split right_split sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm_dump VSS steer right_split right_split sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm_copy CORR CTRL left_split left_split sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xm_copy_dump VSS steer left_split left_split sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm_out SNS CTRL right_split right_split sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3 um for the pair's drain headroom at 1.08 V and 70 C
+xm_dump VSS steer right_split right_split sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as xm_out, so the share at rest is set by STEER
+xm_copy CORR CTRL left_split left_split sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as xm_out
+xm_copy_dump VSS steer left_split left_split sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as xm_dump
 * STEER is a PB copy across rppd, about 0.14 V at typ. The bias current times an rppd rises with
 * temperature as the steering devices' overdrive does, so the share sent to SNS at rest follows
 * the corners less than it did with the NMOS diode that stood here, which fell with temperature.
 * A larger resistor gives more share but takes the pair's drain headroom once the current is
 * dumped, most of all when hot. With the wider steering devices the resistor came down from 31
-* kohm, which keeps the typical gain at rest where it was and leaves the headroom to the hot corners.
+* kohm, which keeps the typical gain at rest where it was and leaves the headroom to the hot
+* corners.
 xm_steer_feed steer PB VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA, so that the resistor stays short
 xr_steer steer VSS VSS rppd w=0.5e-6 l=52e-6 $ 27 kohm for 0.14 V at typ
 

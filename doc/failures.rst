@@ -708,3 +708,169 @@ mirror moves without SNS showing it. Runs by hand of the failed run's step deck 
 with the servo's sink held at the nominal NB, the NB step moved the zero by 1.1 ppm less, and
 the rebuilt step came to 0.975 of it. TUNE is now a leaf node of the model, stepped by 0.1 uA
 drawn from the mirror node, and the model bench at slow gave a chain of 0.982.
+
+Excess gain at fast, 1.08 V and 70 C
+------------------------------------
+
+The sign-off run of 9b4c728 gave an excess gain of 4.50 to 4.75 at fast moved to 1.08 V and 70 C,
+against 5.56 to 5.99 at typ, a factor of 1.33 over the box. The loop bench of 277b28a, whose
+circuit is that of 9b4c728, gave the same figures at fast and at the moved corner (``signoff sim
+loop --corner fast --samples 0``). We split the loop into its blocks with scratch AC runs of that
+bench's deck (both injections, 721 plates, code 10, the drive's output current read through a
+0 V source at SNS), at the zero of loop phase:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - both stages
+     - high-pass
+     - drive (uS)
+     - tank (kohm)
+     - divider and loading
+     - loop
+   * - typ
+     - 48.4
+     - 0.731
+     - 184
+     - 11.21
+     - 0.282
+     - 5.66
+   * - slow
+     - 47.7
+     - 0.781
+     - 174
+     - 10.74
+     - 0.294
+     - 5.60
+   * - slow_cold
+     - 49.7
+     - 0.780
+     - 156
+     - 10.62
+     - 0.295
+     - 5.17
+   * - fast
+     - 48.9
+     - 0.668
+     - 198
+     - 10.77
+     - 0.270
+     - 5.18
+   * - fast, 1.32 V, 70 C
+     - 47.4
+     - 0.670
+     - 224
+     - 10.49
+     - 0.269
+     - 5.51
+   * - fast, 1.08 V, 70 C
+     - 46.0
+     - 0.668
+     - 191
+     - 10.63
+     - 0.263
+     - 4.52
+   * - ss, bcs, 1.08 V, 70 C
+     - 47.8
+     - 0.670
+     - 193
+     - 10.63
+     - 0.268
+     - 4.84
+   * - ff, typ passives, 1.08 V, 70 C
+     - 46.2
+     - 0.730
+     - 178
+     - 11.17
+     - 0.276
+     - 5.10
+   * - ff, wcs, 1.08 V, 70 C
+     - 46.0
+     - 0.779
+     - 169
+     - 10.74
+     - 0.289
+     - 5.15
+
+The drive column is the current into SNS over the voltage at the pair, so it holds the drive's
+output conductance. The moved corner loses against typ in four places of about 5% each: the stages
+(their OTAs at hot and low supply), the high-pass less the drive's gain from the bias current (both
+follow rppd), the divider with the stage-1 input (cmim at bcs against fixed MOS and wire
+capacitance) and the tank (its phase at the zero is 158 deg against 176 deg at typ, so the RC lead
+at bcs puts the zero further down the side of its curve). Between fast and the moved corner most of
+the loss is the drive, whose transconductance with SNS held fell from 274 to 242 uS between 1.32 and
+1.08 V at fast and 70 C. In operating points of the same deck the pair's tail lost 5% of its current
+there and the pair's drain-source voltage (xm_inp) fell from 0.26 to 0.19 V, because the pair's
+source follows VCM, a third of the supply, while the steering nodes sit a fixed Vsg above CTRL. The
+drive's output conductance at SNS was 26 uS at the moved corner and 23 uS at 1.32 V. From the
+devices' small-signal figures we estimate that about 20 uS of it comes through the mirror's output
+cascode, whose devices stay as they are.
+
+Attempts, each from the same scratch decks with the change alone (three sensors):
+
+- Input pair of 16 um: 4.90 to 5.18 at the moved corner but 6.41 to 6.91 at typ, a factor of 1.41.
+- Tail of 40 by 1 um: 4.48 to 4.72 at the moved corner and 5.80 to 6.22 at typ. The tail's own
+  output conductance was not what the moved corner lacked.
+- Steering devices of 4 by 0.26 um, for their output resistance: 4.66 to 4.95 at the moved corner
+  and 5.87 to 6.35 at typ.
+- Steering devices of 3 um: 4.92 to 5.20 at the moved corner and 5.91 to 6.37 at typ, but slow
+  rose as much (5.95 to 6.45), a factor of 1.31 over the seven corners.
+- The same with STEER across 27 kohm: 4.65 to 4.92 at the moved corner, 5.56 to 6.02 at slow and
+  5.53 to 5.96 at typ, a factor of 1.29 between slow and the moved corner, with the lowest
+  under 4.8.
+
+Fix: steering devices of 3 um, which set the pair's drains 40 mV lower (0.24 V of drain-source
+voltage at the moved corner) and leave xm_out 0.27 V above SNS there, STEER across 27 kohm, which
+takes typ back to where it was, and about 5.5% more gain at every corner from the attenuator's
+ratio: the series plate is 77.8 fF and the shunt plate 0.146 pF, with the same total, and the
+low-pass resistor is 3% shorter so that its pole stays. The loop bench gave (``--samples 0``,
+f91e245):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - before (9b4c728)
+     - after (f91e245)
+   * - typ
+     - 5.56 to 5.99
+     - 5.84 to 6.29
+   * - slow
+     - 5.47 to 5.92
+     - 5.87 to 6.36
+   * - slow_cold
+     - 5.00 to 5.47
+     - 5.24 to 5.73
+   * - fast
+     - 5.13 to 5.48
+     - 5.32 to 5.68
+   * - fast, 1.08 V, 70 C
+     - 4.50 to 4.75
+     - 4.91 to 5.19
+   * - ss_bcs
+     - 5.43 to 5.85 (scratch, 277b28a)
+     - 5.77 to 6.19
+   * - ff_wcs
+     - 5.29 to 5.69 (scratch, 277b28a)
+     - 5.49 to 5.92
+
+The lowest is now 4.91 (919 plates at the moved corner) and the highest 6.36 (631 plates at
+slow), a factor of 1.29. The crossings come from ``signoff/sweeps/himsa_crossings.toml``, the
+rest from ``signoff/himsa.toml``.
+
+Against the loop bench of 277b28a at the same corners, the zero of loop phase moved by -4.0 to
+-4.6 ppm at typ, -0.6 to -1.0 ppm at fast and -3.3 to -3.8 ppm at the moved corner, so the stored
+trim codes were left as they are and ``make trim`` was not run again. The gain at other zeros of
+loop phase rose with the attenuator, at typ from 0.44 to 0.46 (631 plates, against 0.5), and it
+is 0.56 at slow (against 0.8).
+
+The start-up bench at fast on 721 plates gave a ``zero_offset`` of 85.3 ppm against 90.5 ppm
+before, and a settling time of 3.39 us against 3.82 us (f91e245 and 277b28a). CTRL settles lower
+(0.286 V against 0.325 V) and the settled output there fell from 0.480 to 0.449 Vpp. We take it
+that the wider steering devices, with STEER lower, need less CTRL to turn the gain down, but this
+was not run separately. The start-up bench has not been run at
+the other corners, and ``output_swing`` is most at risk at ff_wcs.
+
+What the moved corner still loses to the passives (the divider's cmim against the stage-1 input,
+and the RC lead at bcs) is not mended here.
