@@ -869,8 +869,11 @@ The start-up bench at fast on 721 plates gave a ``zero_offset`` of 85.3 ppm agai
 before, and a settling time of 3.39 us against 3.82 us (f91e245 and 277b28a). CTRL settles lower
 (0.286 V against 0.325 V) and the settled output there fell from 0.480 to 0.449 Vpp. We take it
 that the wider steering devices, with STEER lower, need less CTRL to turn the gain down, but this
-was not run separately. The start-up bench has not been run at
-the other corners, and ``output_swing`` is most at risk at ff_wcs.
+was not run separately. At ff_wcs (the crossings' start-up bench, 721 plates) the settled output
+fell from 0.417 to 0.393 Vpp against 0.3, the envelope's overshoot rose from 14.3 to 15.6% (against 20) and
+``zero_offset`` from 11 to 20 ppm (277b28a and e0b592e, whose circuit is that of f91e245). The
+start-up bench has not been run at the other corners. The ``stage_pm`` bench at fast gave 60.2 deg
+at worst (f91e245), against 55.
 
 What the moved corner still loses to the passives (the divider's cmim against the stage-1 input,
 and the RC lead at bcs) is not mended here.

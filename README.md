@@ -130,8 +130,8 @@ After that run the drive's steering devices went to 3 um, with STEER across 27 k
 series plate in the input attenuator. The loop bench of f91e245 (`--samples 0`) then gave an
 excess gain of 4.91 to 6.36 over the four corners, fast at 1.08 V and 70 C, ss_bcs and ff_wcs, a
 factor of 1.29, against 4.50 to 5.99 before (Design failures, "Excess gain at fast, 1.08 V and
-70 C"). Of the other benches only the start-up bench at fast (721 plates) and `stage_pm` at fast
-have been run on that circuit.
+70 C"). Of the other benches only the start-up bench at fast and at ff_wcs (721 plates) and
+`stage_pm` at fast have been run on that circuit.
 
 The Allan estimate was missed through SNS until the low-side clamp became an NMOS: the kit's
 model of the Schottky cell that stood there put a flicker current on SNS worth 28 mV per root Hz
