@@ -218,7 +218,6 @@ specification and the revised plan worked cases through it with a numeric model 
      - ``dead_sensor``, and the ``open_sns`` bench and row with nothing at SNS but the pin. It
        oscillates near 17 MHz with 1.0 V at OUT, so the row is pending (see "Design failures",
        section "Oscillation with SNS open").
-     - ``dead_sensor``. An open-SNS case is not built yet.
 
 Review of the amplitude-regulated loop
 --------------------------------------

@@ -64,9 +64,9 @@ The frequency noise is then
   nodes is kept,
 - with w_i = s_i - (L / (1 + L)) s_CTRL g_i / g_CTRL for every leaf node but CTRL, and CTRL's own
   weight from the probe step,
-- S_y fitted to h0 + h_-1/f over 0.1 to 100 Hz by least squares on the relative error (the fit
+- S_y fitted to ``h0 + h_-1/f`` over 0.1 to 100 Hz by least squares on the relative error (the fit
   must stay within 25% of every point),
-- sigma_y(tau) = sqrt(h0/(2 tau) + 2 ln2 h_-1), and the floor is the largest f0 sigma_y over
+- ``sigma_y(tau) = sqrt(h0/(2 tau) + 2 ln2 h_-1)``, and the floor is the largest f0 sigma_y over
   tau from 0.1 to 10 s.
 
 The bench also prints the two limits, free (L = 0, CTRL keeps its open-loop noise) and slaved
@@ -291,7 +291,7 @@ model's zero 15 to 22 ppm above that of double injection.
    :header-rows: 1
 
    * - sum
-     - h_-1
+     - ``h_-1``
      - floor (Hz)
    * - closed (allan_floor_hz), limit 10, stretch 3
      - 3.67e-13
