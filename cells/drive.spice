@@ -74,8 +74,8 @@ xm_cascode_bias cascode cascode VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0
 * The branch carries twice what the steering alone needs, so that it also takes up the part of
 * the mirror's error at start-up that the narrower xm_cascode leaves.
 xm_share_tail share_split PB VDD VDD sg13_lv_pmos w=0.96u l=0.5u ng=1 as=0.326p ad=0.326p ps=2.6u pd=2.6u $ 2.4 uA from PB at 2.5 uA/um
-xm_share CORR CTRL share_split share_split sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ at L 0.2 it carries the steering's current per square
-xm_share_dump VSS steer share_split share_split sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xm_share
+xm_share CORR CTRL share_split share_split sg13_lv_pmos w=0.45u l=0.2u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ at L 0.2 it carries the steering's current per square
+xm_share_dump VSS steer share_split share_split sg13_lv_pmos w=0.45u l=0.2u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ as xm_share
 
 * WIRE ESTIMATES
 c_input input VSS 5f
