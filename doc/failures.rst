@@ -918,3 +918,12 @@ at worst (f91e245), against 55.
 
 What the moved corner still loses to the passives (the divider's cmim against the stage-1 input,
 and the RC lead at bcs) is not mended here.
+
+This change and the servo's range above were built side by side and then joined, with the share
+copy's devices widened to 0.45 um so that they carry the 3 um steering devices' current per
+square. On the joined circuit (adb3139, ``--samples 0``) the loop bench gave 5.92 to 6.37 at
+typ, 5.94 to 6.42 at slow, 5.29 to 5.78 at slow_cold, 5.41 to 5.76 at fast, 4.96 to 5.23 at fast
+at 1.08 V and 70 C, 5.82 to 6.24 at ss_bcs and 5.59 to 6.02 at ff_wcs, a factor of 1.29 from
+4.96 to 6.42. The ``bias_step`` bench gave 42.8 us at slow_cold and 15.0 us at fast, and the
+start-up bench at slow_cold met its rows on all three sensors (``zero_offset`` 52.5 ppm at worst,
+output swing 0.342 V, envelope overshoot 16.5%).
