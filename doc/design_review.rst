@@ -393,7 +393,9 @@ three from reading the circuit and arithmetic.
      - serious
      - STEER is a PB copy across rppd, which rises with temperature as the overdrive does, so the
        share stays between 0.59 and 0.71 (``doc/failures.rst``, "Start-up share lost at hot and
-       low supply").
+       low supply"). The steering devices then went to 3 um for the pair's drain headroom, with
+       STEER across 27 kohm and a larger attenuator ratio, and the loop bench of adb3139 gave
+       4.96 to 5.23 there (``doc/failures.rst``, "Excess gain at fast, 1.08 V and 70 C").
      - ``excess_gain_fast_hot_low``, an own row on the loop bench at fast moved to 1.08 V and 70 C.
    * - 37
      - The stored trim sat one code below the trim rule's own pick, because with the pick the
