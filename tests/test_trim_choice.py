@@ -11,34 +11,37 @@ def table_with(values):
     return table
 
 
+TARGET = post_trim.TARGET_EXCESS
+
+
 def test_least_excess_that_reaches_the_target():
-    table = table_with({(1, 12): (6.1, 0.7), (1, 11): (5.5, 0.6), (0, 15): (5.2, 0.6)})
+    table = table_with({(1, 12): (TARGET + 0.6, 0.7), (1, 11): (TARGET, 0.6), (0, 15): (TARGET - 0.3, 0.6)})
     assert post_trim.choose(table, "721") == (1, 11, True)
 
 
 def test_unloaded_divider_first_when_it_reaches_the_target():
-    table = table_with({(0, 15): (6.3, 0.6), (0, 14): (5.8, 0.6), (1, 11): (5.5, 0.6)})
+    table = table_with({(0, 15): (TARGET + 0.8, 0.6), (0, 14): (TARGET + 0.3, 0.6), (1, 11): (TARGET, 0.6)})
     assert post_trim.choose(table, "721") == (0, 14, True)
 
 
 @pytest.mark.parametrize("first, second", [((1, 10), (1, 9)), ((1, 9), (1, 10))])
 def test_choice_does_not_depend_on_order(first, second):
-    table = table_with({first: (5.9, 0.5), second: (6.3, 0.5)})
+    table = table_with({first: (TARGET + 0.1, 0.5), second: (TARGET + 0.5, 0.5)})
     assert post_trim.choose(table, "721")[:2] == first
 
 
 def test_spurious_gain_over_limit_is_never_chosen():
-    table = table_with({(0, 15): (5.6, 0.9), (1, 13): (6.0, 0.7)})
+    table = table_with({(0, 15): (TARGET + 0.1, 0.9), (1, 13): (TARGET + 0.5, 0.7)})
     assert post_trim.choose(table, "721") == (1, 13, True)
 
 
 def test_short_of_target_takes_the_most_gain_and_says_so():
-    table = table_with({(1, 15): (4.2, 0.5), (1, 14): (3.9, 0.5)})
+    table = table_with({(1, 15): (TARGET - 1.3, 0.5), (1, 14): (TARGET - 1.6, 0.5)})
     assert post_trim.choose(table, "721") == (1, 15, False)
 
 
 def test_nothing_within_spurious_limit_fails():
-    table = {("721", d, c): (6.0, 0.95) for d, c in post_trim.SETTINGS}
+    table = {("721", d, c): (TARGET + 0.5, 0.95) for d, c in post_trim.SETTINGS}
     with pytest.raises(measure.MeasureError):
         post_trim.choose(table, "721")
 
