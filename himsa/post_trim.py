@@ -6,9 +6,9 @@ from pathlib import Path
 from himsa import measure
 from himsa.post_loop import BAND_CENTRE, FINELY_SCANNED, SENSORS, sensor_gains
 
-# The lowest open-loop gain over the operating box is 0.84 of the least at typ (loop bench of
-# adb3139, fast at 1.08 V and 70 C), so 4.8 over the box needs about 5.75 at typ.
-TARGET_EXCESS = 5.8
+# At fast, 1.08 V and 70 C the open-loop gain is 0.82 to 0.84 of its own sensor's gain at typ
+# (loop bench of adb3139), so 4.8 over the operating box needs 5.85 at typ.
+TARGET_EXCESS = 5.85
 SPURIOUS_LIMIT = 0.8
 SETTINGS = [(divsel, code) for divsel in (0, 1) for code in range(16)]
 
