@@ -62,7 +62,7 @@ Typical performance
 -------------------
 
 At typ (tt, 1.2 V, 27 C) on the 721-plate sensor model, DIVSEL 0 and code 10, from the CI run of
-commit 3dac41f.
+commit adb3139.
 
 .. list-table::
    :header-rows: 1
@@ -70,23 +70,23 @@ commit 3dac41f.
    * - parameter
      - value
    * - open-loop gain at the zero of loop phase
-     - 5.45
+     - 6.03
    * - start-up time to 90% of the final amplitude
-     - 3.25 us
+     - 3.15 us
    * - amplitude settled within 2%
-     - 5.07 us
+     - 3.84 us
    * - output swing into 2 pF
-     - 0.499 Vpp
+     - 0.469 Vpp
    * - frequency against the pin-loaded parallel resonance
-     - 727 ppm below
+     - 571 ppm below
    * - supply power while oscillating
-     - 3.89 mW
+     - 3.96 mW
    * - circuit's own drift of the zero of loop phase
-     - 1.65 ppm/C (box, 0 to 70 C)
+     - 1.49 ppm/C (box, 0 to 70 C)
    * - supply pushing
-     - 379 ppm/V
+     - 350 ppm/V
    * - Allan floor, model estimate, 0.1 to 10 s
-     - 3.8 Hz
+     - 4.6 Hz
 
 Trim procedure
 --------------

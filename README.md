@@ -64,76 +64,61 @@ opens the servo at SENSE.
 
 Every figure below is from transistors with the gain stage extracted from its layout (the other
 blocks are schematics with estimated wire loads), except the model's rows, which come from the
-model built on the same netlists, and the column "typ, schematic stage", where the gain stage is
-its schematic without wire loads. Each cell gives the worst of the three sensors unless it names
+model built on the same netlists. Each cell gives the worst of the three sensors unless it names
 one. The datasheet (`doc/datasheet.rst`) holds the full per-corner table and the curves. The
-sources are:
+source is:
 
-- **CI**: the `.ci/run` on a clean clone of commit 3dac41f (8 cores, empty HOME, 51.5 minutes
-  of wall time, nothing else running). 203 tests passed. `gain_stage`: SIGNOFF PASS. `himsa`:
-  SIGNOFF OPEN, 23 of 24 rows met, failing only `open_sns`, which stands in `signoff/pending`.
-  Both planted faults were caught (`startup_sink_too_weak` by `bias_release`, 13.2% at worst, and
-  `level_load_short` by `model_agreement`, 547 ppm at worst). The specification rows took 27
-  minutes and the faults 20, most of it four model runs of the faulty circuit, whose transient
-  takes two to three times as long as that of the sound one. CI does not yet meet its 30-minute aim.
-- **Schematic view**: `make schematic-view` at commit 0e38cc4, at typ only (`signoff sim
-  signoff/himsa.toml BENCH --schematic`, the benches one after another, about 16 minutes of wall
-  time). Its figures are in the generated table `doc/schematic_view.rst`. They are the same to
-  four digits as those of an earlier run of the same circuits through a copied configuration
-  (6b73a82).
+- **CI**: the `.ci/run` on a clean clone of commit adb3139 (8 cores, empty HOME, 51 minutes of
+  wall time, with mismatch, phase-budget and trim runs going on at lowered priority beside
+  it). 218 tests passed. `gain_stage`: SIGNOFF PASS. `himsa`: SIGNOFF OPEN, 29 of 37
+  items met, failing only `open_sns` and the seven counter rows, which stand in
+  `signoff/pending`. Both planted faults were caught (`startup_sink_too_weak` by
+  `bias_release`, 13.2% at worst, and `level_load_short` by `model_product_gain`, 30.1% at
+  worst). The specification rows took 30 minutes and the faults 17, most of it model runs. CI
+  does not yet meet its 30-minute aim.
 
-| row | limit | typ | typ, schematic stage | slow | slow_cold | fast | status |
-|---|---|---|---|---|---|---|---|
-| excess_gain | 4 or more | 5.18 | 4.95 | 5.03 | 6.32 | 4.61 | met |
-| excess_gain_mismatch (10 samples, typ) | 4 or more | 4.83 | not run | | | | met |
-| spurious_gain (own) | 0.8 | 0.43 | 0.42 | 0.48 | 0.57 | 0.35 | met |
-| spurious_gain_typ (own) | 0.5 | 0.43 | 0.42 | | | | met |
-| tempco (ppm/C) | 3 | 1.65 | 1.61 | 1.92 | 1.92 | 1.84 | met |
-| stage_phase_margin (deg) | 55 | 61.7 | 62.6 | 60.9 | 58.6 | 60.8 | met |
-| stage_phase_margin_drawn (deg) | 55 | 69.3 over every corner and code | not run | | | | met |
-| startup_time (us) | 20 | 3.40 | 3.47 | 4.06 | 3.56 | 3.34 | met |
-| amplitude_settle (own, us) | 8 | 5.20 | 5.27 | 5.81 | 6.03 | 4.31 | met |
-| output_swing (Vpp) | 0.3 | 0.497 | 0.493 | 0.574 | 0.446 | 0.443 | met |
-| oscillates_typ (ppm) | 1000 | 748 | 767 | | | | met |
-| oscillates (ppm) | 2500 | 748 | 767 | 1200 | 1302 | 212 | met |
-| zero_offset (own, ppm) | 300 | 165 | 153 | 87 | 66 | 293 | met, with little margin at fast |
-| power (mW) | 7.5 | 3.89 | 3.89 | | | | met |
-| bias_startup (us) | 3 | 0.85 | 0.85 | 1.00 | 0.92 | 0.74 | met |
-| dead_sensor (own, V) | 0.02 | 4e-8 | 3e-8 | 4e-7 | 2e-6 | 2e-8 | met |
-| open_sns (own, V) | 0.02 | 0.80 | 0.80 | 0.70 | 0.64 | 0.84 | missed, pending (the counting window rejects it) |
-| sns_clamp (own, V) | 0.5 | 0.40 | 0.40 | 0.39 | 0.43 | 0.40 | met |
-| sns_clamp_cap (own, fF) | 10 | 5.04 | 5.04 | 5.10 | 5.08 | 4.99 | met |
-| supply_pushing (stretch, ppm/V) | 20 | 382 | 371 | 324 | 446 | 375 | missed, gates nothing |
-| model_agreement (model, ppm) | 300 | 46.5 | 47.6 | 79.5 | 59.8 | 31.9 | met |
-| model_product_phase, model_product_gain (own, model) | 1.5 deg, 10% | 0.66, 5.5 | 0.72, 5.7 | 0.89, 7.2 | 0.75, 5.6 | 0.49, 4.3 | met |
-| allan_floor (model, estimate, Hz) | 10 | 3.80 | 3.71 | 4.89 | 6.87 | 3.22 | met |
-| allan_floor_stretch (stretch, Hz) | 3 | 3.80 | 3.71 | 4.89 | 6.87 | 3.22 | missed, gates nothing |
+| row | limit | typ | slow | slow_cold | fast | status |
+|---|---|---|---|---|---|---|
+| excess_gain | 4 or more | 5.92 | 5.94 | 5.29 | 5.41 | met |
+| excess_gain_fast_hot_low (own, fast at 1.08 V and 70 C) | 4 or more | | | | 4.96 | met |
+| excess_gain_mismatch (10 samples, typ) | 4 or more | 4.93 | | | | met |
+| spurious_gain (own) | 0.8 | 0.47 | 0.56 | 0.48 | 0.39 | met |
+| spurious_gain_typ (own) | 0.5 | 0.47 | | | | met |
+| tempco (ppm/C) | 3 | 1.53 | 1.75 | 1.75 | 2.08 | met |
+| stage_phase_margin (deg) | 55 | 61.2 | 60.5 | 58.3 | 60.2 | met |
+| stage_phase_margin_drawn (deg) | 55 | 69.4 over every corner and code | | | | met |
+| startup_time (us) | 20 | 3.16 | 3.74 | 4.44 | 3.18 | met |
+| amplitude_settle (own, us) | 8 | 3.86 | 4.55 | 5.94 | 3.66 | met |
+| envelope_overshoot (own, %) | 20 | 10.5 | 10.8 | 16.4 | 3.47 | met |
+| output_swing (Vpp) | 0.3 | 0.467 | 0.535 | 0.342 | 0.447 | met |
+| oscillates_typ (ppm) | 1000 | 622 | | | | met |
+| oscillates (ppm) | 2500 | 622 | 1090 | 1210 | 77 | met |
+| zero_offset (own, ppm) | 300 | 40.7 | 60.9 | 52.5 | 15.3 | met |
+| power (mW) | 7.5 | 3.96 | | | | met |
+| bias_startup (us) | 3 | 0.85 | 1.00 | 0.92 | 0.74 | met |
+| bias_release (own, %) | 1 | 0.003 | 0.004 | 0.0002 | 0.003 | met |
+| dead_sensor (own, V) | 0.02 | 4e-8 | 1.5e-7 | 4e-7 | 2e-8 | met |
+| open_sns (own, V) | 0.02 | 0.86 | 0.80 | 0.60 | 0.87 | missed, pending (the counting window rejects it) |
+| sns_clamp (own, V) | 0.5 | 0.40 | 0.40 | 0.43 | 0.40 | met |
+| sns_clamp_cap (own, fF) | 10 | 5.04 | 5.10 | 5.08 | 4.99 | met |
+| servo_phase_margin_startup, _regulated (own, deg) | 55 | 142, 71 | 128, 94 | 126, 69 | 138, 64 | met |
+| sns_dc (own, mV) | 30 | 2.3 | 0.7 | 0.3 | 3.7 | met |
+| bias_step_recovery (own, us) | 200 | 25.6 | 42.1 | 42.8 | 15.0 | met |
+| supply_pushing (stretch, ppm/V) | 20 | 358 | 387 | 464 | 389 | missed, gates nothing |
+| model_agreement (model, ppm) | 300 | 11.1 | 16.3 | 5.0 | 10.8 | met |
+| model_product_phase, model_product_gain (own, model) | 1.5 deg, 10% | 0.71, 5.7 | 0.93, 7.3 | 0.63, 4.6 | 0.67, 5.8 | met |
+| allan_floor (model, estimate, Hz) | 10 | 4.56 | 5.32 | 7.08 | 4.18 | met |
+| allan_floor_stretch (stretch, Hz) | 3 | 4.56 | 5.32 | 7.08 | 4.18 | missed, gates nothing |
 
-The column "typ, schematic stage" is from the schematic-view run of 0e38cc4, and every other cell
-is from the CI run of 3dac41f, as is the status column. Both runs have the same circuits, trim
-and bench decks (the model bench of 3dac41f also picks the trim), so the two typ columns differ
-only in the view of the gain stage. Mismatch samples
-and the drawn stage alone have no schematic figure.
+Every cell is from the CI run of adb3139, as is the status column. The schematic view
+(`make schematic-view`, `doc/schematic_view.rst`) is from 0e38cc4, an older circuit, and has
+not been run again.
 
-Since that run the loop gained the SNS servo with a cascoded drive mirror (`doc/sns_servo.rst`),
-STEER from a PB copy across rppd, a level block sized for matching with its pole at 75 ns, and
-the trim sweep's own codes (10, 10 and 11, `make trim` at ed60191). The clean-clone `.ci/run` of
-9b4c728 on that circuit gave `gain_stage`: SIGNOFF PASS, and the loop bench met every row at every
-corner (4.63 at worst over its ten mismatch samples at typ), but the `himsa` specification failed
-on the start-up bench at slow_cold (no operating point in one AC zero deck), the model bench at
-slow (its NB consistency check) and `bias_step_recovery` at slow_cold (1421 us against 200). The
-table above is therefore still that of 3dac41f. The Design failures note gives each of the three
-("Sign-off run of 9b4c728"), and `doc/mismatch.rst` and `doc/phase_budget.rst` are from earlier
-circuits (503a5f4 and 306e4b8). Since 31144c2 the servo can source 3 uA more into SNS, and the
-`bias_step` bench meets `bias_step_recovery` at every corner (42.9 us at worst, at slow_cold,
-`signoff sim` one corner at a time). The clean-clone run has not been repeated on that circuit.
-
-After that run the drive's steering devices went to 3 um, with STEER across 27 kohm and a larger
-series plate in the input attenuator. The loop bench of f91e245 (`--samples 0`) then gave an
-excess gain of 4.91 to 6.36 over the four corners, fast at 1.08 V and 70 C, ss_bcs and ff_wcs, a
-factor of 1.29, against 4.50 to 5.99 before (Design failures, "Excess gain at fast, 1.08 V and
-70 C"). Of the other benches only the start-up bench at fast and at ff_wcs (721 plates) and
-`stage_pm` at fast have been run on that circuit.
+Over the operating box, the loop bench of adb3139 (`signoff sim ... loop --samples 0`, one
+corner at a time) gave an excess gain of 4.96 to 6.42 over the four corners, fast at 1.08 V and
+70 C, ss_bcs (5.82 to 6.24) and ff_wcs (5.59 to 6.02), a factor of 1.29 between the lowest and
+the highest (Design failures, "Excess gain at fast, 1.08 V and 70 C"). The trim rule's target
+is 5.85 at typ, so that its pick keeps 4.8 over the box (Datasheet, "Trim procedure").
 
 The Allan estimate was missed through SNS until the low-side clamp became an NMOS: the kit's
 model of the Schottky cell that stood there put a flicker current on SNS worth 28 mV per root Hz
