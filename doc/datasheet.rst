@@ -93,8 +93,11 @@ Trim procedure
 
 The code depends on the sensor type only. The rule is that of the trim sweep (``make trim``, the
 loop bench at every code and DIVSEL setting at typ): the setting of least open-loop gain that
-reaches 5.5, with the gain at every other zero of loop phase at most 0.8, and DIVSEL 0 whenever
-one of its codes reaches 5.5, because C_D1X loads the sensor and pulls the oscillation down. The
+reaches 5.85, with the gain at every other zero of loop phase at most 0.8, and DIVSEL 0 whenever
+one of its codes reaches 5.85, because C_D1X loads the sensor and pulls the oscillation down. The
+target comes from the box. At fast, 1.08 V and 70 C the open-loop gain is 0.82 to 0.84 of the same
+sensor's gain at typ (loop bench of adb3139), so 5.85 at typ keeps 4.8 there. With 5.5 the rule
+would take code 9 for 631 plates (5.76 at typ), which would leave about 4.7 at that corner. The
 model bench applies the same rule at every corner from its block transfers and prints its pick
 (``model_code_*``) and ``trim_pick_differs``.
 
@@ -108,22 +111,22 @@ model bench applies the same rule at every corner from its block transfers and p
    * - 631 plates
      - 0
      - 10
-     - 5.99
+     - 6.37
    * - 721 plates
      - 0
      - 10
-     - 5.66
+     - 6.03
    * - 919 plates
      - 0
      - 11
-     - 5.55
+     - 5.92
 
-The include holds the trim sweep's own pick (``make trim`` at ed60191, whose excess gains are
-given above). The model bench prints its own pick at every corner beside it.
+The include holds the trim sweep's own pick (``make trim`` at 02c4958, whose excess gains are
+given above; one code lower gives 5.76, 5.45 and 5.36). The model bench prints its own pick at every corner beside it.
 
 Each code step raises each stage's gain by 1.0556, so the loop gain by about 11%. With these
-codes the open-loop gain stays at 4 or more at every sign-off corner (the Results table gives
-each corner), so the code does not change with process, supply or temperature, and a production
+codes the open-loop gain stays at 4.96 or more at every sign-off corner and at fast, 1.08 V and
+70 C (the Results table gives each corner), so the code does not change with process, supply or temperature, and a production
 test measures nothing to pick it. It checks that OUT swings at least 0.3 Vpp within the counting
 window below. The Results table covers the four sign-off corners and, as an own row of the loop
 bench, the fast corner moved to 1.08 V and 70 C (fast transistors and bcs passives, hot and at the low
