@@ -927,3 +927,16 @@ at 1.08 V and 70 C, 5.82 to 6.24 at ss_bcs and 5.59 to 6.02 at ff_wcs, a factor 
 4.96 to 6.42. The ``bias_step`` bench gave 42.8 us at slow_cold and 15.0 us at fast, and the
 start-up bench at slow_cold met its rows on all three sensors (``zero_offset`` 52.5 ppm at worst,
 output swing 0.342 V, envelope overshoot 16.5%).
+
+Mismatch at fast
+----------------
+
+The mismatch samples of adb3139 (``doc/mismatch.rst``, 30 samples of the loop bench at each corner,
+seed 0) meet the aim of the least sensor's mean less three sigma at 4 or more at typ (4.52) and
+slow_cold (4.38), but not at fast (3.54, sigma 0.47). Two samples fall under 4: sample 16 with
+3.34 on 919 plates and sample 4 with 3.85 on 721 plates. In the loop of 3.34, SNS sat at 0.358 V
+against its target of 0.330 V, where the servo otherwise holds it within a few mV, so the servo
+there had run out of range, and the excess gain falls as SNS rises. The servo's range at fast
+is set by TUNE's swing rather than by the correction pair (SNS servo note). This is not mended
+yet. The samples of 277b28a, before the drive's steering and the servo's range changed, gave
+3.31 at fast with 3.64 at worst.

@@ -120,6 +120,14 @@ corner at a time) gave an excess gain of 4.96 to 6.42 over the four corners, fas
 the highest (Design failures, "Excess gain at fast, 1.08 V and 70 C"). The trim rule's target
 is 5.85 at typ, so that its pick keeps 4.8 over the box (Datasheet, "Trim procedure").
 
+Over mismatch, `make mismatch`'s runs on adb3139 (its commands, with the corners run side by
+side) are in the generated table `doc/mismatch.rst`. Taking the least of the three sensors in
+each sample, the mean less three sigma of the excess gain is 4.52 at typ and 4.38 at slow_cold,
+but 3.54 at fast, where two of the 30 samples fall under 4 (3.85 and 3.34). In the loop of 3.34,
+SNS sat 28 mV above its target, which points to the servo's range (Design failures, "Mismatch at
+fast"). The phase budget (`doc/phase_budget.rst`) is from `make budget`'s runs on 02c4958, whose
+circuit is that of adb3139.
+
 The Allan estimate was missed through SNS until the low-side clamp became an NMOS: the kit's
 model of the Schottky cell that stood there put a flicker current on SNS worth 28 mV per root Hz
 at 1 Hz (`doc/failures.rst`, "Allan floor missed through the SNS clamp"). The per-corner noise
