@@ -935,8 +935,8 @@ The mismatch samples of adb3139 (``doc/mismatch.rst``, 30 samples of the loop be
 seed 0) meet the aim of the least sensor's mean less three sigma at 4 or more at typ (4.52) and
 slow_cold (4.38), but not at fast (3.54, sigma 0.47). Two samples fall under 4: sample 16 with
 3.34 on 919 plates and sample 4 with 3.85 on 721 plates. In the loop of 3.34, SNS sat at 0.358 V
-against its target of 0.330 V, where the servo otherwise holds it within a few mV, so the servo
-there had run out of range, and the excess gain falls as SNS rises. The servo's range at fast
-is set by TUNE's swing rather than by the correction pair (SNS servo note). This is not mended
-yet. The samples of 277b28a, before the drive's steering and the servo's range changed, gave
+against its target of 0.330 V, where the servo otherwise holds it within a few mV. That points to
+the servo running out of range in that loop (TUNE was not read in these runs), and the excess gain
+falls as SNS rises. The servo's range is set by TUNE's swing rather than by the correction pair
+(SNS servo note). This is not mended yet. The samples of 277b28a, before the drive's steering and the servo's range changed, gave
 3.31 at fast with 3.64 at worst.
