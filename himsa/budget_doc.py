@@ -177,8 +177,11 @@ def document(runs, seconds, source):
         "node's reference current (the sum of its diode fingers, or its resistor to VSS) from the",
         "node to VSS, so it raises the current of the PMOS mirrors and lowers that of the NB",
         "mirrors. CTRL has no reference current, so it is raised by 1 mV instead, through its",
-        "source when held and by a current sized from its DC resistance when free. Every figure",
-        "here is small-signal, and the running loop clips.",
+        "source when held and by a current sized from its DC resistance when free. The servo holds",
+        "SNS, so SNS is stepped by 5 nA drawn from its target tap VSNS, and TUNE by 0.1 uA drawn",
+        "from the drive's mirror node, which the servo takes up. Every figure here is small-signal.",
+        "The gain stages do not clip, so the running loop sits near this small-signal zero (the",
+        "start-up bench's zero_offset row).",
         "",
     ]
     for state in STATES:
