@@ -69,13 +69,15 @@ one. The datasheet (`doc/datasheet.rst`) holds the full per-corner table and the
 source is:
 
 - **CI**: the `.ci/run` on a clean clone of commit adb3139 (8 cores, empty HOME, 51 minutes of
-  wall time, with mismatch, phase-budget and trim runs going on at lowered priority beside
-  it). 218 tests passed. `gain_stage`: SIGNOFF PASS. `himsa`: SIGNOFF OPEN, 29 of 37
-  items met, failing only `open_sns` and the seven counter rows, which stand in
-  `signoff/pending`. Both planted faults were caught (`startup_sink_too_weak` by
-  `bias_release`, 13.2% at worst, and `level_load_short` by `model_product_gain`, 30.1% at
-  worst). The specification rows took 30 minutes and the faults 17, most of it model runs. CI
-  does not yet meet its 30-minute aim.
+  wall time, with mismatch, phase-budget and trim runs going on at lowered priority beside it).
+  218 tests passed. `gain_stage`: SIGNOFF PASS. `himsa`: SIGNOFF OPEN, 29 of 37 items met,
+  failing only `open_sns` and the seven counter rows, which stand in `signoff/pending`. Both
+  planted faults were caught (`startup_sink_too_weak` by `bias_release`, 13.2% at worst, and
+  `level_load_short` by `model_product_gain`, 30.1% at worst). The `.ci/run` on a clean clone of
+  2597fa3 (the same circuits, with the trim rule's target at 5.85) gave the same verdicts and the
+  same `values.csv`, in 43.7 minutes with nothing else running: the specification rows took 23
+  minutes and the faults 16.5, most of it model runs. Its model bench's trim pick at typ is the
+  stored include. CI does not yet meet its 30-minute aim.
 
 | row | limit | typ | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|
