@@ -163,6 +163,20 @@ let tune_919_3 = v(xloop919_3.xservo.tune) - v(xloop919_3.xservo.vsns)
 echo "tune_offset_v_919_3 = $&tune_919_3"
 let ctrl_919_3 = v(ctrl919_3)
 echo "ctrl_v_919_3 = $&ctrl_919_3"
+* correction into CORR (uA) at each point, and its move from start-up to the regulated points
+foreach plates 631 721 919
+  let start = 1e6*(abs(@n.xloop{$plates}_0.xservo.xm_steer_in.nsg13_lv_pmos[ids]) - abs(@n.xloop{$plates}_0.xservo.xm_sink.nsg13_lv_nmos[ids]))
+  let move = 0
+  foreach point 1 2 3
+    let regulated = 1e6*(abs(@n.xloop{$plates}_{$point}.xservo.xm_steer_in.nsg13_lv_pmos[ids]) - abs(@n.xloop{$plates}_{$point}.xservo.xm_sink.nsg13_lv_nmos[ids]))
+    echo "correction_ua_{$plates}_{$point} = $&regulated"
+    if abs(regulated - start) > move
+      let move = abs(regulated - start)
+    end
+  end
+  echo "correction_ua_{$plates}_0 = $&start"
+  echo "correction_move_ua_{$plates} = $&move"
+end
 ac dec 40 10 10meg
 let loop_631_0 = -v(ret631_0)/v(fwd631_0)
 let mag_631_0 = mag(loop_631_0)

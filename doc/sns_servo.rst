@@ -109,7 +109,9 @@ The table is of 31144c2, before the drive's steering devices went to 3 um. On th
 (adb3139, the same scratch reading of the ``servo`` bench's deck) the move is 0.10 uA at typ, 0.25 uA
 at slow, 0.32 uA at slow_cold and 0.57 uA at fast, but 1.27 uA at ff, 1.08 V and 70 C, where the
 start-up correction rose to 1.10 uA. Share copies of 0.3 to 0.6 um left that move between 1.13 and
-1.47 uA, so the share copy is not where it comes from. The move stays an open item.
+1.47 uA, so the share copy is not where it comes from. The move stays an open item. The ``servo``
+bench now prints the correction at each point and its move (``correction_move_ua``), which gave
+1.27 uA at fast moved to 1.08 V and 70 C, as the scratch reading did.
 
 The present figures are from 31144c2. Before it, the mirror copied up to 7% low at start-up,
 because its drain sat 5 to 17 mV above the output's, and the sink took only 76 to 85% of a tail,

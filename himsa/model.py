@@ -265,14 +265,9 @@ def netlist_paths(netlist):
     return subckts, paths
 
 
-def node(name, s, paths):
-    """The node of a bias node in the open-loop bench: SNS is the bench's own node of the pin."""
-    return budget.bias_node(name, s, paths)
-
-
-def step_node(name, s, paths):
-    """Where a bias node's step current is drawn: SNS through the servo's target, TUNE through the mirror."""
-    return budget.step_node(name, s, paths)
+# SNS is the bench's own node of the pin; SNS and TUNE are stepped through the servo
+node = budget.bias_node
+step_node = budget.step_node
 
 
 def deck_lines(title, header, netlist, sensors, nodeset=None):
