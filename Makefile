@@ -101,8 +101,8 @@ mismatch: layout
 
 # Corner crossings on 721 plates, logs in build/crossings; never part of make check.
 # Each run is its own target, so make -j4 crossings keeps four single-threaded runs going,
-# the start-up runs first, and takes about an hour.
-CROSSING_CORNERS := fast_hot_low ss_bcs ff_wcs
+# the start-up runs first, and took about an hour for the first three corners.
+CROSSING_CORNERS := fast_hot_low ss_bcs ff_wcs ss_bcs_cold_low
 CROSSING_BENCHES := startup loop stage_pm bias
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),crossing-$(bench)-$(corner)))
 crossings: $(CROSSING_RUNS)
