@@ -22,17 +22,18 @@ xm_mirror mirror mirror VSS VSS sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42
 xm_mirror_out stage1 mirror VSS VSS sg13_lv_nmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
 
 * SECOND STAGE
-* 860 uA and gm 10.7 mS at typ, at the mirror's current density so stage1 sits at the mirror's vgs
-xm_cs OUT stage1 VSS VSS sg13_lv_nmos w=72u l=0.13u ng=16 as=15.03p ad=13.68p ps=87.68u pd=78.08u
+* 1.2 mA and gm 15 mS at typ, at the mirror's current density so stage1 sits at the mirror's vgs.
+* Its gm keeps the output pole above the crossover where gm1/Cc is highest (ss, bcs passives, 1.08 V, 0 C).
+xm_cs OUT stage1 VSS VSS sg13_lv_nmos w=100.8u l=0.13u ng=16 as=21.04p ad=19.15p ps=120.1u pd=106.9u
 * NB mirror, 42 uA at typ, L 2 as the tail sink
 xm_load_sink load_bias NB VSS VSS sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 * gm/ID 8 at 10.5 uA/um, L 0.2
 xm_load_ref load_bias load_bias VDD VDD sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 20 x the reference. A PB mirror at L 0.5 would need 340 um and hang 300 fF of drain on OUT.
-xm_load OUT load_bias VDD VDD sg13_lv_pmos w=80u l=0.2u ng=10 as=17.6p ad=15.2p ps=100.4u pd=83.8u
+* 28 x the reference. A PB mirror at L 0.5 would need about 480 um on OUT.
+xm_load OUT load_bias VDD VDD sg13_lv_pmos w=112u l=0.2u ng=14 as=23.68p ad=21.28p ps=133.9u pd=117.3u
 
 * COMPENSATION
-* 165 ohm, above 1/gm of xm_cs (95 ohm at typ), so the Miller zero sits far out in the left half plane
+* 165 ohm, above 1/gm of xm_cs (67 ohm at typ), so the Miller zero sits far out in the left half plane
 xr_zero stage1 miller VSS rppd w=2e-6 l=1e-6
 * 175 fF with the bottom plate on OUT, 1.4 GHz unity gain with the real load at typ
 xc_miller miller OUT cap_cmim w=10.8e-6 l=10.8e-6
