@@ -2,10 +2,11 @@ Corner crossings
 ================
 
 The four sign-off corners pair fast transistors with fast passives, the high supply and the
-cold die, and slow with slow, the low supply and either temperature. We ran three corners that
-cross those pairings: fast transistors at the low supply on a hot die, and each transistor
-corner with the opposite passives. The slow and cold case is the slow_cold sign-off corner, so
-it was not run again here.
+cold die, and slow with slow, the low supply and either temperature. We ran corners that cross
+those pairings: fast transistors at the low supply on a hot die, each transistor corner with the
+opposite passives, and slow transistors with bcs passives at the low supply on a cold die. The
+slow and cold case with wcs passives is the slow_cold sign-off corner, so it was not run again
+here.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -30,6 +31,11 @@ it was not run again here.
      - wcs
      - 1.2
      - 27
+   * - ss_bcs_cold_low
+     - ss
+     - bcs
+     - 1.08
+     - 0
 
 Runs
 ----
@@ -42,8 +48,8 @@ without mismatch samples:
    HIMSA_PLATES=721 signoff sim signoff/sweeps/himsa_crossings.toml BENCH --corner CORNER \
        --samples 0 -j 1 --out build/signoff/himsa_crossings.BENCH.CORNER
 
-``make -j4 crossings`` repeats all twelve runs in about an hour and leaves their logs in
-build/crossings. It is not part of ``make check``. The gain stage is the drawn layout, extracted
+``make -j4 crossings`` repeats all sixteen runs and leaves their logs in build/crossings. The
+twelve runs of the first three corners took about an hour. It is not part of ``make check``. The gain stage is the drawn layout, extracted
 with capacitance, and the other blocks are schematics. Every corner uses the trim chosen at
 typical by ``make trim`` (codes 9, 10 and 11 for 631, 721 and 919 plates, DIVSEL 0).
 HIMSA_PLATES bears only on the startup bench, which therefore ran the 721-plate sensor alone.
@@ -257,6 +263,34 @@ At every corner both smallest margins fall at DIVSEL 1, code 1. The largest marg
 99.5, 92.6 and 94.9 deg for stage 1 (DIVSEL 0, code 15) and 78.5, 73.7 and 78.4 deg for stage 2
 (DIVSEL 1, code 12).
 
+These three runs are of an earlier gain stage, whose second stage carried 0.71 times its present
+current.
+
+At ss_bcs_cold_low the gain stages' crossover is at its highest against their output pole: the
+cmim Miller capacitor is at its small end and the input pair's gm at its high end, while the slow
+transistors at the low supply on a cold die hold the output pole down. The stage_pm run there
+(``scripts/crossing.sh stage_pm ss_bcs_cold_low`` on commit bdf89e6, 284 s) gave:
+
+.. list-table:: Stage_pm bench at ss_bcs_cold_low, commit bdf89e6
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ss_bcs_cold_low
+   * - smallest margin, stage 1 (deg)
+     - at least 55
+     - 69.5
+   * - smallest margin, stage 2 (deg)
+     - at least 55
+     - 58.7
+   * - crossover of stage 2 there (MHz)
+     -
+     - 282
+
+Both smallest margins fall at DIVSEL 1, code 1. The largest margins are 91.6 deg for stage 1
+(DIVSEL 0, code 15) and 73.3 deg for stage 2 (DIVSEL 1, code 15). The other benches were not run
+at this corner.
+
 Start-up
 --------
 
@@ -395,5 +429,7 @@ What was not run
 - the startup bench with the 631 and 919 plate sensors at any crossing
 - mismatch samples at any crossing
 - the tempco, dead_sensor and sensor benches at these corners
-- the sf and fs transistor corners, and supply or temperature points other than those listed
+- the sf and fs transistor corners, and supply or temperature points other than those listed,
+  except for stage 2's margin at five codes (Design failures, "Stage 2 phase margin at ss with bcs
+  passives")
 - a longer start-up transient at ff_wcs, which would need a change to the bench

@@ -441,3 +441,8 @@ three from reading the circuit and arithmetic.
      - The start-up bench starts with C_B at its running charge (``.ic`` on the sensor's bias
        node).
      - ``zero_offset`` and the start-up rows at every corner.
+   * - 42
+     - At ss transistors with bcs passives, 1.08 V and 0 C, stage 2 had 54.25 deg at code 1.
+     - minor
+     - The second stage runs at 1.4 times its current, 58.7 deg there (Design failures).
+     - ``stage_pm`` at the crossings corner ss_bcs_cold_low.

@@ -940,3 +940,34 @@ the servo running out of range in that loop (TUNE was not read in these runs), a
 falls as SNS rises. The servo's range is set by TUNE's swing rather than by the correction pair
 (SNS servo note). This is not mended yet. The samples of 277b28a, before the drive's steering and the servo's range changed, gave
 3.31 at fast with 3.64 at worst.
+
+Stage 2 phase margin at ss with bcs passives
+--------------------------------------------
+
+At ss transistors with bcs passives, 1.08 V and 0 C, a point inside the box that no sign-off
+corner takes, stage 2 had 54.25 deg of phase margin at DIVSEL 1, code 1, against 55 (stage_pm
+bench with the extracted stage, ``scripts/crossing.sh stage_pm ss_bcs_cold_low`` on fb40861).
+Codes 0 to 2 missed at both DIVSEL settings, and stage 1 kept 66.9 deg. The same point gave
+58.3 deg at the slow_cold sign-off corner, which differs only in its wcs passives.
+
+Cause: the crossover of each stage's loop is the input pair's gm over the cmim Miller
+capacitor, so it is highest where the cmim sits at its small end and the beta multiplier's rppd
+gives the most current. The output pole, set by the second stage's gm at the low supply on a cold
+die, does not follow. Scratch runs of the stage_pm deck cut down to stage 2 (schematic, DIVSEL 0,
+codes 0 to 3 and 10) over the 60 points of tt, ss, ff, sf and fs against typ, bcs and wcs passives, at 1.08
+and 1.32 V and at 0 and 70 C gave 55.05 deg at worst, at this point, and 57.2 deg next, at ss
+with typ passives. The low codes feed back the largest share of OUT, so their loops are the
+widest.
+
+Fix: the second stage runs at 1.4 times its former current, at the same current densities
+(xm_load 112 um, xm_cs 100.8 um), which raises the output pole and leaves the crossover within
+3% of where it was. At this point and code 1 the scratch runs gave 57.9, 59.3 and 60.2 deg at
+1.25, 1.4 and 1.5 times the current. A Miller capacitor 15% or 28% larger gave 57.3 and 58.9 deg,
+but it lowered the crossover to 282 and 265 MHz from 305, and with it each stage's loop gain and
+phase at fp, so it was not taken.
+
+On the circuit of bdf89e6 the stage_pm bench at this point gave 58.7 deg for stage 2 and 69.5 deg
+for stage 1, and the 60-point scratch runs with the extracted stage gave 58.7 deg at worst and
+60.6 deg next. The loop bench at fast, 1.08 V and 70 C gave an excess gain of 5.03 to 5.31,
+against 4.96 to 5.23 on adb3139. The crossings configuration keeps the point as its corner
+ss_bcs_cold_low.

@@ -5,7 +5,7 @@ The gain stage (``gain_stage``, with ``gain_stage_ota`` and ``gain_stage_trim``)
 ``scripts/draw_gain_stage.py`` from the kit's PCells. The script reads the width, length and
 finger count of every device from ``cells/gain_stage.spice``, so a resize redraws. Devices are
 placed by hand in rows and joined by straight wires. ``make layout`` writes
-``build/layout/gain_stage.gds`` (top cell ``gain_stage``, 196 x 148 um) and runs the own rule
+``build/layout/gain_stage.gds`` (top cell ``gain_stage``, 199 x 148 um) and runs the own rule
 check on it. ``make layout-png`` redraws the plot below.
 
 .. image:: gain_stage_layout.png

@@ -157,7 +157,7 @@ Longer sweeps are make targets in `signoff/sweeps/`, which `make check` does not
   `bench/trim_settings.spice`.
 - `make budget` runs the phase-budget bench at the four corners and rewrites the generated
   table `doc/phase_budget.rst`; `doc/flicker.rst` takes its estimate from the same runs.
-- `make crossings` runs the bias, loop, stage_pm and start-up benches at the three crossing
+- `make crossings` runs the bias, loop, stage_pm and start-up benches at the four crossing
   corners (`doc/crossings.rst`).
 - `make halving` runs the start-up transient at 50, 75, 150, 300 and 600 steps a period at typical
   and checks the step correction (`doc/halving.rst`).
