@@ -971,3 +971,10 @@ for stage 1, and the 60-point scratch runs with the extracted stage gave 58.7 de
 60.6 deg next. The loop bench at fast, 1.08 V and 70 C gave an excess gain of 5.03 to 5.31,
 against 4.96 to 5.23 on adb3139. The crossings configuration keeps the point as its corner
 ss_bcs_cold_low.
+
+In the CI run of 2f38420 (the same circuit) the power at typ is 4.77 mW against 3.96 mW on
+adb3139, the least ``stage_pm`` margin at the sign-off corners 62.3 deg against 58.3 (both at
+slow_cold), and the least ``stage_alone`` margin 71.8 deg against 69.4. The listed misses moved
+by less than a tenth: supply pushing is 373 to 501 ppm/V against 358 to 464 (7.9% up at
+slow_cold), the Allan estimate 4.28 to 7.36 Hz against 4.18 to 7.08, and the output with SNS open
+0.89 V at fast against 0.87.

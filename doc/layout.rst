@@ -55,29 +55,29 @@ rounded to it. The largest change is 2 nm, under 0.1 % of a segment.
 Verification
 ------------
 
-The figures come from ``signoff run signoff/gain_stage.toml -j 2`` on the layout and bench as
-they stand in this note, which gave SIGNOFF PASS in 223 s of wall time.
+The figures come from the ``gain_stage`` part of the CI run of commit 2f38420
+(``signoff run signoff/gain_stage.toml``), which gave SIGNOFF PASS.
 
 =========================  ==================================================
 check                      result
 =========================  ==================================================
 DRC (kit's KLayout decks)  0 errors
 LVS (Magic and netgen)     160 devices and 12 ports match
-extraction                 620 fF of wiring capacitance, no resistors ("c")
+extraction                 630 fF of wiring capacitance, no resistors ("c")
 own rule check             clean (LU.b, M1.e, M1.f, M2.e to M5.f, TM2.bR)
 planted fault              mirror_diode_via caught by LVS
 =========================  ==================================================
 
-Extracted capacitance on some nets, against the estimates that the schematic carried before
-the layout:
+Extracted capacitance on some nets (the sum of the wiring capacitors on each net of the extracted
+netlist), against the estimates that the schematic carried before the layout:
 
 ==========  =========  ====================
 net         extracted  schematic estimate
 ==========  =========  ====================
 stage1      34 fF      5 fF
-OUT         51 fF      65 fF
+OUT         58 fF      65 fF
 FB          20 fF      5 fF
-bottom      70 fF      150 fF
+bottom      71 fF      150 fF
 ==========  =========  ====================
 
 The extra capacitance on stage1 comes mostly from the pair's drain straps, which cross the
@@ -88,40 +88,39 @@ Phase margin of the stage alone
 
 The ``stage_alone`` bench opens the extracted stage at FB/INN by double injection. The stage
 is driven from the divider on a 721-plate sensor (as stage 1 sees it) and loads the high-pass
-into the input of a second extracted stage. The high-pass is the heavier of the two loads
-that the stage sees in the loop. The bias, the dividers and the high-pass in the bench are
-their schematics. Every trim code is run at both divider settings. The row needs 55 deg.
+into the input of a second extracted stage, which carries what stage 2 carries: the drive into a
+sensor, the amplitude detector and the buffer. The bias, the dividers and the other blocks in the
+bench are their schematics. Every trim code is run at both divider settings. The row needs 55 deg.
 
-Phase margin in degrees at each corner, from the run named above. The second stage in that run
-still drove the first loop's divider; it now carries the drive, the amplitude detector and the
-buffer, as stage 2 does, and the README gives the worst case from the sign-off run.
+Phase margin in degrees at each corner, from the run named above.
 
 ====  =====  =====  =========  =====  =====  =====  =========  =====
 ..    DIVSEL 0                        DIVSEL 1
 ----  ------------------------------  ------------------------------
 code  typ    slow   slow_cold  fast   typ    slow   slow_cold  fast
 ====  =====  =====  =========  =====  =====  =====  =========  =====
-0     70.8   69.4   66.8       70.8   67.9   66.6   64.1       67.6
-1     69.4   67.9   65.9       69.2   66.2   65.0   63.0       65.7
-2     69.7   68.2   66.4       69.4   66.4   65.1   63.4       65.8
-3     71.5   70.0   68.2       71.3   68.1   66.9   65.1       67.6
-4     74.3   72.8   70.8       74.3   71.1   69.8   67.8       70.7
-5     74.2   72.8   71.0       74.0   70.8   69.6   67.9       70.2
-6     75.3   74.0   72.2       75.1   71.8   70.7   69.0       71.3
-7     77.4   76.1   74.1       77.2   73.9   72.9   71.0       73.4
-8     80.0   78.7   76.5       79.9   76.6   75.6   73.4       76.2
-9     80.3   79.1   77.0       80.1   76.8   75.9   73.9       76.3
-10    81.2   80.2   78.0       80.9   77.7   76.9   74.8       77.1
-11    82.5   81.6   79.3       82.2   79.0   78.3   76.1       78.4
-12    84.1   83.3   80.7       83.8   80.6   80.0   77.6       80.0
-13    83.7   83.0   80.6       83.2   80.0   79.6   77.3       79.2
-14    83.7   83.2   80.8       83.1   79.9   79.6   77.4       79.0
-15    84.2   83.7   81.4       83.5   80.2   80.0   77.9       79.1
+0     79.8   78.1   75.6       80.1   76.5   74.8   72.3       76.6
+1     79.1   77.3   75.2       79.3   75.4   73.7   71.8       75.5
+2     79.7   77.8   76.0       79.9   75.9   74.2   72.4       75.9
+3     81.5   79.6   77.8       81.7   77.6   75.9   74.1       77.7
+4     84.1   82.2   80.2       84.4   80.3   78.5   76.5       80.5
+5     84.3   82.5   80.6       84.5   80.3   78.6   76.8       80.4
+6     85.5   83.7   81.8       85.7   81.4   79.8   78.0       81.5
+7     87.3   85.7   83.6       87.5   83.3   81.7   79.8       83.4
+8     89.6   88.0   85.7       89.8   85.6   84.1   81.9       85.7
+9     90.0   88.6   86.2       90.2   85.9   84.6   82.4       85.9
+10    91.0   89.6   87.2       91.0   86.8   85.5   83.3       86.7
+11    92.2   91.0   88.4       92.2   88.0   86.9   84.4       87.9
+12    93.7   92.6   89.8       93.6   89.4   88.4   85.8       89.3
+13    93.7   92.7   90.0       93.5   89.2   88.3   85.8       88.9
+14    94.1   93.2   90.5       93.8   89.4   88.6   86.1       89.0
+15    94.8   94.0   91.3       94.4   89.9   89.3   86.8       89.4
 ====  =====  =====  =========  =====  =====  =====  =========  =====
 
-The worst case at every corner is code 1 with DIVSEL 1: 66.2 deg at typ, 65.0 at slow, 63.0 at
-slow_cold and 65.7 at fast. The crossover lies between 109 MHz (slow_cold, code 15, DIVSEL 0)
-and 365 MHz (fast, code 0, DIVSEL 1).
+The worst case at every corner is code 1 with DIVSEL 1: 75.4 deg at typ, 73.7 at slow, 71.8 at
+slow_cold and 75.5 at fast. The crossover lies between 90 MHz (slow_cold, code 15, DIVSEL 0)
+and 313 MHz (fast, code 0, DIVSEL 1). The stage in the loop has less margin than the stage
+alone, with stage 2 the lower of the two (the ``stage_pm`` bench, README).
 
 Loop with the extracted stage
 -----------------------------

@@ -68,57 +68,59 @@ model built on the same netlists. Each cell gives the worst of the three sensors
 one. The datasheet (`doc/datasheet.rst`) holds the full per-corner table and the curves. The
 source is:
 
-- **CI**: the `.ci/run` on a clean clone of commit adb3139 (8 cores, empty HOME, 51 minutes of
-  wall time, with mismatch, phase-budget and trim runs going on at lowered priority beside it).
-  218 tests passed. `gain_stage`: SIGNOFF PASS. `himsa`: SIGNOFF OPEN, 29 of 37 items met,
+- **CI**: the `.ci/run` on a clean clone of commit 2f38420 (8 cores, empty HOME, 47 minutes of
+  wall time with nothing else running: the specification rows took 24.5 minutes and the faults
+  17.7). 218 tests passed. `gain_stage`: SIGNOFF PASS. `himsa`: SIGNOFF OPEN, 29 of 37 items met,
   failing only `open_sns` and the seven counter rows, which stand in `signoff/pending`. Both
   planted faults were caught (`startup_sink_too_weak` by `bias_release`, 13.2% at worst, and
-  `level_load_short` by `model_product_gain`, 30.1% at worst). The `.ci/run` on a clean clone of
-  2597fa3 (the same circuits, with the trim rule's target at 5.85) gave the same verdicts and the
-  same `values.csv`, in 43.7 minutes with nothing else running: the specification rows took 23
-  minutes and the faults 16.5, most of it model runs. Its model bench's trim pick at typ is the
-  stored include. CI does not yet meet its 30-minute aim.
+  `level_load_short` by `model_product_gain`, 30.0% at worst). Its model bench's trim pick at
+  typ is the stored include. CI does not yet meet its 30-minute aim.
 
 | row | limit | typ | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|
-| excess_gain | 4 or more | 5.92 | 5.94 | 5.29 | 5.41 | met |
-| excess_gain_fast_hot_low (own, fast at 1.08 V and 70 C) | 4 or more | | | | 4.96 | met |
-| excess_gain_mismatch (10 samples, typ) | 4 or more | 4.93 | | | | met |
+| excess_gain | 4 or more | 5.97 | 5.96 | 5.29 | 5.47 | met |
+| excess_gain_fast_hot_low (own, fast at 1.08 V and 70 C) | 4 or more | | | | 5.03 | met |
+| excess_gain_mismatch (10 samples, typ) | 4 or more | 5.10 | | | | met |
 | spurious_gain (own) | 0.8 | 0.47 | 0.56 | 0.48 | 0.39 | met |
 | spurious_gain_typ (own) | 0.5 | 0.47 | | | | met |
-| tempco (ppm/C) | 3 | 1.53 | 1.75 | 1.75 | 2.08 | met |
-| stage_phase_margin (deg) | 55 | 61.2 | 60.5 | 58.3 | 60.2 | met |
-| stage_phase_margin_drawn (deg) | 55 | 69.4 over every corner and code | | | | met |
-| startup_time (us) | 20 | 3.16 | 3.74 | 4.44 | 3.18 | met |
-| amplitude_settle (own, us) | 8 | 3.86 | 4.55 | 5.94 | 3.66 | met |
-| envelope_overshoot (own, %) | 20 | 10.5 | 10.8 | 16.4 | 3.47 | met |
-| output_swing (Vpp) | 0.3 | 0.467 | 0.535 | 0.342 | 0.447 | met |
-| oscillates_typ (ppm) | 1000 | 622 | | | | met |
-| oscillates (ppm) | 2500 | 622 | 1090 | 1210 | 77 | met |
-| zero_offset (own, ppm) | 300 | 40.7 | 60.9 | 52.5 | 15.3 | met |
-| power (mW) | 7.5 | 3.96 | | | | met |
+| tempco (ppm/C) | 3 | 1.58 | 1.86 | 1.86 | 2.11 | met |
+| stage_phase_margin (deg) | 55 | 65.3 | 64.4 | 62.3 | 64.6 | met |
+| stage_phase_margin_drawn (deg) | 55 | 71.8 over every corner and code | | | | met |
+| startup_time (us) | 20 | 3.49 | 4.34 | 4.14 | 3.00 | met |
+| amplitude_settle (own, us) | 8 | 4.19 | 5.16 | 5.65 | 3.48 | met |
+| envelope_overshoot (own, %) | 20 | 10.9 | 11.2 | 16.6 | 3.65 | met |
+| output_swing (Vpp) | 0.3 | 0.467 | 0.535 | 0.342 | 0.448 | met |
+| oscillates_typ (ppm) | 1000 | 646 | | | | met |
+| oscillates (ppm) | 2500 | 646 | 1115 | 1247 | 101 | met |
+| zero_offset (own, ppm) | 300 | 45.1 | 64.9 | 55.9 | 10.3 | met |
+| power (mW) | 7.5 | 4.77 | | | | met |
 | bias_startup (us) | 3 | 0.85 | 1.00 | 0.92 | 0.74 | met |
 | bias_release (own, %) | 1 | 0.003 | 0.004 | 0.0002 | 0.003 | met |
-| dead_sensor (own, V) | 0.02 | 4e-8 | 1.5e-7 | 4e-7 | 2e-8 | met |
-| open_sns (own, V) | 0.02 | 0.86 | 0.80 | 0.60 | 0.87 | missed, pending (the counting window rejects it) |
+| dead_sensor (own, V) | 0.02 | 3e-8 | 1.4e-7 | 4e-7 | 2e-8 | met |
+| open_sns (own, V) | 0.02 | 0.86 | 0.80 | 0.60 | 0.89 | missed, pending (the counting window rejects it) |
 | sns_clamp (own, V) | 0.5 | 0.40 | 0.40 | 0.43 | 0.40 | met |
 | sns_clamp_cap (own, fF) | 10 | 5.04 | 5.10 | 5.08 | 4.99 | met |
 | servo_phase_margin_startup, _regulated (own, deg) | 55 | 142, 71 | 128, 94 | 126, 69 | 138, 64 | met |
 | sns_dc (own, mV) | 30 | 2.3 | 0.7 | 0.3 | 3.7 | met |
 | bias_step_recovery (own, us) | 200 | 25.6 | 42.1 | 42.8 | 15.0 | met |
-| supply_pushing (stretch, ppm/V) | 20 | 358 | 387 | 464 | 389 | missed, gates nothing |
-| model_agreement (model, ppm) | 300 | 11.1 | 16.3 | 5.0 | 10.8 | met |
-| model_product_phase, model_product_gain (own, model) | 1.5 deg, 10% | 0.71, 5.7 | 0.93, 7.3 | 0.63, 4.6 | 0.67, 5.8 | met |
-| allan_floor (model, estimate, Hz) | 10 | 4.56 | 5.32 | 7.08 | 4.18 | met |
-| allan_floor_stretch (stretch, Hz) | 3 | 4.56 | 5.32 | 7.08 | 4.18 | missed, gates nothing |
+| supply_pushing (stretch, ppm/V) | 20 | 373 | 411 | 501 | 398 | missed, gates nothing |
+| model_agreement (model, ppm) | 300 | 10.7 | 15.4 | 4.6 | 10.6 | met |
+| model_product_phase, model_product_gain (own, model) | 1.5 deg, 10% | 0.68, 5.6 | 0.90, 7.2 | 0.61, 4.6 | 0.66, 5.7 | met |
+| allan_floor (model, estimate, Hz) | 10 | 4.69 | 5.49 | 7.36 | 4.28 | met |
+| allan_floor_stretch (stretch, Hz) | 3 | 4.69 | 5.49 | 7.36 | 4.28 | missed, gates nothing |
 
-Every cell is from the CI run of adb3139, as is the status column. The schematic view
+Every cell is from the CI run of 2f38420, as is the status column. The schematic view
 (`make schematic-view`, `doc/schematic_view.rst`) is from 0e38cc4, an older circuit, and has
 not been run again.
 
-Over the operating box, the loop bench of adb3139 (`signoff sim ... loop --samples 0`, one
-corner at a time) gave an excess gain of 4.96 to 6.42 over the four corners, fast at 1.08 V and
-70 C, ss_bcs (5.82 to 6.24) and ff_wcs (5.59 to 6.02), a factor of 1.29 between the lowest and
+At ss transistors with bcs passives, 1.08 V and 0 C, a crossing that no sign-off corner takes,
+the stage_pm bench gives 58.7 deg for stage 2 and 69.5 deg for stage 1 (commit bdf89e6, the
+crossings corner ss_bcs_cold_low, `doc/crossings.rst`).
+
+The runs named in the next two paragraphs are of an earlier gain stage, whose second stage
+carried 0.71 times its present current. Over the operating box, the loop bench of adb3139
+(`signoff sim ... loop --samples 0`, one corner at a time) gave an excess gain of 4.96 to 6.42
+over the four corners, fast at 1.08 V and 70 C, ss_bcs (5.82 to 6.24) and ff_wcs (5.59 to 6.02), a factor of 1.29 between the lowest and
 the highest (Design failures, "Excess gain at fast, 1.08 V and 70 C"). The trim rule's target
 is 5.85 at typ, so that its pick keeps 4.8 over the box (Datasheet, "Trim procedure").
 
